@@ -1,0 +1,1 @@
+"""PARSA: 8-bit split-capacitor SAR ADC macro, its trim search and measurements."""

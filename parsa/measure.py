@@ -1,0 +1,104 @@
+"""Converter measurements: code error, rollover steps from bit weights, DNL."""
+
+import math
+
+BITS = 8
+CODES = 1 << BITS
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def ideal_code(vin, vref):
+    """floor(256 vin / vref), held to the code range."""
+    if not vref > 0:
+        raise MeasurementError(f"vref must be positive, not {vref}")
+    return min(CODES - 1, max(0, math.floor(CODES * vin / vref)))
+
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise MeasurementError(f"not an 8-bit code: {code!r}")
+
+
+def code_errors(inputs, codes, vref):
+    """Signed code - ideal code for each input voltage."""
+    inputs, codes = list(inputs), list(codes)
+    if not inputs or len(inputs) != len(codes):
+        raise MeasurementError(f"{len(inputs)} inputs against {len(codes)} codes")
+    for code in codes:
+        _check_code(code)
+    return [code - ideal_code(vin, vref) for vin, code in zip(inputs, codes)]
+
+
+def code_error(inputs, codes, vref):
+    """Worst |code - floor(256 vin / vref)| in LSB."""
+    return max(abs(error) for error in code_errors(inputs, codes, vref))
+
+
+def _weights(weights):
+    weights = [float(weight) for weight in weights]
+    if len(weights) != BITS or not all(math.isfinite(weight) and weight > 0 for weight in weights):
+        raise MeasurementError(f"need {BITS} positive bit weights, MSB first, not {weights}")
+    return weights
+
+
+def dac_level(code, weights):
+    """DAC level in LSB of a code, from bit weights given MSB first."""
+    _check_code(code)
+    weights = _weights(weights)
+    return sum(weight for bit, weight in enumerate(weights) if code >> (BITS - 1 - bit) & 1)
+
+
+def rollover_steps(weights):
+    """Width in LSB of each code 16m - 1, m = 1..15, where the LSB half rolls over into the MSB half."""
+    weights = _weights(weights)
+    return [dac_level(16 * m, weights) - dac_level(16 * m - 1, weights) for m in range(1, 16)]
+
+
+def rollover_error(weights):
+    """Worst distance of a rollover step from 1 LSB, keeping its sign."""
+    steps = rollover_steps(weights)
+    worst = max(steps, key=lambda step: (abs(step - 1.0), step))
+    return worst - 1.0
+
+
+def dnl_from_transitions(transitions):
+    """DNL in LSB of codes 1..254 from the 255 transition levels (code c reached at transitions[c - 1])."""
+    transitions = [float(level) for level in transitions]
+    if len(transitions) != CODES - 1:
+        raise MeasurementError(f"need {CODES - 1} transition levels, not {len(transitions)}")
+    if any(not math.isfinite(level) for level in transitions):
+        raise MeasurementError("transition levels must be finite")
+    lsb = (transitions[-1] - transitions[0]) / (CODES - 2)
+    if not lsb > 0:
+        raise MeasurementError("transition levels do not rise")
+    return [(upper - lower) / lsb - 1.0 for lower, upper in zip(transitions, transitions[1:])]
+
+
+def dnl_from_ramp(codes):
+    """DNL in LSB of codes 1..254 from the code record of a slow full-scale ramp (code density)."""
+    codes = list(codes)
+    for code in codes:
+        _check_code(code)
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasurementError("a ramp record must not fall")
+    counts = [0] * CODES
+    for code in codes:
+        counts[code] += 1
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the record does not span the full scale, so it is truncated")
+    inner = counts[1:-1]
+    mean = sum(inner) / len(inner)
+    if mean < 4:
+        raise MeasurementError(f"{mean:.1f} samples a code are too few")
+    return [count / mean - 1.0 for count in inner]
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("nothing to take the worst of")
+    return max(values, key=lambda value: (abs(value), value))

@@ -1,0 +1,114 @@
+import math
+
+import pytest
+
+from parsa import measure
+
+IDEAL = [128, 64, 32, 16, 8, 4, 2, 1]
+
+
+def bridged(error_lsb):
+    """Bit weights of a split array whose LSB half is scaled so that each rollover step is 1 + error."""
+    scale = 1.0 - error_lsb / 15.0
+    return IDEAL[:4] + [weight * scale for weight in IDEAL[4:]]
+
+
+def test_ideal_code_floors_and_clips():
+    assert measure.ideal_code(0.5, 1.0) == 128
+    assert measure.ideal_code(2.5 / 256, 1.0) == 2
+    assert measure.ideal_code(-0.1, 1.0) == 0
+    assert measure.ideal_code(1.2, 1.0) == 255
+    assert measure.ideal_code(0.25, 0.5) == 128
+
+
+def test_code_error_is_worst_magnitude():
+    inputs = [2.5 / 256, 100.5 / 256, 252.5 / 256]
+    assert measure.code_errors(inputs, [2, 102, 251], 1.0) == [0, 2, -1]
+    assert measure.code_error(inputs, [2, 102, 251], 1.0) == 2
+    assert measure.code_error(inputs, [2, 99, 252], 1.0) == 1
+
+
+@pytest.mark.parametrize("inputs, codes", [([], []), ([0.1, 0.2], [25]), ([0.1], [256]), ([0.1], [None]), ([0.1], [2.0])])
+def test_code_error_refuses_garbled_records(inputs, codes):
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error(inputs, codes, 1.0)
+
+
+def test_ideal_weights_give_unit_steps():
+    assert measure.rollover_steps(IDEAL) == [1.0] * 15
+    assert measure.rollover_error(IDEAL) == 0.0
+
+
+@pytest.mark.parametrize("error", [0.6, -0.35])
+def test_bridge_error_found_with_size_and_sign(error):
+    steps = measure.rollover_steps(bridged(error))
+    assert all(step == pytest.approx(1.0 + error, abs=1e-12) for step in steps)
+    assert measure.rollover_error(bridged(error)) == pytest.approx(error, abs=1e-12)
+
+
+def test_rollover_error_picks_the_worst_in_either_order():
+    low_msb = list(IDEAL)
+    low_msb[3] = 16.4
+    high_msb = list(IDEAL)
+    high_msb[2] = 32.7
+    assert measure.rollover_error(low_msb) == pytest.approx(0.4)
+    assert measure.rollover_error(high_msb) == pytest.approx(0.7)
+    negative_worst = list(IDEAL)
+    negative_worst[3], negative_worst[2] = 16.2, 31.9
+    assert measure.rollover_error(negative_worst) == pytest.approx(-0.3)
+    positive_worst = list(IDEAL)
+    positive_worst[3], positive_worst[2] = 15.8, 32.1
+    assert measure.rollover_error(positive_worst) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("weights", [IDEAL[:7], IDEAL + [0.5], [128, 64, 32, 16, 8, 4, 2, -1], [128, 64, float("nan"), 16, 8, 4, 2, 1]])
+def test_weights_must_be_eight_positive(weights):
+    with pytest.raises(measure.MeasurementError):
+        measure.rollover_steps(weights)
+
+
+def test_ideal_transitions_give_zero_dnl():
+    assert max(abs(value) for value in measure.dnl_from_transitions([float(code) for code in range(1, 256)])) < 1e-12
+
+
+def test_dnl_from_transitions_sees_a_wide_code():
+    levels = [float(code) for code in range(1, 256)]
+    levels = levels[:15] + [level + 0.6 for level in levels[15:]]
+    dnl = measure.dnl_from_transitions(levels)
+    lsb = (255.6 - 1.0) / 254
+    assert dnl[14] == pytest.approx(1.6 / lsb - 1.0, abs=1e-12)
+    assert dnl[13] == pytest.approx(1.0 / lsb - 1.0, abs=1e-12)
+    assert measure.worst(dnl) == dnl[14] > 0.55
+
+
+def test_ideal_ramp_gives_zero_dnl():
+    codes = [code for code in range(256) for _ in range(16)]
+    assert max(abs(value) for value in measure.dnl_from_ramp(codes)) == 0.0
+
+
+def test_ramp_dnl_sees_a_missing_code():
+    codes = [code for code in range(256) for _ in range(16) if code != 100]
+    dnl = measure.dnl_from_ramp(codes)
+    assert dnl[99] == pytest.approx(-1.0)
+
+
+def test_truncated_ramp_record_fails():
+    codes = [code for code in range(256) for _ in range(16)]
+    with pytest.raises(measure.MeasurementError):
+        measure.dnl_from_ramp(codes[: len(codes) - 300])
+
+
+def test_falling_or_garbled_ramp_record_fails():
+    codes = [code for code in range(256) for _ in range(16)]
+    with pytest.raises(measure.MeasurementError):
+        measure.dnl_from_ramp(list(reversed(codes)))
+    with pytest.raises(measure.MeasurementError):
+        measure.dnl_from_ramp(codes[:100] + ["x"] + codes[100:])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.2, -0.4]) == -0.4
+    assert measure.worst([-0.4, 0.2]) == -0.4
+    assert measure.worst([0.4, -0.2]) == 0.4
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([])

@@ -1,0 +1,78 @@
+import math
+
+import pytest
+
+from parsa import trim
+
+
+def converter(step_at_trim, offset=0.0):
+    """An ideal quantizer whose code 15 is step_at_trim(trim) LSB wide, as a bridge error makes it."""
+    calls = []
+
+    def convert(vin, code):
+        calls.append((vin, code))
+        level = vin - offset
+        if level < 15:
+            return max(0, math.floor(level))
+        return 15 + max(0, math.floor(level - 15 - step_at_trim(code) + 1))
+
+    return convert, calls
+
+
+def linear(at_zero, per_code):
+    return lambda code: at_zero + per_code * code
+
+
+def test_transition_found_within_resolution():
+    convert, calls = converter(linear(1.0, 0.0), offset=0.3)
+    level, used = trim.transition(convert, 15, 0, steps=7)
+    assert level == pytest.approx(15.3, abs=1 / 128)
+    assert used == len(calls) == 7
+
+
+def test_transition_window_widens_once_when_offset():
+    convert, _ = converter(linear(1.0, 0.0), offset=-1.7)
+    level, _ = trim.transition(convert, 16, 0, steps=7)
+    assert level == pytest.approx(14.3, abs=1 / 128)
+    convert, _ = converter(linear(1.0, 0.0), offset=1.6)
+    level, _ = trim.transition(convert, 15, 0, steps=7)
+    assert level == pytest.approx(16.6, abs=1 / 128)
+
+
+def test_transition_missing_fails():
+    with pytest.raises(trim.SearchError):
+        trim.transition(lambda vin, code: 0, 15, 0)
+
+
+@pytest.mark.parametrize("at_zero, per_code, expected", [
+    (1.45, -0.12, 4),   # step falls with trim code
+    (0.55, 0.12, 4),    # the same array with the opposite trim sense
+    (1.28, -0.12, 2),
+    (0.74, 0.12, 2),
+    (1.95, -0.12, 7),   # out of range: the nearest end
+    (0.05, 0.12, 7),
+])
+def test_search_picks_step_nearest_one_lsb_in_both_orders(at_zero, per_code, expected):
+    convert, calls = converter(linear(at_zero, per_code))
+    result = trim.search(convert)
+    assert result.trim == expected
+    assert result.step_lsb == pytest.approx(at_zero + per_code * expected, abs=1 / 64)
+    assert len(result.widths) <= 4
+    assert result.conversions == len(calls) <= 4 * 2 * 7
+
+
+def test_search_picks_the_nearer_of_two_neighbours_in_both_orders():
+    up, _ = converter(linear(0.52, 0.2))      # 0.92 at code 2, 1.12 at code 3
+    down, _ = converter(linear(1.48, -0.2))   # 1.08 at code 2, 0.88 at code 3
+    assert trim.search(up).trim == trim.search(down).trim == 2
+    up, _ = converter(linear(0.48, 0.2))      # 0.88 at code 2, 1.08 at code 3
+    down, _ = converter(linear(1.52, -0.2))   # 1.12 at code 2, 0.92 at code 3
+    assert trim.search(up).trim == trim.search(down).trim == 3
+
+
+def test_search_refuses_bad_codes():
+    convert, _ = converter(linear(1.0, 0.1))
+    with pytest.raises(trim.SearchError):
+        trim.search(convert, codes=[3])
+    with pytest.raises(trim.SearchError):
+        trim.search(convert, codes=[0, 9])
