@@ -28,5 +28,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/nfet.sym xschem/pfet.s
 	$(XSCHEM) -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
 
+# vlnggen builds in its working folder and names the library after the first
+# .v file it is given, so the wrapper is linked in under that name. It exits
+# with 0 even when Verilator fails, so the library is removed first and checked.
+COSIM := $(BUILD)/cosim/sar_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/sar_cosim.sv rtl/sar_logic.sv
+	rm -rf $@ $(@D)/sar_cosim_obj_dir
+	mkdir -p $(@D)
+	ln -sf $(abspath rtl/sar_cosim.sv) $(@D)/sar_cosim.v
+	cd $(@D) && ngspice -n -b -- vlnggen --top-module sar_cosim sar_cosim.v \
+		$(abspath rtl/sar_logic.sv) > vlnggen.log 2>&1
+	test -f $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# pytest, then every sign-off configuration whole; each prints its verdict last
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
+
 clean:
 	rm -rf $(BUILD)
