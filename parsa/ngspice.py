@@ -110,6 +110,13 @@ class Session:
             raise SimulationError(f"vector {name} is empty")
         return info.real[info.length - 1]
 
+    def vectors(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.real:
+            raise SimulationError(f"no vector {name}")
+        info = pointer.contents
+        return [info.real[index] for index in range(info.length)]
+
     def time(self):
         return self.vector("time")
 

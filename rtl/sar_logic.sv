@@ -78,7 +78,9 @@ module sar_logic (
   assign under_test = 8'h80 >> (count[3:0] - 4'd7);
 
   // falling-edge outputs: trials and decisions
-  // comp high means the trial lies above the input, so the bit is cleared
+  // comp high means the trial lies above the input, so the bit is cleared.
+  // The plates return to vssa only in cycle 0, once top_rst holds vx and vl,
+  // because a floating vx would follow them about 1 V below vcm.
   logic sample_fall, compare_enable;
 
   always_ff @(negedge clk or negedge clear_n) begin
@@ -93,7 +95,7 @@ module sar_logic (
         if (count == 6'd6) dac <= 8'h80;
         else if (count >= 6'd7 && count <= 6'd14)
           dac <= (comp ? dac & ~under_test : dac) | (under_test >> 1);
-        else if (count == 6'd15) dac <= '0;
+        else if (count == 6'd0) dac <= '0;
       end
     end
   end

@@ -1,0 +1,121 @@
+parsa convert: eight DC inputs at code centres, trim code 4, one transient
+
+.include spice/dac.spice
+.include spice/comparator.spice
+.include spice/parsa_analog.spice
+.include spice/parsa.spice
+
+.param period=62.5n
+.param lsb={vref/256}
+* code loads come at 3.75 us + k us, 60 clock periods after the reset release
+* at 200 ns, two for the release synchroniser, 40 for the wake count and 16
+* for the first conversion plus the phase to the next rising edge
+.param tload=3.75u
+.param tconv=1u
+.param c0=2 c1=37 c2=96 c3=127 c4=166 c5=179 c6=213 c7=252
+.csparam vth={vdd/2}
+.csparam tload={tload}
+.csparam tconv={tconv}
+.csparam c0={c0}
+.csparam c1={c1}
+.csparam c2={c2}
+.csparam c3={c3}
+.csparam c4={c4}
+.csparam c5={c5}
+.csparam c6={c6}
+.csparam c7={c7}
+
+* supplies and reference through 10 ohm
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 10
+
+* inputs at code centres through 1 kohm, each changed 20 ns after a code load
+vin vin_source 0 pwl(0 {(c0+0.5)*lsb}
++ {tload+0*tconv+20n} {(c0+0.5)*lsb} {tload+0*tconv+21n} {(c1+0.5)*lsb}
++ {tload+1*tconv+20n} {(c1+0.5)*lsb} {tload+1*tconv+21n} {(c2+0.5)*lsb}
++ {tload+2*tconv+20n} {(c2+0.5)*lsb} {tload+2*tconv+21n} {(c3+0.5)*lsb}
++ {tload+3*tconv+20n} {(c3+0.5)*lsb} {tload+3*tconv+21n} {(c4+0.5)*lsb}
++ {tload+4*tconv+20n} {(c4+0.5)*lsb} {tload+4*tconv+21n} {(c5+0.5)*lsb}
++ {tload+5*tconv+20n} {(c5+0.5)*lsb} {tload+5*tconv+21n} {(c6+0.5)*lsb}
++ {tload+6*tconv+20n} {(c6+0.5)*lsb} {tload+6*tconv+21n} {(c7+0.5)*lsb})
+rin vin_source vin 1k
+
+* 16 MHz clock through 50 ohm, 200 ps edges
+vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {period/2-200p} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 200n 0 200.2n {vdd})
+rrst rst_source rst_n 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* trim code 4
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0
++ code7 code6 code5 code4 code3 code2 code1 code0 ready parsa
+
+bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64 : 0)
++ + (v(code5) > {vdd/2} ? 32 : 0) + (v(code4) > {vdd/2} ? 16 : 0) + (v(code3) > {vdd/2} ? 8 : 0)
++ + (v(code2) > {vdd/2} ? 4 : 0) + (v(code1) > {vdd/2} ? 2 : 0) + (v(code0) > {vdd/2} ? 1 : 0)
+
+.control
+save v(ready) v(code_value) v(xparsa.xanalog.vx) v(xparsa.xanalog.vl)
+tran 1n 10.8u 0 5n
+
+* a failed measure keeps its old value, so each starts out of range
+let t_ready = -1
+meas tran t_ready when v(ready)=vth rise=1
+let ready_ok = t_ready gt (tload - 2n) and t_ready lt (tload + 5n)
+
+let expected = vector(8)
+let expected[0] = c0
+let expected[1] = c1
+let expected[2] = c2
+let expected[3] = c3
+let expected[4] = c4
+let expected[5] = c5
+let expected[6] = c6
+let expected[7] = c7
+let worst = -1
+let missing = 0
+let index = 0
+repeat 8
+  let at = tload + index * tconv + 20n
+  let code = -1
+  meas tran code find v(code_value) at=$&at
+  if code lt 0
+    let missing = missing + 1
+  end
+  let wanted = expected[index]
+  let error = abs(code - wanted)
+  if error gt worst
+    let worst = error
+  end
+  echo "input at code $&wanted gave $&code"
+  let index = index + 1
+end
+
+let vx_min = 99
+let vx_max = -99
+let vl_min = 99
+let vl_max = -99
+meas tran vx_min min v(xparsa.xanalog.vx) from=3u to=10.8u
+meas tran vx_max max v(xparsa.xanalog.vx) from=3u to=10.8u
+meas tran vl_min min v(xparsa.xanalog.vl) from=3u to=10.8u
+meas tran vl_max max v(xparsa.xanalog.vl) from=3u to=10.8u
+
+if ready_ok and missing eq 0
+  echo "error_lsb = $&worst"
+else
+  echo "first ready at $&t_ready s, $&missing codes not read: no error figure"
+end
+echo "vx_min = $&vx_min"
+echo "vx_max = $&vx_max"
+echo "vl_min = $&vl_min"
+echo "vl_max = $&vl_max"
+.endc
+.end

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""trimmed: trim search on the transistors, then 16 DC inputs and the rollover steps at the corner.
+
+The search runs at the corner's process with 1.2 V and 27 C, because trim is chosen there once and
+then held. Each sequence is one transient in a process of its own, since the logic's co-simulation
+library keeps its state in statics.
+"""
+
+import json
+import os
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from parsa import bench, measure, trim  # noqa: E402
+from parsa.ngspice import Session, SimulationError  # noqa: E402
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+MID_TRIM = 4
+
+
+def environment():
+    try:
+        return {
+            "folder": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"trimmed: signoff environment incomplete: {error}")
+
+
+def search_sequence(env):
+    log = open(os.path.join(env["folder"], "search.log"), "w")
+    session = Session(env["folder"], log)
+    vref = env["vref"]
+    header = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP)
+    deck = bench.converter_deck(ROOT, header, env["netlist"], vref, 15.5 * vref / 256, MID_TRIM)
+    converter = bench.Converter(session, deck, "search.sp", TRIM_VDD, 15.5 * vref / 256, MID_TRIM)
+    result = trim.search(lambda level, code: converter.convert(level * vref / 256, code))
+    return {"trim": result.trim, "widths": result.widths, "conversions": converter.conversions}
+
+
+def levels_sequence(env, code):
+    log = open(os.path.join(env["folder"], "levels.log"), "w")
+    session = Session(env["folder"], log)
+    vref = env["vref"]
+    header = open(env["header"]).read()
+    first = bench.LEVELS_LSB[0] * vref / 256
+    deck = bench.converter_deck(ROOT, header, env["netlist"], vref, first, code)
+    converter = bench.Converter(session, deck, "levels.sp", env["vdd"], first, code)
+    error, record = bench.levels_error(converter, code, vref)
+    return {"error": error, "record": record, "conversions": converter.conversions}
+
+
+def child(name, *arguments):
+    """Run one sequence in its own process and return what it found."""
+    started = time.process_time()
+    process = subprocess.run(
+        [sys.executable, os.path.abspath(__file__), name, *map(str, arguments)],
+        capture_output=True, text=True,
+    )
+    sys.stderr.write(process.stderr)
+    if process.returncode != 0:
+        raise SystemExit(f"trimmed: the {name} sequence failed (exit {process.returncode})")
+    result = json.loads(process.stdout.strip().splitlines()[-1])
+    print(f"{name} sequence: {result}")
+    return result
+
+
+def main():
+    env = environment()
+    if len(sys.argv) > 1:
+        try:
+            if sys.argv[1] == "search":
+                result = search_sequence(env)
+            elif sys.argv[1] == "levels":
+                result = levels_sequence(env, int(sys.argv[2]))
+            else:
+                raise SystemExit(f"trimmed: unknown sequence {sys.argv[1]}")
+        except (SimulationError, trim.SearchError, measure.MeasurementError) as error:
+            raise SystemExit(f"trimmed: {error}")
+        print(json.dumps(result))
+        return
+
+    search = child("search")
+    levels = child("levels", search["trim"])
+    print(f"trim_code = {search['trim']}")
+    print(f"code_error_lsb = {levels['error']}")
+    print(f"conversions = {search['conversions'] + levels['conversions']}")
+
+
+if __name__ == "__main__":
+    main()

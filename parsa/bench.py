@@ -1,0 +1,125 @@
+"""Whole-converter runs in one transient: conversions of DC inputs that stop, alter vin and trim, and resume."""
+
+import os
+import re
+
+from parsa import measure
+from parsa.ngspice import Session, SimulationError
+
+CLOCK_PERIOD = 62.5e-9
+CONVERSION = 16 * CLOCK_PERIOD
+SETTLED = 20e-9          # after a code load, past the bridges' delay and edges
+WAKE_EXPECTED = 4.0e-6   # reset release at 0.2 us, synchroniser, 40 wake cycles, one conversion
+WAKE_LIMIT = 8e-6
+HIERARCHY = ("spice/dac.spice", "spice/comparator.spice", "spice/parsa_analog.spice", "spice/parsa.spice")
+CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+
+
+def header_at(header, vdd=None, temp=None):
+    """The corner's header text, with supply or temperature replaced (trim is chosen at 1.2 V and 27 C)."""
+    text = open(header).read()
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise SimulationError("header has no single .param vdd line")
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError("header has no single .temp line")
+    return text
+
+
+def converter_deck(root, header_text, netlist, vref, vin, trim):
+    """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources."""
+    lines = ["parsa converter for stop-alter-resume runs", header_text.rstrip(), f".include {netlist}"]
+    # signoff replaces $ROOT in the decks it runs; this deck runs outside it
+    for path in HIERARCHY:
+        with open(os.path.join(root, path)) as handle:
+            lines.append(handle.read().replace("$ROOT", root))
+    bits = [(trim >> bit) & 1 for bit in (2, 1, 0)]
+    lines += [
+        f".param vrefv={vref}",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "vref vref_source 0 {vrefv}",
+        "rref vref_source vref 10",
+        f"vin vin_source 0 dc {vin}",
+        "rin vin_source vin 1k",
+        "vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 31.05n 62.5n)",
+        "rclk clk_source clk 50",
+        "vrst rst_source 0 pwl(0 0 200n 0 200.2n {vdd})",
+        "rrst rst_source rst_n 1k",
+        "vpd pd_source 0 0",
+        "rpd pd_source pd 1k",
+    ]
+    for index, bit in zip((2, 1, 0), bits):
+        lines.append(f"vtrim{index} trim{index} 0 dc {{{bit}*vdd}}")
+    lines += [
+        "xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0 "
+        + " ".join(CODE_BITS) + " ready parsa",
+        ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready"]),
+        ".tran 1n 1m 0 5n",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Converter:
+    """One transient of the whole converter. Each call to convert() is exactly one conversion."""
+
+    def __init__(self, session, deck_text, name, vdd, vin, trim):
+        self.session = session
+        self.vdd = vdd
+        self.conversions = 0
+        path = os.path.join(session.folder, name)
+        with open(path, "w") as handle:
+            handle.write(deck_text)
+        session.load(name)
+        self.vin, self.trim = vin, trim
+        rise = None
+        for stop in (WAKE_EXPECTED, WAKE_LIMIT):
+            session.advance(stop, first=stop == WAKE_EXPECTED)
+            ready = session.vectors("v(ready)")
+            times = session.vectors("time")
+            rise = next((t for t, v in zip(times, ready) if v > 0.5 * vdd), None)
+            if rise is not None:
+                break
+        if rise is None:
+            raise SimulationError(f"no ready within {WAKE_LIMIT * 1e6:.1f} us of reset")
+        self.wake_time = rise
+        loads = int((session.time() - rise) / CONVERSION) + 1
+        self.next_read = rise + loads * CONVERSION + SETTLED
+        session.advance(self.next_read)
+        self.next_read += CONVERSION
+
+    def code(self):
+        bits = [self.session.vector(f"v({name})") for name in CODE_BITS]
+        if any(self.vdd * 0.1 < bit < self.vdd * 0.9 for bit in bits):
+            raise SimulationError(f"code bits between levels: {bits}")
+        return sum(1 << (7 - index) for index, bit in enumerate(bits) if bit > 0.5 * self.vdd)
+
+    def set(self, vin, trim):
+        if vin != self.vin:
+            self.session.command(f"alter vin dc={vin:.9g}")
+            self.vin = vin
+        if trim != self.trim:
+            for index in (2, 1, 0):
+                self.session.command(f"alter vtrim{index} dc={((trim >> index) & 1) * self.vdd:.6g}")
+            self.trim = trim
+
+    def convert(self, vin, trim):
+        """Code for a DC input vin (volts) at a trim code: set both, then run one whole conversion."""
+        self.set(vin, trim)
+        self.session.advance(self.next_read)
+        self.next_read += CONVERSION
+        self.conversions += 1
+        return self.code()
+
+
+LEVELS_LSB = [2.5, 252.5] + [16 * m + delta for m in (1, 3, 5, 8, 11, 13, 15) for delta in (-0.25, 0.25)]
+
+
+def levels_error(converter, trim, vref):
+    inputs = [level * vref / 256 for level in LEVELS_LSB]
+    codes = [converter.convert(vin, trim) for vin in inputs]
+    return measure.code_error(inputs, codes, vref), list(zip(LEVELS_LSB, codes))

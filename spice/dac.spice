@@ -1,0 +1,22 @@
+.subckt dac vx vn vl vs vref vcm sample top_rst dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trim2 trim1 trim0 vdda vssa
+
+xarray vx vl vn bm3 bm2 bm1 bm0 bi bl3 bl2 bl1 bl0 tb2 tb1 tb0 vssa cap_array
+
+* msb half and input unit sample vs
+xdrive_bm3 bm3 dac7 sample vs vref vdda vssa bp_driver
+xdrive_bm2 bm2 dac6 sample vs vref vdda vssa bp_driver
+xdrive_bm1 bm1 dac5 sample vs vref vdda vssa bp_driver
+xdrive_bm0 bm0 dac4 sample vs vref vdda vssa bp_driver
+xdrive_bi bi vssa sample vs vref vdda vssa bp_driver
+
+* lsb half stays at vssa while sampling
+xdrive_bl3 bl3 dac3 vssa vssa vref vdda vssa bp_driver
+xdrive_bl2 bl2 dac2 vssa vssa vref vdda vssa bp_driver
+xdrive_bl1 bl1 dac1 vssa vssa vref vdda vssa bp_driver
+xdrive_bl0 bl0 dac0 vssa vssa vref vdda vssa bp_driver
+
+xreset vx vn vl vcm top_rst vdda vssa top_reset
+xtrim tb2 tb1 tb0 trim2 trim1 trim0 vssa trim_switch
+
+.ends dac

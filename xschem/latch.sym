@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -10 -80 70 {}
+L 4 80 -10 80 70 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=inp dir=in}
+L 4 -100 10 -80 10 {}
+T {inp} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=inn dir=in}
+L 4 -100 30 -80 30 {}
+T {inn} -75 24 0 0 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=comp dir=out}
+L 4 80 10 100 10 {}
+T {comp} 75 4 0 1 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=comp_clk dir=in}
+L 4 -100 50 -80 50 {}
+T {comp_clk} -75 44 0 0 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=vdda dir=inout}
+L 4 80 30 100 30 {}
+T {vdda} 75 24 0 1 0.15 0.15 {}
+B 5 97.5 47.5 102.5 52.5 {name=vssa dir=inout}
+L 4 80 50 100 50 {}
+T {vssa} 75 44 0 1 0.15 0.15 {}
+T {@symname} -60 80 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
+T {comp = 1 when inp > inn} -75 110 0 0 0.15 0.15 {}
