@@ -99,14 +99,34 @@ repeat 8
   let index = index + 1
 end
 
+* extremes while the top plates float (sampling instant to code load), and
+* over the whole run, which adds the plates' return while the resets hold them
 let vx_min = 99
 let vx_max = -99
 let vl_min = 99
 let vl_max = -99
-meas tran vx_min min v(xparsa.xanalog.vx) from=3u to=10.8u
-meas tran vx_max max v(xparsa.xanalog.vx) from=3u to=10.8u
-meas tran vl_min min v(xparsa.xanalog.vl) from=3u to=10.8u
-meas tran vl_max max v(xparsa.xanalog.vl) from=3u to=10.8u
+let index = 0
+repeat 8
+  let from = tload + index * tconv - 562.5n
+  let to = tload + index * tconv
+  let low = 99
+  let high = -99
+  meas tran low min v(xparsa.xanalog.vx) from=$&from to=$&to
+  meas tran high max v(xparsa.xanalog.vx) from=$&from to=$&to
+  let vx_min = min(vx_min, low)
+  let vx_max = max(vx_max, high)
+  let low = 99
+  let high = -99
+  meas tran low min v(xparsa.xanalog.vl) from=$&from to=$&to
+  meas tran high max v(xparsa.xanalog.vl) from=$&from to=$&to
+  let vl_min = min(vl_min, low)
+  let vl_max = max(vl_max, high)
+  let index = index + 1
+end
+let vx_reset_min = 99
+let vl_reset_min = 99
+meas tran vx_reset_min min v(xparsa.xanalog.vx) from=3u to=10.8u
+meas tran vl_reset_min min v(xparsa.xanalog.vl) from=3u to=10.8u
 
 if ready_ok and missing eq 0
   echo "error_lsb = $&worst"
@@ -117,5 +137,7 @@ echo "vx_min = $&vx_min"
 echo "vx_max = $&vx_max"
 echo "vl_min = $&vl_min"
 echo "vl_max = $&vl_max"
+echo "vx_reset_min = $&vx_reset_min"
+echo "vl_reset_min = $&vl_reset_min"
 .endc
 .end

@@ -79,8 +79,10 @@ module sar_logic (
 
   // falling-edge outputs: trials and decisions
   // comp high means the trial lies above the input, so the bit is cleared.
-  // The plates return to vssa only in cycle 0, once top_rst holds vx and vl,
-  // because a floating vx would follow them about 1 V below vcm.
+  // The MSB trial is set half a cycle before sample falls, while sample still
+  // holds the plates at vs, so no driver can pass through vssa on its way to
+  // vref. The plates return to vssa only in cycle 0, once top_rst holds vx and
+  // vl, because a floating vx would follow them about 1 V below vcm.
   logic sample_fall, compare_enable;
 
   always_ff @(negedge clk or negedge clear_n) begin
@@ -92,7 +94,7 @@ module sar_logic (
       sample_fall    <= running && count == 6'd6;
       compare_enable <= running && count >= 6'd6 && count <= 6'd13;
       if (running) begin
-        if (count == 6'd6) dac <= 8'h80;
+        if (count == 6'd5) dac <= 8'h80;
         else if (count >= 6'd7 && count <= 6'd14)
           dac <= (comp ? dac & ~under_test : dac) | (under_test >> 1);
         else if (count == 6'd0) dac <= '0;

@@ -158,7 +158,7 @@ T {vn hold} 0 3200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CN0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 3370 0 0 {name=l79 lab=vn}
 C {devices/lab_pin.sym} 0 3430 0 0 {name=l80 lab=vssa}
-T {17 units match the total on vx} 60 3380 0 0 0.2 0.2 {}
+T {31 units with the part below match the total on vx} 60 3380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 140 3400 0 0 {name=CN1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 3370 0 0 {name=l81 lab=vn}
 C {devices/lab_pin.sym} 140 3430 0 0 {name=l82 lab=vssa}
@@ -340,3 +340,90 @@ C {sg13g2_pr/cap_cpara.sym} 700 4600 0 0 {name=CP42 model=cparasitic C=10f spice
 C {devices/lab_pin.sym} 700 4570 0 0 {name=l195 lab=vl}
 C {devices/lab_pin.sym} 700 4630 0 0 {name=l196 lab=vssa}
 T {120 um of topmetal1 joining the lsb units, trim and bridge} 760 4580 0 0 0.2 0.2 {}
+T {attenuation on vx} 0 4800 0 0 0.2 0.2 {}
+T {14 units halve the swing at vx, so vx stays above vssa at ff_hot with vcm near 0.29 V} 60 4980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5000 0 0 {name=CA0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4970 0 0 {name=l197 lab=vx}
+C {devices/lab_pin.sym} 0 5030 0 0 {name=l198 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 140 5000 0 0 {name=CA1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 4970 0 0 {name=l199 lab=vx}
+C {devices/lab_pin.sym} 140 5030 0 0 {name=l200 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 5000 0 0 {name=CA2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 4970 0 0 {name=l201 lab=vx}
+C {devices/lab_pin.sym} 280 5030 0 0 {name=l202 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 5000 0 0 {name=CA3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 4970 0 0 {name=l203 lab=vx}
+C {devices/lab_pin.sym} 420 5030 0 0 {name=l204 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 560 5000 0 0 {name=CA4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 4970 0 0 {name=l205 lab=vx}
+C {devices/lab_pin.sym} 560 5030 0 0 {name=l206 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 700 5000 0 0 {name=CA5 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 4970 0 0 {name=l207 lab=vx}
+C {devices/lab_pin.sym} 700 5030 0 0 {name=l208 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 5000 0 0 {name=CA6 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 4970 0 0 {name=l209 lab=vx}
+C {devices/lab_pin.sym} 840 5030 0 0 {name=l210 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 0 5200 0 0 {name=CA7 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 5170 0 0 {name=l211 lab=vx}
+C {devices/lab_pin.sym} 0 5230 0 0 {name=l212 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 140 5200 0 0 {name=CA8 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 5170 0 0 {name=l213 lab=vx}
+C {devices/lab_pin.sym} 140 5230 0 0 {name=l214 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 5200 0 0 {name=CA9 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 5170 0 0 {name=l215 lab=vx}
+C {devices/lab_pin.sym} 280 5230 0 0 {name=l216 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 5200 0 0 {name=CA10 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5170 0 0 {name=l217 lab=vx}
+C {devices/lab_pin.sym} 420 5230 0 0 {name=l218 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 560 5200 0 0 {name=CA11 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 5170 0 0 {name=l219 lab=vx}
+C {devices/lab_pin.sym} 560 5230 0 0 {name=l220 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 700 5200 0 0 {name=CA12 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 5170 0 0 {name=l221 lab=vx}
+C {devices/lab_pin.sym} 700 5230 0 0 {name=l222 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 5200 0 0 {name=CA13 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 5170 0 0 {name=l223 lab=vx}
+C {devices/lab_pin.sym} 840 5230 0 0 {name=l224 lab=vssa}
+T {vn hold, continued} 0 5400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5600 0 0 {name=CN17 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 5570 0 0 {name=l225 lab=vn}
+C {devices/lab_pin.sym} 0 5630 0 0 {name=l226 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 140 5600 0 0 {name=CN18 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 5570 0 0 {name=l227 lab=vn}
+C {devices/lab_pin.sym} 140 5630 0 0 {name=l228 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 5600 0 0 {name=CN19 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 5570 0 0 {name=l229 lab=vn}
+C {devices/lab_pin.sym} 280 5630 0 0 {name=l230 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 5600 0 0 {name=CN20 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5570 0 0 {name=l231 lab=vn}
+C {devices/lab_pin.sym} 420 5630 0 0 {name=l232 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 560 5600 0 0 {name=CN21 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 5570 0 0 {name=l233 lab=vn}
+C {devices/lab_pin.sym} 560 5630 0 0 {name=l234 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 700 5600 0 0 {name=CN22 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 5570 0 0 {name=l235 lab=vn}
+C {devices/lab_pin.sym} 700 5630 0 0 {name=l236 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 5600 0 0 {name=CN23 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 5570 0 0 {name=l237 lab=vn}
+C {devices/lab_pin.sym} 840 5630 0 0 {name=l238 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 0 5800 0 0 {name=CN24 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 5770 0 0 {name=l239 lab=vn}
+C {devices/lab_pin.sym} 0 5830 0 0 {name=l240 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 140 5800 0 0 {name=CN25 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 5770 0 0 {name=l241 lab=vn}
+C {devices/lab_pin.sym} 140 5830 0 0 {name=l242 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 5800 0 0 {name=CN26 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 5770 0 0 {name=l243 lab=vn}
+C {devices/lab_pin.sym} 280 5830 0 0 {name=l244 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 5800 0 0 {name=CN27 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5770 0 0 {name=l245 lab=vn}
+C {devices/lab_pin.sym} 420 5830 0 0 {name=l246 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 560 5800 0 0 {name=CN28 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 5770 0 0 {name=l247 lab=vn}
+C {devices/lab_pin.sym} 560 5830 0 0 {name=l248 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 700 5800 0 0 {name=CN29 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 5770 0 0 {name=l249 lab=vn}
+C {devices/lab_pin.sym} 700 5830 0 0 {name=l250 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 840 5800 0 0 {name=CN30 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 5770 0 0 {name=l251 lab=vn}
+C {devices/lab_pin.sym} 840 5830 0 0 {name=l252 lab=vssa}
