@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim test signoff clean
+.PHONY: all netlists cosim demo test leakage clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim
@@ -42,6 +42,15 @@ $(COSIM): rtl/sar_cosim.sv rtl/sar_logic.sv
 	cd $(@D) && ngspice -n -b -- vlnggen --top-module sar_cosim sar_cosim.v \
 		$(abspath rtl/sar_logic.sv) > vlnggen.log 2>&1
 	test -f $@
+
+# eight DC inputs through the whole converter at typical
+demo: all
+	signoff sim signoff/parsa.toml convert --corner tt
+	grep '^input' $(BUILD)/signoff/parsa.sim.convert/spec/convert/tt/run.log
+
+# power-down current of each leaf on its own supply, at ff_hot
+leakage: all
+	signoff sim signoff/parsa.toml leakage --corner ff_hot
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -14,6 +14,7 @@ parsa convert: eight DC inputs at code centres, trim code 4, one transient
 .param tconv=1u
 .param c0=2 c1=37 c2=96 c3=127 c4=166 c5=179 c6=213 c7=252
 .csparam vth={vdd/2}
+.csparam vrefv={vref}
 .csparam tload={tload}
 .csparam tconv={tconv}
 .csparam c0={c0}
@@ -95,7 +96,8 @@ repeat 8
   if error gt worst
     let worst = error
   end
-  echo "input at code $&wanted gave $&code"
+  let volts = (wanted + 0.5) * vrefv / 256
+  echo "input $&volts V, code $&code, ideal $&wanted"
   let index = index + 1
 end
 

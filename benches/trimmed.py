@@ -8,6 +8,7 @@ library keeps its state in statics.
 
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -60,6 +61,34 @@ def levels_sequence(env, code):
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
+WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
+
+
+def weights_sequence(env, codes):
+    """Bit weights of the DAC at the corner, MSB first, from the small-signal weight deck at each trim code."""
+    log = open(os.path.join(env["folder"], "weights.log"), "w")
+    session = Session(env["folder"], log)
+    body = open(os.path.join(ROOT, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
+    body = body.replace(".include spice/", f".include {ROOT}/spice/")
+    result = {}
+    for code in codes:
+        deck = "\n".join([
+            f"dac weights at trim {code}",
+            open(env["header"]).read().rstrip(),
+            f".include {env['netlist']}",
+            body.replace(".param trim=4", f".param trim={code}"),
+        ])
+        name = f"weights_{code}.sp"
+        with open(os.path.join(env["folder"], name), "w") as handle:
+            handle.write(deck)
+        lines = session.command_lines(f"source {name}")
+        figures = dict(re.findall(r"^(w_b\w+) = (\S+)$", "\n".join(line.replace("stdout ", "") for line in lines), re.M))
+        if any(name not in figures for name in WEIGHT_NAMES):
+            raise SimulationError(f"weight deck at trim {code} printed {sorted(figures)}")
+        result[code] = [float(figures[name]) for name in WEIGHT_NAMES]
+    return result
+
+
 def child(name, *arguments):
     """Run one sequence in its own process and return what it found."""
     started = time.process_time()
@@ -83,6 +112,8 @@ def main():
                 result = search_sequence(env)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
+            elif sys.argv[1] == "weights":
+                result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             else:
                 raise SystemExit(f"trimmed: unknown sequence {sys.argv[1]}")
         except (SimulationError, trim.SearchError, measure.MeasurementError) as error:
@@ -92,8 +123,14 @@ def main():
 
     search = child("search")
     levels = child("levels", search["trim"])
+    weights = child("weights", *sorted({search["trim"], MID_TRIM}))
+    trimmed = measure.rollover_error(weights[str(search["trim"])])
+    untrimmed = measure.rollover_error(weights[str(MID_TRIM)])
     print(f"trim_code = {search['trim']}")
     print(f"code_error_lsb = {levels['error']}")
+    print(f"rollover_error_lsb = {abs(trimmed)}")
+    print(f"rollover_untrimmed_lsb = {abs(untrimmed)}")
+    print(f"rollover_signed_lsb = {trimmed}")
     print(f"conversions = {search['conversions'] + levels['conversions']}")
 
 

@@ -93,13 +93,17 @@ class Session:
             raise SimulationError(f"'{text}': {fatal[0].strip()}")
         return self.lines[mark:]
 
-    def load(self, deck):
+    def command_lines(self, text):
+        """Run a command from the session's folder and return what it printed."""
         previous = os.getcwd()
         os.chdir(self.folder)
         try:
-            self.command(f"source {deck}")
+            return self.command(text)
         finally:
             os.chdir(previous)
+
+    def load(self, deck):
+        self.command_lines(f"source {deck}")
 
     def vector(self, name):
         pointer = self.library.ngGet_Vec_Info(name.encode())

@@ -1,0 +1,85 @@
+# PARSA
+
+PARSA is an 8-bit, 1 MS/s successive-approximation ADC hard macro for IHP SG13G2, made for a harvester-powered sensor node that sleeps between samples. It samples the input on the MSB half of a 4+4-bit split-capacitor array, resolves one bit per 16 MHz clock with a preamplified StrongARM comparator, and flags each code with ready. A 3-bit trim capacitor on the LSB side removes the bridge-ratio error at the LSB half's rollovers. In power-down every static current path is cut, and a valid code follows the release within 5 us.
+
+This is a first cut at transistor level: every analog leaf is a schematic, nothing is drawn yet, and the figures below are schematic figures.
+
+```
+            vref                                                     vdda vssa
+             |
+ vin --[sample_switch]-- vs --[bp_driver x5]-- bm3 bm2 bm1 bm0 bi    MSB half and input unit
+                               [bp_driver x4]-- bl3 bl2 bl1 bl0       LSB half, at vssa while sampling
+                                     |
+        +----------------------------+---------------------------------------+
+        | cap_array: MSB 8 4 2 1, input unit | bridge | LSB 8 4 2 1, trim     |
+        |            attenuation units on vx, vn hold capacitor               |
+        +-------|---------|------------------------|------------|------------+
+                vx        vn            top_reset (vx, vn to vcm,   trim_switch <- trim[2:0]
+                |         |             vx to vn, vl to vssa)
+   bias (beta multiplier, start-up, vcm driver) --> vbp, vcm
+                |         |
+              [preamp] --> [latch] --> comp --------------------------------+
+                                                                            v
+ clk, rst_n, pd --------------------------------------------------> sar_logic (SystemVerilog, d_cosim)
+                                              sample, top_rst, comp_clk, pd_a, dac[7:0], code[7:0], ready
+```
+
+## Results
+
+Schematic figures of the whole converter and its blocks in ngspice, each from the run named beside it (`signoff sim signoff/parsa.toml BENCH`, or the whole `signoff run signoff/parsa.toml`). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
+
+RESULTS_TABLE
+
+The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them.
+
+### Power-down current by leaf
+
+Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, schematic).
+
+LEAKAGE_TABLE
+
+### CPU time
+
+One ngspice thread, measured as user time of `signoff sim signoff/parsa.toml BENCH --corner tt` on the development machine.
+
+CPU_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | analog in | input, 0 to vref |
+| vref | analog in | 1.0 V reference |
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | logic supply, at vdda |
+| clk | in | 16 MHz conversion clock, may stop while pd is high |
+| rst_n | in | asynchronous reset, low active |
+| pd | in | power-down, asynchronous entry, synchronised release |
+| trim[2:0] | in | static bridge trim code |
+| code[7:0] | out | last code |
+| ready | out | high from the first valid code after a release until pd |
+
+A conversion takes 16 clock cycles. After a release of pd or rst_n the logic waits two cycles for synchronisation and 40 cycles for the bias, vcm and the plates to settle, so ready rises 3.53 us after the release.
+
+## Set-up and use
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+```
+make demo     # builds the netlists and the logic, converts eight DC inputs at typical
+make test     # pytest, then signoff run on every configuration in signoff/
+```
+
+`make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, and the MOS symbols that carry junction areas |
+| spice/ | the hierarchy above the leaves: dac, comparator, parsa_analog, parsa |
+| rtl/ | sar_logic.sv and its d_cosim wrapper |
+| benches/ | ngspice decks and the trimmed command bench |
+| parsa/ | trim search, measurements and the ngspice session used by the trimmed bench |
+| signoff/ | parsa.toml, the locked limits and the pending list |
+| doc/ | design review table and design notes |
