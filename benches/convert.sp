@@ -12,7 +12,8 @@ parsa convert: eight DC inputs at code centres, trim code 4, one transient
 * for the first conversion plus the phase to the next rising edge
 .param tload=3.75u
 .param tconv=1u
-.param c0=2 c1=37 c2=96 c3=127 c4=166 c5=179 c6=213 c7=252
+* alternate ends of the range, so every conversion follows a large step
+.param c0=2 c1=252 c2=37 c3=213 c4=96 c5=179 c6=127 c7=166
 .csparam vth={vdd/2}
 .csparam vrefv={vref}
 .csparam tload={tload}
@@ -91,6 +92,7 @@ repeat 8
   if code lt 0
     let missing = missing + 1
   end
+  let code = floor(code + 0.5)
   let wanted = expected[index]
   let error = abs(code - wanted)
   if error gt worst
