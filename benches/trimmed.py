@@ -44,9 +44,10 @@ def search_sequence(env):
     vref = env["vref"]
     header = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP)
     deck = bench.converter_deck(ROOT, header, env["netlist"], vref, 15.5 * vref / 256, MID_TRIM)
-    converter = bench.Converter(session, deck, "search.sp", TRIM_VDD, 15.5 * vref / 256, MID_TRIM)
+    converter = bench.Converter(session, deck, "search.sp", TRIM_VDD, vref, 15.5 * vref / 256, MID_TRIM)
     result = trim.search(lambda level, code: converter.convert(level * vref / 256, code))
-    return {"trim": result.trim, "widths": result.widths, "conversions": converter.conversions}
+    return {"trim": result.trim, "widths": result.widths, "conversions": converter.conversions,
+            "record": converter.record}
 
 
 def levels_sequence(env, code):
@@ -56,7 +57,7 @@ def levels_sequence(env, code):
     header = open(env["header"]).read()
     first = bench.LEVELS_LSB[0] * vref / 256
     deck = bench.converter_deck(ROOT, header, env["netlist"], vref, first, code)
-    converter = bench.Converter(session, deck, "levels.sp", env["vdd"], first, code)
+    converter = bench.Converter(session, deck, "levels.sp", env["vdd"], vref, first, code)
     error, record = bench.levels_error(converter, code, vref)
     return {"error": error, "record": record, "conversions": converter.conversions}
 

@@ -9,6 +9,7 @@ from parsa.ngspice import Session, SimulationError
 CLOCK_PERIOD = 62.5e-9
 CONVERSION = 16 * CLOCK_PERIOD
 SETTLED = 20e-9          # after a code load, past the bridges' delay and edges
+TRIM_CHANGE = 150e-9     # after a code load, inside the next top_rst pulse (62.5 to 437.5 ns)
 WAKE_EXPECTED = 4.0e-6   # reset release at 0.2 us, synchroniser, 40 wake cycles, one conversion
 WAKE_LIMIT = 8e-6
 HIERARCHY = ("spice/dac.spice", "spice/comparator.spice", "spice/parsa_analog.spice", "spice/parsa.spice")
@@ -67,10 +68,12 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
 class Converter:
     """One transient of the whole converter. Each call to convert() is exactly one conversion."""
 
-    def __init__(self, session, deck_text, name, vdd, vin, trim):
+    def __init__(self, session, deck_text, name, vdd, vref, vin, trim):
         self.session = session
+        self.vref = vref
         self.vdd = vdd
         self.conversions = 0
+        self.record = []
         path = os.path.join(session.folder, name)
         with open(path, "w") as handle:
             handle.write(deck_text)
@@ -98,22 +101,26 @@ class Converter:
             raise SimulationError(f"code bits between levels: {bits}")
         return sum(1 << (7 - index) for index, bit in enumerate(bits) if bit > 0.5 * self.vdd)
 
-    def set(self, vin, trim):
+    def convert(self, vin, trim):
+        """Code for a DC input vin (volts) at a trim code: set both, then run one whole conversion.
+
+        vin moves just after the last code load. Trim moves later, while top_rst holds vl at vssa,
+        because an off trim capacitor keeps the charge that its floating plate had when it opened.
+        """
         if vin != self.vin:
             self.session.command(f"alter vin dc={vin:.9g}")
             self.vin = vin
         if trim != self.trim:
+            self.session.advance(self.next_read - CONVERSION - SETTLED + TRIM_CHANGE)
             for index in (2, 1, 0):
                 self.session.command(f"alter vtrim{index} dc={((trim >> index) & 1) * self.vdd:.6g}")
             self.trim = trim
-
-    def convert(self, vin, trim):
-        """Code for a DC input vin (volts) at a trim code: set both, then run one whole conversion."""
-        self.set(vin, trim)
         self.session.advance(self.next_read)
         self.next_read += CONVERSION
         self.conversions += 1
-        return self.code()
+        code = self.code()
+        self.record.append((round(vin * 256 / self.vref, 6), trim, code))
+        return code
 
 
 LEVELS_LSB = [2.5, 252.5] + [16 * m + delta for m in (1, 3, 5, 8, 11, 13, 15) for delta in (-0.25, 0.25)]

@@ -1,0 +1,76 @@
+from pathlib import Path
+
+import pytest
+
+from parsa import bench
+from parsa.ngspice import SimulationError
+
+HEADER = """* tt
+.lib models.lib mos_tt
+.temp -40
+.param vdd=1.08
+.param vref=1.0
+"""
+
+
+class FakeSession:
+    def __init__(self, levels):
+        self.levels = levels
+
+    def vector(self, name):
+        return self.levels[name]
+
+
+def converter_with(bits, vdd=1.2):
+    converter = bench.Converter.__new__(bench.Converter)
+    converter.session = FakeSession({f"v(code{7 - index})": level for index, level in enumerate(bits)})
+    converter.vdd = vdd
+    return converter
+
+
+def test_header_moves_supply_and_temperature_only(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    text = bench.header_at(path, vdd=1.2, temp=27)
+    assert ".param vdd=1.2\n" in text and ".temp 27\n" in text
+    assert ".param vref=1.0" in text and "mos_tt" in text
+    assert ".param vdd=1.08" not in text and ".temp -40" not in text
+
+
+def test_header_without_its_lines_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".lib models.lib mos_tt\n")
+    with pytest.raises(SimulationError):
+        bench.header_at(path, vdd=1.2)
+    with pytest.raises(SimulationError):
+        bench.header_at(path, temp=27)
+
+
+@pytest.mark.parametrize("trim, levels", [(4, ("{1*vdd}", "{0*vdd}", "{0*vdd}")), (3, ("{0*vdd}", "{1*vdd}", "{1*vdd}"))])
+def test_deck_sets_trim_pins_msb_first(tmp_path, trim, levels):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = bench.converter_deck(str(Path(__file__).parents[1]), HEADER, netlist, 1.0, 0.5, trim)
+    for index, level in zip((2, 1, 0), levels):
+        assert f"vtrim{index} trim{index} 0 dc {level}" in deck
+    assert "$ROOT" not in deck
+    assert "vin vin_source 0 dc 0.5" in deck
+
+
+def test_code_reads_msb_first():
+    high, low = 1.2, 0.0
+    assert converter_with([high, low, low, low, low, low, low, high]).code() == 129
+    assert converter_with([low, low, low, low, low, low, high, low]).code() == 2
+    assert converter_with([high] * 8).code() == 255
+
+
+def test_code_between_levels_fails():
+    with pytest.raises(SimulationError):
+        converter_with([1.2, 0.6, 0, 0, 0, 0, 0, 0]).code()
+
+
+def test_levels_cover_both_ends_and_every_side_of_seven_rollovers():
+    assert len(bench.LEVELS_LSB) == 16
+    assert bench.LEVELS_LSB[:2] == [2.5, 252.5]
+    for m in (1, 3, 5, 8, 11, 13, 15):
+        assert 16 * m - 0.25 in bench.LEVELS_LSB and 16 * m + 0.25 in bench.LEVELS_LSB

@@ -36,13 +36,34 @@ The rows of the specification that are not met yet, and the parts not built yet,
 
 Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, schematic).
 
-LEAKAGE_TABLE
+| Leaf | Current (nA) |
+|---|---|
+| latch and its clock buffer | 16.8 |
+| nine bp_driver | 10.7 (1.19 for one) |
+| bias and vcm driver | 6.1 |
+| preamp | 2.9 |
+| top_reset | 2.4 |
+| sample_switch | 0.5 |
+| vref | 0.0 |
+| sum | 39.4 |
+
+The whole converter draws 39.5 nA from vdda and vref in power-down at ff_hot (`sleep`, schematic), against the specification's limit of 200 nA.
 
 ### CPU time
 
 One ngspice thread, measured as user time of `signoff sim signoff/parsa.toml BENCH --corner tt` on the development machine.
 
-CPU_TABLE
+| Run | Simulated time | CPU time (s) |
+|---|---|---|
+| convert, 8 conversions | 10.8 us | 92 |
+| wakeup, 2 power-downs | 19.5 us | 88 |
+| power, 4 conversions | 7.8 us | 55 |
+| sleep (ff_hot) | 7.8 us | 33 |
+| bias, 2 start-ups | 6 us | 9 |
+| offset, one seed | 10 decisions | 11 |
+| trimmed, 72 conversions and 2 wake-ups | about 80 us | 791 |
+
+The whole converter costs about 7 s of CPU a simulated microsecond at tt, so about 7 s a conversion (`power`: 55 s for 7.8 us, `convert`: 92 s for 10.8 us). A whole `signoff run signoff/parsa.toml` took 13 min 52 s on 8 cores, led by trimmed at its three corners in parallel.
 
 ## Pins
 

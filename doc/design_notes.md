@@ -1,10 +1,46 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix now in the design.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures are schematic.
+
+## Whole converter
+
+**Codes lost at ff_hot for high inputs.** With vin near full scale, the MSB trial took vx to about -0.15 V at ff_hot, where vcm sits at 0.29 V. The off vx reset switch and the equaliser, whose gates sit at vssa, then conducted (48 nA for a 1/0.13 um device at -0.15 V, against 0.7 nA at 0 V), and vn fell by 7 mV within a bit cycle. The codes for 213.5 and 252.5 LSB came out as 212 and 245. Fourteen attenuation units on vx, and fourteen more on vn to keep the two matched, halve the swing at vx. vx now stays above -0.002 V in every conversion at ff_hot, and the eight inputs convert exactly at all three corners.
+
+**Full-scale step not settled at ss_cold.** After a conversion near zero, an input near full scale kicked vx up to 0.91 V when sample rose. The vx reset, a 1 um NMOS whose source sat at vcm (0.45 V) with 0.63 V of gate drive, discharged it with a time constant of about 150 ns, so vx was still 31 mV above vn at the sampling instant and 252.5 LSB converted as 235. The attenuation units had doubled vx's capacitance, which made this worse. The vx and vn resets are now complementary (2 um NMOS and 2 um PMOS each, identical) and the equaliser is 1 um. The convert bench alternates the ends of the range, so every conversion follows a large step.
+
+**Bottom plates pulled through vssa on the MSB trial.** The MSB trial was set on the same clock edge that ends sampling. The driver's vssa path was faster than its dac path, so the MSB plate dipped towards vssa before it reached vref and took vx down to -0.43 V for a moment. The logic now sets the MSB trial half a cycle earlier, while sample still holds the plates at vs.
+
+**vx followed the plates below vssa between conversions.** The plates returned to vssa at the end of cycle 15, while the top plates still floated, and vx went about 1 V below vcm. The plates now return in cycle 0, once top_rst holds vx, vn and vl. The LSB plates' fast fall still pulls vl to about -0.55 V for a few nanoseconds through its 0.5 um reset switch. That dip is listed as open.
+
+**Simulation time.** The first bottom-plate driver used a 40-device feedback interlock. Nine of them made up 78% of the converter's devices, and a microsecond of the converter took 12.4 s of CPU at tt. The driver now orders its switches with a three-inverter chain on sample and with skewed inverters on dac (16 devices), which is 3.4 times faster at the dac level. Note that after the sampling instant the top-plate charge is fixed, so a brief overlap among the bottom-plate switches changes no code.
+
+**Time step limited by the deck.** `tran 0.1n` let ngspice take no step longer than 0.1 ns (22,700 points and 111 s for a microsecond that switched nothing). The decks give a 5 ns maximum step.
+
+**Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. A rerun of trim code 3 alone with inputs from both sides gave the same transitions, so no conversion history is involved. The transitions read from conversions thus depart from the static weights by up to 0.1 LSB each, and the search picks trim code 2 at ss, whose weight-based step is 0.19 LSB short of 1 LSB. The cause is not found yet. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
+
+## Array and switches
+
+**Wrong bit weights from raw toggles.** Toggling each bit from a fixed base read w_bm2 as 64.165 LSB and a false -0.44 LSB rollover error, because vx's capacitance (preamplifier gate, junctions) is nonlinear. Reading vx before the top plates opened also left out the reset injection. The weight bench now nulls each bit against a sampled input equal to its ideal weight, so every weight is read near vcm after the plates open.
+
+**Driver leakage.** The first driver leaked 5.6 nA at ff_hot against its 4.4 nA share. Minimum-width sg13_lv NMOS leak as much at 0.15 um as at 0.3 um, and a 0.13 um PMOS stack leaked 0.8 nA. Thick-oxide NMOS where a node sits high in power-down, and long PMOS where it sits low, brought the present driver to 1.2 nA.
+
+**Break-before-make by equal inverters.** Equal dac inverters closed the vssa switch and opened the vref switch at the same instant. Skewed sizes now give a gap of at least 0.18 ns at every corner.
+
+## Comparator and bias
+
+**Slow decision at ss_cold.** The StrongARM input pair at L = 0.2 um met the preamplifier's low output common mode with a high threshold, and a 1 mV decision took 23 ns. Inputs of 4/0.5 um and longer preamplifier loads bring it to 3.1 ns.
+
+**Metastable output latch at power-up.** The NAND set-reset latch settled between states at the operating point and drew 13 to 46 uA in power-down. An idle detector now clears comp when both preamplifier outputs sit at vssa.
+
+**Decisions that repeated the last one.** At ff_hot the NAND gates loaded the StrongARM outputs with a capacitance that depended on the stored state, so 1 to 3 mV inputs were decided wrongly. Buffer inverters and a NOR latch fixed it. A spike coupled from the NOR gate into the idle node is taken through two inverters.
+
+**Start-up detector current.** A start-up detector with a pull-up that stayed on drew 150 nA, 15% of the reference. The detector now latches and turns its pull-up off once the loop runs.
+
+**Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
 ## Logic and co-simulation
 
-**Co-simulation library named after nothing.** ngspice's vlnggen names the library after the first argument that ends in `.v`. With only `.sv` sources it wrote a hidden `.so` and still exited with status 0. The Makefile now links the wrapper in as `sar_cosim.v`, removes the old library first and checks that the new one exists.
+**Co-simulation library named after nothing.** ngspice's vlnggen names the library after the first argument that ends in `.v`. With only `.sv` sources it wrote a hidden `.so` and still exited with status 0. The Makefile links the wrapper in as `sar_cosim.v`, removes the old library first and checks that the new one exists.
 
 **Comparisons read as redirection.** In an ngspice control block, `>` in a `let` line is taken as output redirection. It wrote stray files into the run folder and voided a pulse count. Control blocks use `gt` and `lt`.
 
