@@ -6,7 +6,7 @@ specification and the plan, and who worked by reading and hand calculation.
 A second reading of the plan added the power-down case below the first nine.
 Each row gives the failing case, its severity, the fix now in the design and
 the run that covers it. Figures are schematic and come from the runs named,
-all made with ``signoff sim signoff/parsa.toml BENCH`` on this tree.
+made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -46,15 +46,15 @@ all made with ``signoff sim signoff/parsa.toml BENCH`` on this tree.
      - vn's hold capacitance equals vx's total, the resets are identical and
        an equaliser shorts vx to vn during reset.
      - ``offset`` with the bias, top_reset, cap_array and the comparator, one
-       seed a run. 30 seeds at tt give a sigma of 2.05 mV and a nominal
-       offset of -0.05 mV.
+       seed a run. 30 seeds at tt give a sigma of 1.86 mV, and the nominal
+       offset at tt is -0.14 mV.
    * - 4
      - The preamplifier's tail, mirrored from a weak-inversion reference,
        leaked 210 nA in power-down at ff_hot.
      - critical
      - Every static path has a series cut device and the preamplifier has a
        pd port.
-     - ``sleep`` at ff_hot: 38.1 nA. ``leakage`` tallies each leaf on its own
+     - ``sleep`` at ff_hot: 39.5 nA. ``leakage`` tallies each leaf on its own
        supply (README).
    * - 5
      - The sampling path's weakest input at ss_cold is near 0.6 to 0.7 V, not
@@ -85,7 +85,7 @@ all made with ``signoff sim signoff/parsa.toml BENCH`` on this tree.
      - minor
      - The bridge is sized for nominal between codes 3 and 4.
      - ``dac_weights`` puts a 1 LSB step at trim code 3.6 at tt. ``trimmed``
-       prints trim_code.
+       picks codes 4, 2 and 3 at tt, ss_cold and ff_hot.
    * - 9
      - The power and wake budgets did not add up.
      - minor

@@ -26,9 +26,28 @@ This is a first cut at transistor level: every analog leaf is a schematic, nothi
 
 ## Results
 
-Schematic figures of the whole converter and its blocks in ngspice, each from the run named beside it (`signoff sim signoff/parsa.toml BENCH`, or the whole `signoff run signoff/parsa.toml`). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone CI run of `signoff run signoff/parsa.toml` on this tree (16 min on 8 cores), and every one is schematic: no block is drawn yet.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Code error, eight DC inputs at trim code 4 (convert) | at most 1 LSB | 0 | 0 | 0 |
+| Code error after trim, 16 DC inputs (trimmed) | at most 1 LSB | 0 | 0 | 0 |
+| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.048 | 0.193 | 0.046 |
+| Rollover step at trim code 4, reported (trimmed) | none | 0.048 | 0.043 | 0.087 |
+| Trim code chosen (trimmed) | | 4 | 2 | 3 |
+| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.86 | | |
+| Wake-up to the first valid code (wakeup) | at most 5 us | 3.53 | 3.53 | 3.53 |
+| Power-down current (sleep) | at most 200 nA | | | 39.5 |
+| Active power at 1 MS/s (power) | at most 100 uW | 23.5 | | |
+| Reference start-up (bias) | at most 2 us | 0.13 | 0.14 | 0.12 |
+| DNL after trim, 40 draws (model) | at most 0.5 LSB | not built | | |
+| SNDR near Nyquist, stretch (model) | at least 47 dB | not built | | |
+| Model against transistors (trimmed) | at most 1 LSB | not built | | |
+| Logic bench, reset test, routed slack and violations | | not built | | |
+
+In the same runs vx stays between -0.002 V and 0.696 V and vl between -0.020 V and 0.916 V while the top plates float (convert). The nominal comparator offset at tt is -0.14 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 0`).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them.
 
@@ -61,9 +80,9 @@ One ngspice thread, measured as user time of `signoff sim signoff/parsa.toml BEN
 | sleep (ff_hot) | 7.8 us | 33 |
 | bias, 2 start-ups | 6 us | 9 |
 | offset, one seed | 10 decisions | 11 |
-| trimmed, 72 conversions and 2 wake-ups | about 80 us | 791 |
+| trimmed, 72 conversions, 2 wake-ups and the weight runs | about 80 us | 791 |
 
-The whole converter costs about 7 s of CPU a simulated microsecond at tt, so about 7 s a conversion (`power`: 55 s for 7.8 us, `convert`: 92 s for 10.8 us). A whole `signoff run signoff/parsa.toml` took 13 min 52 s on 8 cores, led by trimmed at its three corners in parallel.
+The whole converter costs about 7 s of CPU a simulated microsecond at tt, so about 7 s a conversion (`power`: 55 s for 7.8 us, `convert`: 92 s for 10.8 us). The clean-clone CI run took 16 min on 8 cores, led by trimmed at its three corners in parallel.
 
 ## Pins
 
