@@ -105,20 +105,18 @@ class Session:
     def load(self, deck):
         self.command_lines(f"source {deck}")
 
-    def vector(self, name):
+    def _info(self, name):
         pointer = self.library.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            raise SimulationError(f"no vector {name}")
-        info = pointer.contents
-        if not info.real or info.length < 1:
-            raise SimulationError(f"vector {name} is empty")
+        if not pointer or not pointer.contents.real or pointer.contents.length < 1:
+            raise SimulationError(f"no vector {name}, or it is empty")
+        return pointer.contents
+
+    def vector(self, name):
+        info = self._info(name)
         return info.real[info.length - 1]
 
     def vectors(self, name):
-        pointer = self.library.ngGet_Vec_Info(name.encode())
-        if not pointer or not pointer.contents.real:
-            raise SimulationError(f"no vector {name}")
-        info = pointer.contents
+        info = self._info(name)
         return [info.real[index] for index in range(info.length)]
 
     def time(self):
