@@ -46,8 +46,8 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
      - vn's hold capacitance equals vx's total, the resets are identical and
        an equaliser shorts vx to vn during reset.
      - ``offset`` with the bias, top_reset, cap_array and the comparator, one
-       seed a run. 30 seeds at tt give a sigma of 1.86 mV, and the nominal
-       offset at tt is -0.14 mV.
+       seed a run. 30 seeds at tt give a sigma of 1.86 mV and a mean of
+       +0.007 mV, and the offset without mismatch is -0.14 mV.
    * - 4
      - The preamplifier's tail, mirrored from a weak-inversion reference,
        leaked 210 nA in power-down at ff_hot.

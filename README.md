@@ -47,11 +47,22 @@ Every figure below comes from the clean-clone CI run of `signoff run signoff/par
 | Model against transistors (trimmed) | at most 1 LSB | not built | | |
 | Logic bench, reset test, routed slack and violations | | not built | | |
 
-In the same runs vx stays between -0.002 V and 0.696 V and vl between -0.020 V and 0.916 V while the top plates float (convert). The nominal comparator offset at tt is -0.14 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 0`).
+In the same runs vx stays between -0.002 V and 0.696 V and vl between -0.020 V and 0.916 V while the top plates float (convert). The 30 offset seeds at tt have a mean of +0.007 mV (read from the same run's logs), and the offset without mismatch is -0.14 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 0`).
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them.
 
-### Power-down current by leaf
+## Set-up and use
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+```
+make demo     # builds the netlists and the logic, converts eight DC inputs at typical
+make test     # pytest, then signoff run on every configuration in signoff/
+```
+
+`make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
+
+## Power-down current by leaf
 
 Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, schematic).
 
@@ -68,7 +79,7 @@ Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, s
 
 The whole converter draws 39.5 nA from vdda and vref in power-down at ff_hot (`sleep`, schematic), against the specification's limit of 200 nA.
 
-### CPU time
+## CPU time
 
 One ngspice thread, measured as user time of `signoff sim signoff/parsa.toml BENCH --corner tt` on the development machine.
 
@@ -100,17 +111,6 @@ The whole converter costs about 7 s of CPU a simulated microsecond at tt, so abo
 | ready | out | high from the first valid code after a release until pd |
 
 A conversion takes 16 clock cycles. After a release of pd or rst_n the logic waits two cycles for synchronisation and 40 cycles for the bias, vcm and the plates to settle, so ready rises 3.53 us after the release.
-
-## Set-up and use
-
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
-
-```
-make demo     # builds the netlists and the logic, converts eight DC inputs at typical
-make test     # pytest, then signoff run on every configuration in signoff/
-```
-
-`make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
 
 ## Layout of the sources
 
