@@ -11,7 +11,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -38,27 +37,26 @@ def environment():
         raise SystemExit(f"trimmed: signoff environment incomplete: {error}")
 
 
+def converter_at(env, name, header_text, vdd, vin, code):
+    """A whole-converter transient in a session of its own, stopped after its first code."""
+    session = Session(env["folder"], open(os.path.join(env["folder"], f"{name}.log"), "w"))
+    deck = bench.converter_deck(ROOT, header_text, env["netlist"], env["vref"], vin, code)
+    return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
+
+
 def search_sequence(env):
-    log = open(os.path.join(env["folder"], "search.log"), "w")
-    session = Session(env["folder"], log)
     vref = env["vref"]
     header = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP)
-    deck = bench.converter_deck(ROOT, header, env["netlist"], vref, 15.5 * vref / 256, MID_TRIM)
-    converter = bench.Converter(session, deck, "search.sp", TRIM_VDD, vref, 15.5 * vref / 256, MID_TRIM)
+    converter = converter_at(env, "search", header, TRIM_VDD, 15.5 * vref / 256, MID_TRIM)
     result = trim.search(lambda level, code: converter.convert(level * vref / 256, code))
     return {"trim": result.trim, "widths": result.widths, "conversions": converter.conversions,
             "record": converter.record}
 
 
 def levels_sequence(env, code):
-    log = open(os.path.join(env["folder"], "levels.log"), "w")
-    session = Session(env["folder"], log)
-    vref = env["vref"]
-    header = open(env["header"]).read()
-    first = bench.LEVELS_LSB[0] * vref / 256
-    deck = bench.converter_deck(ROOT, header, env["netlist"], vref, first, code)
-    converter = bench.Converter(session, deck, "levels.sp", env["vdd"], vref, first, code)
-    error, record = bench.levels_error(converter, code, vref)
+    first = bench.LEVELS_LSB[0] * env["vref"] / 256
+    converter = converter_at(env, "levels", bench.header_at(env["header"]), env["vdd"], first, code)
+    error, record = bench.levels_error(converter, code, env["vref"])
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
@@ -71,28 +69,31 @@ def weights_sequence(env, codes):
     session = Session(env["folder"], log)
     body = open(os.path.join(ROOT, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
     body = body.replace(".include spice/", f".include {ROOT}/spice/")
+    if body.count(".param trim=4") != 1:
+        raise SimulationError("the weight deck has no single '.param trim=4' line to set")
+    header = bench.header_at(env["header"]).rstrip()
     result = {}
     for code in codes:
         deck = "\n".join([
             f"dac weights at trim {code}",
-            open(env["header"]).read().rstrip(),
+            header,
             f".include {env['netlist']}",
             body.replace(".param trim=4", f".param trim={code}"),
         ])
-        name = f"weights_{code}.sp"
-        with open(os.path.join(env["folder"], name), "w") as handle:
+        deck_name = f"weights_{code}.sp"
+        with open(os.path.join(env["folder"], deck_name), "w") as handle:
             handle.write(deck)
-        lines = session.command_lines(f"source {name}")
-        figures = dict(re.findall(r"^(w_b\w+) = (\S+)$", "\n".join(line.replace("stdout ", "") for line in lines), re.M))
-        if any(name not in figures for name in WEIGHT_NAMES):
+        lines = session.command_lines(f"source {deck_name}")
+        printed = "\n".join(line.replace("stdout ", "") for line in lines)
+        figures = dict(re.findall(r"^(w_b\w+) = (\S+)$", printed, re.M))
+        if any(weight not in figures for weight in WEIGHT_NAMES):
             raise SimulationError(f"weight deck at trim {code} printed {sorted(figures)}")
-        result[code] = [float(figures[name]) for name in WEIGHT_NAMES]
+        result[code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
     return result
 
 
 def child(name, *arguments):
     """Run one sequence in its own process and return what it found."""
-    started = time.process_time()
     process = subprocess.run(
         [sys.executable, os.path.abspath(__file__), name, *map(str, arguments)],
         capture_output=True, text=True,
