@@ -3,7 +3,11 @@
 
 The search runs at the corner's process with 1.2 V and 27 C, because trim is chosen there once and
 then held. Each sequence is one transient in a process of its own, since the logic's co-simulation
-library keeps its state in statics.
+library keeps its state in statics, and the sequences after the search run side by side.
+
+The rollover figure is the worst step from the DAC's bit weights, widened by the largest departure
+of codes 15 and 47 read from conversions. Those two codes follow residues of opposite sign, so any
+memory of the last decision in the comparator moves them apart.
 """
 
 import json
@@ -60,6 +64,16 @@ def levels_sequence(env, code):
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
+def rollover_sequence(env, code, rollover):
+    """Width of the code below one rollover, read from conversions at the corner."""
+    vref = env["vref"]
+    name = f"rollover_{rollover}"
+    converter = converter_at(env, name, bench.header_at(env["header"]), env["vdd"], (rollover - 0.5) * vref / 256, code)
+    width, _ = trim.rollover_width(lambda level, trim_code: converter.convert(level * vref / 256, trim_code),
+                                   code, rollover=rollover)
+    return {"code": rollover - 1, "width": width, "conversions": converter.conversions, "record": converter.record}
+
+
 WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
 
 
@@ -72,7 +86,7 @@ def weights_sequence(env, codes):
     if body.count(".param trim=4") != 1:
         raise SimulationError("the weight deck has no single '.param trim=4' line to set")
     header = bench.header_at(env["header"]).rstrip()
-    result = {}
+    result = {"weights": {}, "lsb_vx_mv": {}}
     for code in codes:
         deck = "\n".join([
             f"dac weights at trim {code}",
@@ -85,25 +99,32 @@ def weights_sequence(env, codes):
             handle.write(deck)
         lines = session.command_lines(f"source {deck_name}")
         printed = "\n".join(line.replace("stdout ", "") for line in lines)
-        figures = dict(re.findall(r"^(w_b\w+) = (\S+)$", printed, re.M))
-        if any(weight not in figures for weight in WEIGHT_NAMES):
+        figures = dict(re.findall(r"^(w_b\w+|lsb_vx_mv) = (\S+)$", printed, re.M))
+        if any(name not in figures for name in WEIGHT_NAMES + ("lsb_vx_mv",)):
             raise SimulationError(f"weight deck at trim {code} printed {sorted(figures)}")
-        result[code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
+        result["weights"][code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
+        result["lsb_vx_mv"][code] = float(figures["lsb_vx_mv"])
     return result
 
 
-def child(name, *arguments):
-    """Run one sequence in its own process and return what it found."""
-    process = subprocess.run(
-        [sys.executable, os.path.abspath(__file__), name, *map(str, arguments)],
-        capture_output=True, text=True,
-    )
-    sys.stderr.write(process.stderr)
-    if process.returncode != 0:
-        raise SystemExit(f"trimmed: the {name} sequence failed (exit {process.returncode})")
-    result = json.loads(process.stdout.strip().splitlines()[-1])
-    print(f"{name} sequence: {result}")
-    return result
+def children(*sequences):
+    """Run sequences, each in its own process and all at once, and return what each found."""
+    processes = [
+        subprocess.Popen([sys.executable, os.path.abspath(__file__), *map(str, sequence)],
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        for sequence in sequences
+    ]
+    outputs = [process.communicate() for process in processes]
+    results = []
+    for sequence, process, (stdout, stderr) in zip(sequences, processes, outputs):
+        sys.stderr.write(stderr)
+        name = " ".join(map(str, sequence))
+        if process.returncode != 0:
+            raise SystemExit(f"trimmed: the {name} sequence failed (exit {process.returncode})")
+        result = json.loads(stdout.strip().splitlines()[-1])
+        print(f"{name} sequence: {result}")
+        results.append(result)
+    return results
 
 
 def main():
@@ -114,6 +135,8 @@ def main():
                 result = search_sequence(env)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
+            elif sys.argv[1] == "rollover":
+                result = rollover_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             else:
@@ -123,17 +146,25 @@ def main():
         print(json.dumps(result))
         return
 
-    search = child("search")
-    levels = child("levels", search["trim"])
-    weights = child("weights", *sorted({search["trim"], MID_TRIM}))
-    trimmed = measure.rollover_error(weights[str(search["trim"])])
-    untrimmed = measure.rollover_error(weights[str(MID_TRIM)])
-    print(f"trim_code = {search['trim']}")
+    (search,) = children(["search"])
+    code = search["trim"]
+    levels, first, third, weights = children(
+        ["levels", code], ["rollover", code, 16], ["rollover", code, 48],
+        ["weights", *sorted({code, MID_TRIM})])
+    widths = {first["code"]: first["width"], third["code"]: third["width"]}
+    trimmed = weights["weights"][str(code)]
+    departures = measure.rollover_departures(trimmed, widths)
+    print(f"trim_code = {code}")
     print(f"code_error_lsb = {levels['error']}")
-    print(f"rollover_error_lsb = {abs(trimmed)}")
-    print(f"rollover_untrimmed_lsb = {abs(untrimmed)}")
-    print(f"rollover_signed_lsb = {trimmed}")
-    print(f"conversions = {search['conversions'] + levels['conversions']}")
+    print(f"rollover_error_lsb = {measure.converter_rollover_error(trimmed, widths)}")
+    print(f"rollover_static_lsb = {measure.rollover_error(trimmed)}")
+    for width_code in sorted(departures):
+        print(f"departure_{width_code}_lsb = {departures[width_code]}")
+    untrimmed = weights["weights"][str(MID_TRIM)]
+    print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
+    print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
+    conversions = search["conversions"] + levels["conversions"] + first["conversions"] + third["conversions"]
+    print(f"conversions = {conversions}")
 
 
 if __name__ == "__main__":

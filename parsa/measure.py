@@ -64,6 +64,37 @@ def rollover_error(weights):
     return worst - 1.0
 
 
+def rollover_departures(weights, widths):
+    """Width read from conversions less the width from bit weights, for each code 16m - 1 given.
+
+    widths maps a code below a rollover to its width in LSB. A comparator that remembers its last
+    decision moves these codes in opposite directions, which static weights cannot show.
+    """
+    steps = rollover_steps(weights)
+    widths = dict(widths)
+    if not widths:
+        raise MeasurementError("no widths read from conversions")
+    departures = {}
+    for code, width in widths.items():
+        if isinstance(code, bool) or not isinstance(code, int) or code % 16 != 15 or code == CODES - 1:
+            raise MeasurementError(f"code {code!r} lies below no rollover")
+        width = float(width)
+        if not math.isfinite(width) or width <= 0:
+            raise MeasurementError(f"width {width} of code {code} is not a width")
+        departures[code] = width - steps[code // 16]
+    return departures
+
+
+def converter_rollover_error(weights, widths):
+    """Worst rollover step's distance from 1 LSB, for the converter's own transitions.
+
+    The worst static step, from bit weights, is widened by the largest departure of the widths
+    read from conversions, since only a few rollovers are read that way.
+    """
+    departures = rollover_departures(weights, widths)
+    return abs(rollover_error(weights)) + max(abs(value) for value in departures.values())
+
+
 def dnl_from_transitions(transitions):
     """DNL in LSB of codes 1..254 from the 255 transition levels (code c reached at transitions[c - 1])."""
     transitions = [float(level) for level in transitions]

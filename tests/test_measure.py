@@ -112,3 +112,24 @@ def test_worst_keeps_sign_in_both_orders():
     assert measure.worst([0.4, -0.2]) == 0.4
     with pytest.raises(measure.MeasurementError):
         measure.worst([])
+
+
+def test_departures_are_conversion_width_less_weight_width():
+    weights = bridged(0.1)
+    departures = measure.rollover_departures(weights, {15: 1.3, 47: 0.95})
+    assert departures[15] == pytest.approx(0.2, abs=1e-12)
+    assert departures[47] == pytest.approx(-0.15, abs=1e-12)
+
+
+def test_converter_rollover_error_adds_the_largest_departure_in_either_order():
+    weights = bridged(-0.1)
+    assert measure.converter_rollover_error(weights, {15: 0.6, 47: 1.0}) == pytest.approx(0.1 + 0.3)
+    assert measure.converter_rollover_error(weights, {15: 1.0, 47: 0.6}) == pytest.approx(0.1 + 0.3)
+    assert measure.converter_rollover_error(weights, {15: 0.95, 47: 0.8}) == pytest.approx(0.1 + 0.1)
+    assert measure.converter_rollover_error(IDEAL, {15: 1.0, 47: 1.0}) == 0.0
+
+
+@pytest.mark.parametrize("widths", [{}, {16: 1.0}, {255: 1.0}, {14: 1.0}, {15: float("nan")}, {15: -1.0}, {"15": 1.0}])
+def test_departures_refuse_garbled_widths(widths):
+    with pytest.raises(measure.MeasurementError):
+        measure.rollover_departures(IDEAL, widths)
