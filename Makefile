@@ -12,10 +12,10 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim demo test leakage clean
+.PHONY: all netlists cosim gds demo test leakage clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+all: netlists cosim gds
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/nfet.sym xschem/pfet.s
 	rm -f $@
 	$(XSCHEM) -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# the array's layout, drawn by a script in KLayout's Python module; it takes
+# a second, so it is always redrawn
+GDS := $(BUILD)/gds/cap_array.gds
+
+gds:
+	@test -n "$(PYTHON_EXE)" || { echo "make gds: PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; }
+	mkdir -p $(dir $(GDS))
+	$(PYTHON_EXE) layout/cap_array.py $(GDS)
 
 # vlnggen builds in its working folder and names the library after the first
 # .v file it is given, so the wrapper is linked in under that name. It exits
