@@ -14,8 +14,8 @@ UNIT = 6.0
 BRIDGE = 6.26
 TRIM = 2.2
 
-# unit cell: the bottom plate reaches 1.2 um past the MIM on its left, so that its
-# via4 keeps 0.81 um from the MIM (MIM.i)
+# unit cell. The bottom plate reaches 1.2 um past the MIM on its left, so that its
+# via4 keeps the kit's 0.81 um from the MIM (MIM.i).
 PITCH_X = 10.0
 PITCH_Y = 11.6
 PLATE_RIM = 0.6
@@ -32,9 +32,9 @@ TOP = {"M": "vx", "A": "vx", "L": "vl", "N": "vn", "D": "vssa"}
 BOTTOM = {"M3": "bm3", "M2": "bm2", "M1": "bm1", "M0": "bm0", "MI": "bi",
           "L3": "bl3", "L2": "bl2", "L1": "bl1", "L0": "bl0"}
 
-# rows from the top, dummy columns added at both ends. MSB rows B and C and LSB rows A
-# and D share one centre, the middle of the vl strap, and every bit is point-symmetric
-# about it. bm0 and bi are the two halves of one symmetric pair.
+# rows from the top, dummy columns added at both ends. The two MSB rows and the two
+# LSB rows between them share one centre, the middle of the vl strap, and every bit
+# is point-symmetric about it; bm0 and bi make up one symmetric pair.
 VN_UNITS = 31
 vn_cells = ["N"] * VN_UNITS + ["D"] * (32 - VN_UNITS)
 ROWS = [
@@ -150,7 +150,8 @@ for index, net in enumerate(("tb2", "tb1", "tb0")):
     TRUNK_X[net] = TRIM_RIGHT + 1.3 + 1.5 * index
 
 
-# main array
+# main array. Bottom plates are islands in a vssa mesh, and those on vssa join it by
+# a neck, so that no Metal5 is wider than the 30 um that would need slits.
 holes = db.Region()
 necks = db.Region()
 tracks = {}
