@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -80 -200 0 0 {name=p1 lab=vx}
 C {devices/iopin.sym} 1680 -200 0 1 {name=p2 lab=vl}
-C {devices/iopin.sym} 340 60 0 0 {name=p3 lab=vn}
+C {devices/iopin.sym} 440 60 0 0 {name=p3 lab=vn}
 C {devices/iopin.sym} 40 -20 1 0 {name=p4 lab=bm3}
 C {devices/iopin.sym} 160 -20 1 0 {name=p5 lab=bm2}
 C {devices/iopin.sym} 280 -20 1 0 {name=p6 lab=bm1}
@@ -72,23 +72,23 @@ T {trim units 2.2 x 2.2 um, about 0.14 units;} 1280 -370 0 0 0.25 0.25 {}
 T {one step moves the rollover step about 0.1 LSB} 1280 -345 0 0 0.25 0.25 {}
 T {off plates float through their switches} 1280 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 160 120 0 0 {name=CA[13:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 460 120 0 0 {name=CN[30:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 760 120 0 0 {name=CD[43:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 120 0 0 {name=CN[30:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 120 0 0 {name=CD[43:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 N -20 -200 -20 60 {lab=vx}
 N -20 60 160 60 {lab=vx}
 N 160 60 160 90 {lab=vx}
-N 340 60 460 60 {lab=vn}
-N 460 60 460 90 {lab=vn}
-N 760 90 760 60 {lab=vssa}
-N 760 60 860 60 {lab=vssa}
-N 860 60 860 240 {lab=vssa}
-N -80 240 860 240 {lab=vssa}
+N 440 60 560 60 {lab=vn}
+N 560 60 560 90 {lab=vn}
+N 960 90 960 60 {lab=vssa}
+N 960 60 1060 60 {lab=vssa}
+N 1060 60 1060 240 {lab=vssa}
+N -80 240 1060 240 {lab=vssa}
 N 160 150 160 240 {lab=vssa}
-N 460 150 460 240 {lab=vssa}
-N 760 150 760 240 {lab=vssa}
+N 560 150 560 240 {lab=vssa}
+N 960 150 960 240 {lab=vssa}
 T {attenuation: halves the swing at vx,} 180 100 0 0 0.25 0.25 {}
 T {so the off resets stay off at ff_hot} 180 125 0 0 0.25 0.25 {}
-T {vn hold: vx total with the preamplifier} 480 100 0 0 0.25 0.25 {}
-T {input, within 5%, so reset injection cancels} 480 125 0 0 0.25 0.25 {}
-T {dummies: the ring round the drawn array} 780 100 0 0 0.25 0.25 {}
-T {and its spare places, both plates on vssa} 780 125 0 0 0.25 0.25 {}
+T {vn hold: vx total with the preamplifier} 580 100 0 0 0.25 0.25 {}
+T {input, within 5%, so reset injection cancels} 580 125 0 0 0.25 0.25 {}
+T {dummies: the ring round the drawn array} 1080 100 0 0 0.25 0.25 {}
+T {and its spare places, both plates on vssa} 1080 125 0 0 0.25 0.25 {}
