@@ -26,6 +26,28 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Break-before-make by equal inverters.** Equal dac inverters closed the vssa switch and opened the vref switch at the same instant. Skewed sizes now give a gap of at least 0.18 ns at every corner.
 
+**Trim centre moved by the drawn array's wiring.** The 6.145 um bridge was sized on the schematic, which carried 10 fF of estimated load on vl. The extracted array has about 41 fF from vl to vssa and the substrate, most of it the vl strap over its vssa shield, and the first rollover step at trim code 4 rose to 1.66 LSB, beyond the trim range (benches/dac_weights.sp on the extracted array at tt, run as a bench of a copy of signoff/parsa.toml with `signoff sim`). The bridge is now 6.26 um. With it the first rollover step at tt is 0.96 LSB at trim code 3 and 1.07 LSB at code 4, so the nominal sits between codes 3 and 4, about a third of a code above 3, and one code moves the step by about 0.10 LSB. The array alone at code 4 (array_weights, `signoff run signoff/cap_array.toml`) is 0.054, 0.058 and 0.123 LSB from 1 LSB at tt, ss_cold and ff_hot.
+
+The trimmed bench on the extracted array (`signoff sim signoff/parsa.toml trimmed --corner CORNER`) gives:
+
+| Corner | Code-15 widths from conversions (LSB) | Trim code | Code error (LSB) | Rollover error after trim (LSB) | At trim code 4 (LSB) |
+|---|---|---|---|---|---|
+| tt | 0.906 at code 3, 1.094 at code 4 | 3 | 0 | 0.095 | 0.066 |
+| ss_cold | 0.750 at code 2, 0.906 at code 4, 1.141 at code 5 | 4 | 1 | 0.049 | 0.049 |
+| ff_hot | 0.828 at code 1, 1.031 at code 2, 1.188 at code 5 | 2 | 0 | 0.039 | 0.160 |
+
+The code error of 1 LSB at ss_cold is the input at 127.75 LSB, converted as 128.
+
+**Top plates coupled to the bottom-plate buses.** A TopMetal1 top plate couples to any Metal5 or Metal3 within a few micrometres, and a femtofarad between vx and a bottom-plate bus moves a rollover step by about 0.29 LSB. Every gap between rows therefore holds one TopMetal1 line, either the strap of both neighbouring rows' top plate or a vssa shield where the rows' top plates differ, and a vssa Metal5 mesh fills every space between bottom plates. The bottom-plate buses run on Metal3 under their own row of plates and leave by Metal2 trunks on the right, under that mesh. The extracted couplings from vx to the LSB buses and from vl to the MSB buses are then below 0.03 fF each. The bridge sits left of the array at the height of the vl strap, with its Metal5 plate tied to the vx trunk, so that no vx metal crosses the LSB rows.
+
+**Rollover steps spread by the top plates' fringe.** Each top plate couples about 0.6 fF to bottom plates, its own rim and its neighbours' plates, and slightly less where a neighbour is a vssa dummy. The bm3 units have two of their eight places beside the dummy columns, so w_bm3 reads 127.97 LSB against 16.009 for w_bm0, and at one trim code the 15 rollover steps lie within about 0.07 LSB of each other (1.00 LSB at code 127 to 128 and 1.07 LSB at code 15 to 16 from the weight deck at trim code 4, tt, extracted). Trim cannot remove this part, so it is taken from the 0.3 LSB of the rollover row.
+
+**vn hold capacitance after extraction.** With the bottom plates held, vx has 1.789 pF and vn 1.783 pF in the extracted array (the capacitors of the netlist from `signoff extract signoff/cap_array.toml cap_array`, summed at the typical MIM density), 0.3% apart before the identical preamplifier inputs and resets are added. The 31 vn units stay.
+
+**Planted fault over the bm3 trunk.** A vx lead laid on Metal3 over the bm3 trunk adds 2.9 fF from vx to bm3. DRC and LVS still pass, and array_rollover rises to between 0.51 and 0.74 LSB over the three corners, against its limit of 0.3 LSB (faults of `signoff run signoff/cap_array.toml`).
+
+**Conversion time on the extracted array.** One conversion costs about 15 s of CPU at ss_cold on the extracted array, and about 13 s with the array's schematic, against the plan's 10 s. These are the differences in user time between convert and a copy stopped after its first code (132.9 s and 44.8 s extracted, 119.8 s and 43.5 s schematic, `signoff sim signoff/parsa.toml convert --corner ss_cold`), divided by the six conversions between them.
+
 ## Comparator and bias
 
 **Slow decision at ss_cold.** The StrongARM input pair at L = 0.2 um met the preamplifier's low output common mode with a high threshold, and a 1 mV decision took 23 ns. Inputs of 4/0.5 um and longer preamplifier loads bring it to 3.1 ns.
