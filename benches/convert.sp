@@ -66,6 +66,9 @@ bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64
 
 .control
 save v(ready) v(code_value) v(xparsa.xanalog.vx) v(xparsa.xanalog.vl)
++ v(xparsa.xanalog.vcm) v(xparsa.top_rst) v(vin_source)
++ v(xparsa.xanalog.xdac.bm3) v(xparsa.xanalog.xdac.bm2) v(xparsa.xanalog.xdac.bm1)
++ v(xparsa.xanalog.xdac.bm0) v(xparsa.xanalog.xdac.bi)
 tran 1n 10.8u 0 5n
 
 * a failed measure keeps its old value, so each starts out of range
@@ -132,6 +135,47 @@ let vl_reset_min = 99
 meas tran vx_reset_min min v(xparsa.xanalog.vx) from=3u to=10.8u
 meas tran vl_reset_min min v(xparsa.xanalog.vl) from=3u to=10.8u
 
+* at each sampling instant: vcm against its level 50 ns into cycle 15, before
+* the plate step, vcm's mean slope over the last 20 ns (two time constants of
+* the sampling path), and the sampled input (the msb plates and input unit,
+* weighted) against the source. The instant is taken where top_rst crosses
+* vdd/2, just before the reset gates move, so that their feedthrough is left out.
+let lsb = vrefv / 256
+let weighted = (8 * v(xparsa.xanalog.xdac.bm3) + 4 * v(xparsa.xanalog.xdac.bm2) + 2 * v(xparsa.xanalog.xdac.bm1) + v(xparsa.xanalog.xdac.bm0) + v(xparsa.xanalog.xdac.bi)) / 16
+let vcm_error_mv = -1
+let vcm_slope_v_us = -1
+let sample_error_lsb = -1
+let instants = 0
+let index = 0
+repeat 8
+  let from = tload + index * tconv - 562.5n - 20n
+  let instant = -1
+  meas tran instant when v(xparsa.top_rst)=vth fall=1 td=$&from
+  let before = instant - 387.5n
+  let earlier = instant - 20n
+  let level = -99
+  let vcm_now = -99
+  let vcm_earlier = -99
+  meas tran level find v(xparsa.xanalog.vcm) at=$&before
+  meas tran vcm_now find v(xparsa.xanalog.vcm) at=$&instant
+  meas tran vcm_earlier find v(xparsa.xanalog.vcm) at=$&earlier
+  let plates = -99
+  let source = -99
+  meas tran plates find weighted at=$&instant
+  meas tran source find v(vin_source) at=$&instant
+  if instant gt from and level gt -9 and vcm_now gt -9 and vcm_earlier gt -9 and plates gt -9 and source gt -9
+    let instants = instants + 1
+    let error_mv = (vcm_now - level) * 1000
+    let slope_v_us = (vcm_now - vcm_earlier) / 20n * 1e-6
+    let sampled_lsb = (plates - source) / lsb
+    echo "sampling instant $&index: vcm $&error_mv mV from its level, slope $&slope_v_us V/us, sampled input $&sampled_lsb LSB off"
+    let vcm_error_mv = max(vcm_error_mv, abs(error_mv))
+    let vcm_slope_v_us = max(vcm_slope_v_us, abs(slope_v_us))
+    let sample_error_lsb = max(sample_error_lsb, abs(sampled_lsb))
+  end
+  let index = index + 1
+end
+
 if ready_ok and missing eq 0
   echo "error_lsb = $&worst"
 else
@@ -143,5 +187,12 @@ echo "vl_min = $&vl_min"
 echo "vl_max = $&vl_max"
 echo "vx_reset_min = $&vx_reset_min"
 echo "vl_reset_min = $&vl_reset_min"
+if instants eq 8
+  echo "vcm_error_mv = $&vcm_error_mv"
+  echo "vcm_slope_v_us = $&vcm_slope_v_us"
+  echo "sample_error_lsb = $&sample_error_lsb"
+else
+  echo "only $&instants of 8 sampling instants measured: no sampling figures"
+end
 .endc
 .end
