@@ -50,7 +50,7 @@ bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64
 + + (v(code2) > {vdd/2} ? 4 : 0) + (v(code1) > {vdd/2} ? 2 : 0) + (v(code0) > {vdd/2} ? 1 : 0)
 
 .control
-save v(ready) v(code_value)
+save v(ready) v(code_value) v(xparsa.xanalog.vcm)
 tran 1n 19.5u 0 5n
 
 * ready's first rise ends the reset wake, the next two end each power-down
@@ -68,6 +68,21 @@ meas tran code_low find v(code_value) at=$&at_low
 meas tran code_high find v(code_value) at=$&at_high
 echo "first code after release: $&code_low at 2.5 LSB, $&code_high at 252.5 LSB"
 
+* vcm's last exit from a 5 mV band around its level in the first conversion's
+* cycle 15, counted from each release up to the first sampling instant
+let vcm_low = -99
+let vcm_high = -99
+meas tran vcm_low find v(xparsa.xanalog.vcm) at=$&at_low
+meas tran vcm_high find v(xparsa.xanalog.vcm) at=$&at_high
+let band_low = abs(v(xparsa.xanalog.vcm) - vcm_low) - 5m
+let band_high = abs(v(xparsa.xanalog.vcm) - vcm_high) - 5m
+let sample_low = t_ready2 - 562.5n
+let sample_high = t_ready3 - 562.5n
+let exit_low = -1
+let exit_high = -1
+meas tran exit_low when band_low=0 cross=last from=$&trel1 to=$&sample_low
+meas tran exit_high when band_high=0 cross=last from=$&trel2 to=$&sample_high
+
 let valid = (t_ready2 gt trel1) and (t_ready3 gt trel2) and (abs(code_low - 2) le 1) and (abs(code_high - 252) le 1)
 if valid
   let wake_s = wake_low
@@ -76,6 +91,12 @@ if valid
   end
   let wake_us = wake_s * 1e6
   echo "wake_us = $&wake_us"
+  if (exit_low gt trel1) and (exit_high gt trel2) and (vcm_low gt 0.1) and (vcm_high gt 0.1)
+    let vcm_settle_us = max(exit_low - trel1, exit_high - trel2) * 1e6
+    echo "vcm_settle_us = $&vcm_settle_us"
+  else
+    echo "vcm never left its 5 mV band after a release, or its level was not read: no vcm settling figure"
+  end
 else
   echo "a first ready code after release was missing or more than 1 LSB off: no wake figure"
 end
