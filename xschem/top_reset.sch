@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l26 lab=vn}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l27 lab=reset}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l28 lab=vssa}
 T {half width, leaks when vx nears vssa} 1490 -20 0 0 0.2 0.2 {}
-C {nfet.sym} 1700 0 0 0 {name=M8 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {nfet.sym} 1700 0 0 0 {name=M8 model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l29 lab=vl}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l30 lab=vssa}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l31 lab=reset}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l32 lab=vssa}
-T {full gate drive at vssa} 1790 -20 0 0 0.2 0.2 {}
+T {4 um holds vl within 0.12 V of vssa when the lsb plates return} 1790 -20 0 0 0.2 0.2 {}
 T {pmos halves of the vx and vn resets} 800 200 0 0 0.2 0.2 {}
 C {pfet.sym} 800 400 0 0 {name=M9 model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l33 lab=vx}
