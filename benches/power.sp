@@ -20,8 +20,15 @@ vddd vddd 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source vref 10
 
-* mid-scale
-vin vin_source 0 0.5
+* inputs over the range at code centres, alternating ends as in convert, each
+* changed 20 ns after a code load, so that every measured conversion follows a step
+.param lsb={vref/256}
+.param c0=2 c1=252 c2=37 c3=213 c4=96
+vin vin_source 0 pwl(0 {(c0+0.5)*lsb}
++ {tload+0*tconv+20n} {(c0+0.5)*lsb} {tload+0*tconv+21n} {(c1+0.5)*lsb}
++ {tload+1*tconv+20n} {(c1+0.5)*lsb} {tload+1*tconv+21n} {(c2+0.5)*lsb}
++ {tload+2*tconv+20n} {(c2+0.5)*lsb} {tload+2*tconv+21n} {(c3+0.5)*lsb}
++ {tload+3*tconv+20n} {(c3+0.5)*lsb} {tload+3*tconv+21n} {(c4+0.5)*lsb})
 rin vin_source vin 1k
 
 vclk clk_source 0 pulse(0 {vdd} 0 200p 200p {period/2-200p} {period})

@@ -79,10 +79,12 @@ module sar_logic (
 
   // falling-edge outputs: trials and decisions
   // comp high means the trial lies above the input, so the bit is cleared.
-  // The MSB trial is set half a cycle before sample falls, while sample still
-  // holds the plates at vs, so no driver can pass through vssa on its way to
-  // vref. The plates return to vssa only in cycle 0, once top_rst holds vx and
-  // vl, because a floating vx would follow them about 1 V below vcm.
+  // The MSB trial is set on the falling edge in cycle 5, a full cycle before
+  // sample falls and half a cycle before top_rst falls. sample still holds the
+  // plates at vs, so no driver can pass through vssa on its way to vref, and
+  // the edge on the drivers' dac inputs has settled by the sampling instant.
+  // The plates return to vssa only in cycle 0, once top_rst holds vx and vl,
+  // because a floating vx would follow them about 1 V below vcm.
   logic sample_fall, compare_enable;
 
   always_ff @(negedge clk or negedge clear_n) begin
