@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 specification and the plan, and who worked by reading and hand calculation.
-A second reading of the plan added the power-down case below the first nine.
+A second reading of the plan added two cases, the power-down entry (10) and
+vcm's slope at the sampling instant (16).
 Each row gives the failing case, its severity, the fix now in the design and
 the run that covers it. Figures are schematic and come from the runs named,
 made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` on this tree.
@@ -27,7 +28,7 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
      - ``convert`` prints vl and vx extremes while the top plates float. At
        tt, ss_cold and ff_hot vl stays within -0.020 to 0.916 V and vx within
        -0.002 to 0.696 V. The plates' return to vssa in cycle 0, with the
-       resets closed, still pulls vl to -0.55 V and is listed as open.
+       resets closed, is row 14.
    * - 2
      - After power-down the top plates need about 1 to 1.7 pC from vcm at the
        first sampling window, so the first code could be wrong while ready
@@ -90,7 +91,8 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
      - The power and wake budgets did not add up.
      - minor
      - Budgets recomputed (40 uW, 3.6 us).
-     - ``power``: 23.5 uW at tt. ``wakeup``: 3.53 us.
+     - ``power``: 23.6 uW at tt with inputs over the range (row 15).
+       ``wakeup``: 3.53 us.
    * - 10
      - The sensor node stops clk when it raises pd. A power-down taken on a
        clock edge is never entered, the analog blocks stay biased and a stale
@@ -100,3 +102,68 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
        state, and only the release is synchronised.
      - ``sleep`` and ``wakeup`` stop the clock at the pd edge and restart it
        at release. ``logic_cosim`` checks entry with the clock stopped.
+   * - 16
+     - Equalising vx and vn cancels vcm's level but not its slope. While vcm
+       moves at the sampling instant, current flows through the 16 sampling
+       units (about 0.88 pF) and the sampling path (1 kohm source,
+       sample_switch, the driver's vs switch), so the plates are not at vin.
+       A slope of 1 V/us gives 0.88 uA, 8.8 mV across 10 kohm, 2.3 LSB.
+     - major
+     - vcm's settling current times the path's resistance must stay below
+       1/4 LSB at the sampling instant. The vcm driver meets this as built.
+     - ``convert`` prints, at each sampling instant after steps of both
+       signs, the weighted MSB plates and input unit against the source.
+       Worst of eight: 0.004, 0.028 and 0.012 LSB at tt, ss_cold and ff_hot,
+       held by the project's row sample_error (at most 1/4 LSB).
+
+Review of the first cut
+-----------------------
+
+A review of the first cut, by reading and hand calculation, and of the
+waveforms of a convert run at ss_cold, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The vcm driver recovers slowly. After a downward full-scale step at
+       ss_cold, vx, vn and vcm fall to 0.25 V and take about 250 ns of the
+       375 ns sampling window to return, and after a release vcm ramps for
+       about 0.55 us.
+     - major
+     - None needed. vcm is back within 3.5 mV of its level at every
+       sampling instant, and its remaining slope moves the sampled input by
+       under 0.03 LSB (row 16). vcm settles within 5 mV 0.74 us after a
+       release at ss_cold, well inside the 2.5 us wake count.
+     - ``convert`` prints vcm against its level before the step and vcm's
+       mean slope over the last 20 ns at each sampling instant. Worst of
+       eight: 0.14, 3.5 and 0.08 mV and 0.006, 0.069 and 0.004 V/us at tt,
+       ss_cold and ff_hot. ``wakeup`` prints vcm_settle_us after both
+       releases: 0.27, 0.74 and 0.24 us, held by the project's row vcm_wake
+       (at most 2.5 us, the wake count).
+   * - 14
+     - The LSB plates' return to vssa in cycle 0 pulls vl to -0.37 V at
+       ss_cold and -0.55 V at ff_hot for a few nanoseconds, forward-biasing
+       the junctions of the vl reset and the trim switches.
+     - minor
+     - The vl reset is 4 um wide (was 0.5 um) at minimum length. Off, it
+       leaks about 7.6 nA at ff_hot while vl sits high in the LSB trials,
+       under 0.035 LSB.
+     - ``convert`` prints vl_reset_min: -0.097, -0.082 and -0.116 V at tt,
+       ss_cold and ff_hot (-0.53, -0.50 and -0.55 V with the 0.5 um reset).
+   * - 15
+     - The power bench held a mid-scale input, and the logic's comment said
+       the MSB trial is set half a cycle before sample falls while the code
+       sets it a full cycle before.
+     - minor
+     - ``power`` converts 2, 252, 37, 213 and 96 LSB, alternating ends as
+       ``convert`` does. The code is kept, because half a cycle before
+       sample falls is the sampling instant itself, and the comment and the
+       design notes now say a full cycle.
+     - ``power``: 23.6 uW at tt (limit 100 uW).

@@ -8,9 +8,13 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Full-scale step not settled at ss_cold.** After a conversion near zero, an input near full scale kicked vx up to 0.91 V when sample rose. The vx reset, a 1 um NMOS whose source sat at vcm (0.45 V) with 0.63 V of gate drive, discharged it with a time constant of about 150 ns, so vx was still 31 mV above vn at the sampling instant and 252.5 LSB converted as 235. The attenuation units had doubled vx's capacitance, which made this worse. The vx and vn resets are now complementary (2 um NMOS and 2 um PMOS each, identical) and the equaliser is 1 um. The convert bench alternates the ends of the range, so every conversion follows a large step.
 
-**Bottom plates pulled through vssa on the MSB trial.** The MSB trial was set on the same clock edge that ends sampling. The driver's vssa path was faster than its dac path, so the MSB plate dipped towards vssa before it reached vref and took vx down to -0.43 V for a moment. The logic now sets the MSB trial half a cycle earlier, while sample still holds the plates at vs.
+**Bottom plates pulled through vssa on the MSB trial.** The MSB trial was set on the same clock edge that ends sampling. The driver's vssa path was faster than its dac path, so the MSB plate dipped towards vssa before it reached vref and took vx down to -0.43 V for a moment. The logic now sets the MSB trial a full cycle earlier, on the falling edge in cycle 5, while sample still holds the plates at vs. That is half a cycle before the sampling instant, so the edge on the drivers' dac inputs has settled when the top plates open.
 
-**vx followed the plates below vssa between conversions.** The plates returned to vssa at the end of cycle 15, while the top plates still floated, and vx went about 1 V below vcm. The plates now return in cycle 0, once top_rst holds vx, vn and vl. The LSB plates' fast fall still pulls vl to about -0.55 V for a few nanoseconds through its 0.5 um reset switch. That dip is listed as open.
+**vx followed the plates below vssa between conversions.** The plates returned to vssa at the end of cycle 15, while the top plates still floated, and vx went about 1 V below vcm. The plates now return in cycle 0, once top_rst holds vx, vn and vl.
+
+**vl pulled below vssa when the LSB plates return.** In cycle 0 the LSB plates fall from vref to vssa within a few nanoseconds while the vl reset holds vl. With a 0.5 um reset vl dipped to -0.50 V at ss_cold, -0.53 V at tt and -0.55 V at ff_hot (vl_reset_min of `signoff sim signoff/parsa.toml convert`), which forward-biased the drain junctions of the vl reset and of the off trim switches. The vl reset is now 4 um at minimum length, and vl stays above -0.082 V at ss_cold, -0.097 V at tt and -0.116 V at ff_hot in the same runs. The wider reset leaks about 7.6 nA at ff_hot when off (1.9 nA/um at L = 0.13 um). vl sits high only during the LSB trials, about 250 ns, so the lost charge stays under 2 fC, or 0.035 LSB at 55 fC an LSB at vl. Its drain adds about 2 fF of junction capacitance to C_L (estimated from the drain area), a 0.2% change of the bridge ratio.
+
+**Sampling instant read mid-edge.** The first vcm measure in convert took the sampling instant where the reset gate crossed vdd/2. By then the gate's own feedthrough had pulled vcm down by 10 to 17 mV and the plates by 1.8 mV at ff_hot, the same at every input, which read as a settling error. The instant is now where top_rst crosses vdd/2, before the reset gates move.
 
 **Simulation time.** The first bottom-plate driver used a 40-device feedback interlock. Nine of them made up 78% of the converter's devices, and a microsecond of the converter took 12.4 s of CPU at tt. The driver now orders its switches with a three-inverter chain on sample and with skewed inverters on dac (16 devices), which is 3.4 times faster at the dac level. Note that after the sampling instant the top-plate charge is fixed, so a brief overlap among the bottom-plate switches changes no code.
 
@@ -36,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Start-up detector current.** A start-up detector with a pull-up that stayed on drew 150 nA, 15% of the reference. The detector now latches and turns its pull-up off once the loop runs.
 
+**A cut device that nothing misses.** Without the series PMOS above the vcm driver's current source, the converter draws 42.0 nA in power-down at ff_hot against 40.8 nA with it (`signoff sim signoff/parsa.toml sleep --corner ff_hot` on a copy with tests/faults/vcm_cut.patch applied, and on this tree). In power-down vbp is pulled to vdda, so the 9/0.5 um current source is already off and leaks only about 1.2 nA. The cut device stays, because every static path has one, but power_down_current cannot catch its loss.
+
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
 ## Logic and co-simulation
@@ -43,5 +49,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 **Co-simulation library named after nothing.** ngspice's vlnggen names the library after the first argument that ends in `.v`. With only `.sv` sources it wrote a hidden `.so` and still exited with status 0. The Makefile links the wrapper in as `sar_cosim.v`, removes the old library first and checks that the new one exists.
 
 **Comparisons read as redirection.** In an ngspice control block, `>` in a `let` line is taken as output redirection. It wrote stray files into the run folder and voided a pulse count. Control blocks use `gt` and `lt`.
+
+**No deriv in a control-block measure.** ngspice 45 refuses `meas tran ... deriv` inside .control ("function 'deriv' currently not supported") and the failed measure voids the run. convert takes vcm's slope as its mean over the 20 ns before the sampling instant.
 
 **Interpolated code value.** `meas find` on the bench's code readout returned 253 + 2.8e-14, so an exact comparison counted an error. Codes are compared within half a code.
