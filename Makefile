@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim demo test leakage clean
+.PHONY: all netlists cosim demo test leakage crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim
@@ -51,6 +51,10 @@ demo: all
 # power-down current of each leaf on its own supply, at ff_hot
 leakage: all
 	signoff sim signoff/parsa.toml leakage --corner ff_hot
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 2 --out $(BUILD)/crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
