@@ -65,7 +65,8 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
        low for the NMOS resets.
      - ``convert`` includes 0.650 V and 0.701 V at every corner, error 0 LSB.
        ``sampling`` swept vin at ss_cold during design (settled to 1/4 LSB by
-       186 ns of 375 ns). The crossings are not run yet.
+       186 ns of 375 ns). At the four crossings of the ranges (Crossings) it
+       settles by 116 ns at worst, within 0.013 LSB.
    * - 6
      - The bias bench passed a dead reference or one stuck at a wrong point.
      - major

@@ -20,6 +20,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Time step limited by the deck.** `tran 0.1n` let ngspice take no step longer than 0.1 ns (22,700 points and 111 s for a microsecond that switched nothing). The decks give a 5 ns maximum step.
 
+**Time step too small at a crossing.** convert stopped with "timestep too small" at ss with -40 C, 1.08 V and best-case passives, 5.564 us into the run, at a comparator decision in the third conversion (`make crossings` on commit ad611c8). The same deck with method=gear and reltol=1e-4 converts all eight inputs exactly in 294 s of CPU, against about 130 s for the trapezoidal rule. The crossings configuration runs with gear, and the sign-off corners keep the trapezoidal rule, under which they pass.
+
 **Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. A rerun of trim code 3 alone with inputs from both sides gave the same transitions, so no conversion history is involved. The transitions read from conversions thus depart from the static weights by up to 0.1 LSB each, and the search picks trim code 2 at ss, whose weight-based step is 0.19 LSB short of 1 LSB. The cause is not found yet. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
 
 ## Array and switches
@@ -37,6 +39,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 **Metastable output latch at power-up.** The NAND set-reset latch settled between states at the operating point and drew 13 to 46 uA in power-down. An idle detector now clears comp when both preamplifier outputs sit at vssa.
 
 **Decisions that repeated the last one.** At ff_hot the NAND gates loaded the StrongARM outputs with a capacitance that depended on the stored state, so 1 to 3 mV inputs were decided wrongly. Buffer inverters and a NOR latch fixed it. A spike coupled from the NOR gate into the idle node is taken through two inverters.
+
+**Decision that depends on the integrator.** At ss with -40 C and 1.32 V, and at ff with 85 C, 1.32 V and worst-case passives, the comparator bench resolved its 1 mV inputs the same way for both signs under the trapezoidal rule, although the preamplifier outputs alternated by -3.9 and +2.9 mV. Under gear integration with reltol=1e-4 it decides correctly in 2.04 and 0.91 ns (`make crossings`, Crossings). convert converts exactly at both crossings under either rule. The case is open until the reworked comparator is run there under both methods.
 
 **Start-up detector current.** A start-up detector with a pull-up that stayed on drew 150 nA, 15% of the reference. The detector now latches and turns its pull-up off once the loop runs.
 
