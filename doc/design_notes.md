@@ -38,6 +38,15 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
+**Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. The memory bench makes one decision on a residue of +16, -16, +64 or -64 LSB at vx, sets the next trial on the falling edge of comp_clk as the converter does, and finds the threshold of the next decision by ten bisection steps. One LSB at vx is 1.90 mV at tt and 1.91 mV at ss_cold, from a plate step. With the first-cut comparator (`signoff sim signoff/parsa.toml memory --corner tt,ss_cold`) the thresholds were as follows.
+
+| Corner | After +16 LSB (mV) | After -16 LSB (mV) | After +64 LSB (mV) | After -64 LSB (mV) | Shift, 16 LSB (LSB) | Shift, 64 LSB (LSB) |
+|---|---|---|---|---|---|---|
+| tt | -0.107 | +0.041 | -0.344 | +0.248 | -0.078 | -0.313 |
+| ss_cold | -0.131 | +0.168 | +0.034 | +0.886 | -0.156 | -0.445 |
+
+The comparator_memory row (at most 0.1 LSB) failed at both corners, with 0.313 and 0.445 LSB.
+
 ## Logic and co-simulation
 
 **Co-simulation library named after nothing.** ngspice's vlnggen names the library after the first argument that ends in `.v`. With only `.sv` sources it wrote a hidden `.so` and still exited with status 0. The Makefile links the wrapper in as `sar_cosim.v`, removes the old library first and checks that the new one exists.
