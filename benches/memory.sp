@@ -42,6 +42,10 @@ xtrim tb2 tb1 tb0 trim2 0 0 0 trim_switch
 xcomparator vx vn comp comp_clk vbp pd vdda 0 comparator
 xload comp 0 cparasitic c=5f
 
+* at the default reltol of 1e-3 the thresholds scatter by about 0.1 LSB with
+* the time steps; 1e-5 agrees with 1e-6 within one bisection step
+.options reltol=1e-5
+
 .include spice/comparator.spice
 .csparam supply={vdd}
 .csparam reference={vref}

@@ -38,14 +38,19 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
-**Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. The memory bench makes one decision on a residue of +16, -16, +64 or -64 LSB at vx, sets the next trial on the falling edge of comp_clk as the converter does, and finds the threshold of the next decision by ten bisection steps. One LSB at vx is 1.90 mV at tt and 1.91 mV at ss_cold, from a plate step. With the first-cut comparator (`signoff sim signoff/parsa.toml memory --corner tt,ss_cold`) the thresholds were as follows.
+**Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. The memory bench makes one decision on a residue of +16, -16, +64 or -64 LSB at vx, sets the next trial on the falling edge of comp_clk as the converter does, and finds the threshold of the next decision by ten bisection steps. One LSB at vx is 1.90 mV at tt and 1.91 mV at ss_cold, from a plate step. With the first-cut comparator (`signoff sim signoff/parsa.toml memory --corner tt,ss_cold`, and `--corner ff_hot`) the thresholds at vx were as follows.
 
 | Corner | After +16 LSB (mV) | After -16 LSB (mV) | After +64 LSB (mV) | After -64 LSB (mV) | Shift, 16 LSB (LSB) | Shift, 64 LSB (LSB) |
 |---|---|---|---|---|---|---|
-| tt | -0.107 | +0.041 | -0.344 | +0.248 | -0.078 | -0.313 |
-| ss_cold | -0.131 | +0.168 | +0.034 | +0.886 | -0.156 | -0.445 |
+| tt | -0.107 | +0.107 | -0.285 | +0.322 | -0.113 | -0.320 |
+| ss_cold | -0.258 | +0.310 | -0.557 | +0.759 | -0.297 | -0.688 |
+| ff_hot | -0.136 | -0.114 | -0.151 | -0.107 | -0.012 | -0.023 |
 
-The comparator_memory row (at most 0.1 LSB) failed at both corners, with 0.313 and 0.445 LSB.
+The comparator_memory row failed at tt and ss_cold.
+
+The row's limit of 0.1 LSB comes from the rollovers. The 15 to 16 transition is decided right after a +16 LSB residue and the 47 to 48 transition right after a -16 LSB one, while the lower transitions of both codes follow residues of about 1 LSB. A shift s between the two signs therefore widens code 15 by about s/2 and narrows code 47 by about s/2. One trim code moves both widths alike, so it leaves at least s/2 on one of them, and the trim search, which centres code 15 as converted, leaves the whole of s on code 47. The rollover row allows 0.3 LSB, and the static steps after trim already take up to 0.19 LSB at ss_cold, so s must stay at about 0.1 LSB or below.
+
+**Thresholds that followed the time steps.** At ngspice's default reltol of 1e-3 the same deck put the threshold after a +2 LSB residue at -0.037 LSB or at -0.162 LSB at ss_cold, depending only on whether an unrelated source had an edge at 60 ns. Tolerances of 1e-3 on nodes near 0.4 V allow errors of a few hundred microvolts, which is the size of the effect. The memory bench runs at reltol 1e-5, where the thresholds after +-2 and +-64 LSB agree with those at 1e-6 within one bisection step (0.004 LSB).
 
 ## Logic and co-simulation
 
