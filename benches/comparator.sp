@@ -37,6 +37,10 @@ xtrim tb2 tb1 tb0 trim2 0 0 0 trim_switch
 xcomparator vx vn comp comp_clk vbp pd vddc 0 comparator
 xload comp 0 cparasitic c=5f
 
+* at the default reltol of 1e-3 a 1 mV decision at ff_hot could come out
+* wrong with 0.5 ns steps, and right with 0.05 ns steps or reltol 1e-4
+.options reltol=1e-5
+
 .include spice/comparator.spice
 .csparam supply={vdd}
 
