@@ -11,7 +11,7 @@ N -1560 760 3640 760 {}
 C {devices/ipin.sym} -1560 -280 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -1560 -180 0 0 {name=p4 lab=inn}
 C {nfet.sym} -1320 -230 0 0 {name=M38 model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {equaliser, 4 mV left at ss_cold} -1480 -140 0 0 0.2 0.2 {}
+T {equaliser, under 5 mV left at ss_cold} -1480 -140 0 0 0.2 0.2 {}
 N -1560 -280 -1300 -280 {}
 N -1300 -260 -1300 -280 {}
 N -1560 -180 -1300 -180 {}
@@ -110,7 +110,7 @@ C {nfet.sym} 280 -280 0 0 {name=M6 model=sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.
 T {long for low vth at ss_cold} 410 -210 0 0 0.2 0.2 {}
 C {nfet.sym} 720 -280 0 1 {name=M7 model=sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {nfet.sym} 480 -140 0 0 {name=M5 model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {2 um, 3 ns decision at ss_cold} 540 -100 0 0 0.2 0.2 {}
+T {2 um, 3.6 ns decision at ss_cold} 540 -100 0 0 0.2 0.2 {}
 N 500 -140 500 -110 {}
 N 300 -590 300 -800 {}
 N 700 -590 700 -800 {}
