@@ -41,10 +41,10 @@ def environment():
         raise SystemExit(f"trimmed: signoff environment incomplete: {error}")
 
 
-def converter_at(env, name, header_text, vdd, vin, code, options=None):
+def converter_at(env, name, header_text, vdd, vin, code):
     """A whole-converter transient in a session of its own, stopped after its first code."""
     session = Session(env["folder"], open(os.path.join(env["folder"], f"{name}.log"), "w"))
-    deck = bench.converter_deck(ROOT, header_text, env["netlist"], env["vref"], vin, code, options)
+    deck = bench.converter_deck(ROOT, header_text, env["netlist"], env["vref"], vin, code)
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
 
@@ -64,17 +64,11 @@ def levels_sequence(env, code):
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
-# At the default reltol of 1e-3 a transition moved by up to 0.1 LSB with the time steps, about
-# 0.2 mV at vx, so the widths that are compared with the weights are read as the weights are.
-ROLLOVER_OPTIONS = "method=gear reltol=1e-4"
-
-
 def rollover_sequence(env, code, rollover):
     """Width of the code below one rollover, read from conversions at the corner."""
     vref = env["vref"]
     name = f"rollover_{rollover}"
-    converter = converter_at(env, name, bench.header_at(env["header"]), env["vdd"],
-                             (rollover - 0.5) * vref / 256, code, ROLLOVER_OPTIONS)
+    converter = converter_at(env, name, bench.header_at(env["header"]), env["vdd"], (rollover - 0.5) * vref / 256, code)
     width, _ = trim.rollover_width(lambda level, trim_code: converter.convert(level * vref / 256, trim_code),
                                    code, rollover=rollover)
     return {"code": rollover - 1, "width": width, "conversions": converter.conversions, "record": converter.record}

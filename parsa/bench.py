@@ -30,11 +30,9 @@ def header_at(header, vdd=None, temp=None):
     return text
 
 
-def converter_deck(root, header_text, netlist, vref, vin, trim, options=None):
+def converter_deck(root, header_text, netlist, vref, vin, trim):
     """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources."""
     lines = ["parsa converter for stop-alter-resume runs", header_text.rstrip(), f".include {netlist}"]
-    if options:
-        lines.append(f".options {options}")
     # signoff replaces $ROOT in the decks it runs; this deck runs outside it
     for path in HIERARCHY:
         with open(os.path.join(root, path)) as handle:

@@ -74,13 +74,3 @@ def test_levels_cover_both_ends_and_every_side_of_seven_rollovers():
     assert bench.LEVELS_LSB[:2] == [2.5, 252.5]
     for m in (1, 3, 5, 8, 11, 13, 15):
         assert 16 * m - 0.25 in bench.LEVELS_LSB and 16 * m + 0.25 in bench.LEVELS_LSB
-
-
-def test_deck_takes_options_after_the_header_only_when_given(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    root = str(Path(__file__).parents[1])
-    plain = bench.converter_deck(root, HEADER, netlist, 1.0, 0.5, 4)
-    tight = bench.converter_deck(root, HEADER, netlist, 1.0, 0.5, 4, "method=gear reltol=1e-4")
-    assert ".options" not in plain
-    assert tight.index(".param vdd=1.08") < tight.index(".options method=gear reltol=1e-4") < tight.index("xparsa")
