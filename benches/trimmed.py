@@ -64,14 +64,20 @@ def levels_sequence(env, code):
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
-def rollover_sequence(env, code, rollover):
-    """Width of the code below one rollover, read from conversions at the corner."""
+# At the default reltol of 1e-3 a transition moved with the time steps by up to 0.05 LSB, about
+# 0.1 mV at vx. The tolerance is tightened once the converter is awake, which reads the same
+# transitions as gear integration at 1e-4 throughout, for half the CPU.
+TRANSITION_OPTIONS = "reltol=1e-4"
+
+
+def transition_sequence(env, trim_code, code):
+    """Input in LSB at which the output first reaches a code, read from conversions at the corner."""
     vref = env["vref"]
-    name = f"rollover_{rollover}"
-    converter = converter_at(env, name, bench.header_at(env["header"]), env["vdd"], (rollover - 0.5) * vref / 256, code)
-    width, _ = trim.rollover_width(lambda level, trim_code: converter.convert(level * vref / 256, trim_code),
-                                   code, rollover=rollover)
-    return {"code": rollover - 1, "width": width, "conversions": converter.conversions, "record": converter.record}
+    converter = converter_at(env, f"transition_{code}", bench.header_at(env["header"]), env["vdd"],
+                             (code - 0.5) * vref / 256, trim_code)
+    converter.session.command(f"option {TRANSITION_OPTIONS}")
+    level, _ = trim.transition(lambda vin, trim_code: converter.convert(vin * vref / 256, trim_code), code, trim_code)
+    return {"code": code, "level": level, "conversions": converter.conversions, "record": converter.record}
 
 
 WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
@@ -135,8 +141,8 @@ def main():
                 result = search_sequence(env)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
-            elif sys.argv[1] == "rollover":
-                result = rollover_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
+            elif sys.argv[1] == "transition":
+                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             else:
@@ -148,10 +154,11 @@ def main():
 
     (search,) = children(["search"])
     code = search["trim"]
-    levels, first, third, weights = children(
-        ["levels", code], ["rollover", code, 16], ["rollover", code, 48],
-        ["weights", *sorted({code, MID_TRIM})])
-    widths = {first["code"]: first["width"], third["code"]: third["width"]}
+    levels, weights, *transitions = children(
+        ["levels", code], ["weights", *sorted({code, MID_TRIM})],
+        *(["transition", code, level] for level in (15, 16, 47, 48)))
+    reached = {result["code"]: result["level"] for result in transitions}
+    widths = {15: reached[16] - reached[15], 47: reached[48] - reached[47]}
     trimmed = weights["weights"][str(code)]
     departures = measure.rollover_departures(trimmed, widths)
     print(f"trim_code = {code}")
@@ -163,7 +170,7 @@ def main():
     untrimmed = weights["weights"][str(MID_TRIM)]
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
-    conversions = search["conversions"] + levels["conversions"] + first["conversions"] + third["conversions"]
+    conversions = search["conversions"] + levels["conversions"] + sum(result["conversions"] for result in transitions)
     print(f"conversions = {conversions}")
 
 

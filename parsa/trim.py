@@ -55,12 +55,10 @@ def transition(convert, code, trim, steps=7, window=1.0, widen=2):
     raise SearchError(f"no transition to code {code} near {code} LSB at trim {trim}")
 
 
-def rollover_width(convert, trim, steps=7, rollover=ROLLOVER):
-    """Width in LSB of the code below a rollover (code 15 below the first, whose MSB side is one unit)."""
-    if rollover % ROLLOVER or not 0 < rollover < 256:
-        raise SearchError(f"{rollover} is no rollover of the LSB half")
-    lower, calls_lower = transition(convert, rollover - 1, trim, steps)
-    upper, calls_upper = transition(convert, rollover, trim, steps)
+def rollover_width(convert, trim, steps=7):
+    """Width in LSB of the code below the first rollover (code 15, whose MSB side is one unit)."""
+    lower, calls_lower = transition(convert, ROLLOVER - 1, trim, steps)
+    upper, calls_upper = transition(convert, ROLLOVER, trim, steps)
     return upper - lower, calls_lower + calls_upper
 
 

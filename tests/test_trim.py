@@ -77,18 +77,3 @@ def test_search_refuses_bad_codes():
     with pytest.raises(trim.SearchError):
         trim.search(convert, codes=[0, 9])
 
-
-def test_rollover_width_below_a_later_rollover():
-    def convert(vin, code):
-        level = math.floor(vin)
-        return level if level < 47 else 47 + max(0, math.floor(vin - 47 - 0.4))
-
-    width, calls = trim.rollover_width(convert, 0, steps=7, rollover=48)
-    assert width == pytest.approx(1.4, abs=1 / 64)
-    assert calls == 14
-
-
-@pytest.mark.parametrize("rollover", [15, 0, 256, 40])
-def test_rollover_width_refuses_a_code_that_is_no_rollover(rollover):
-    with pytest.raises(trim.SearchError):
-        trim.rollover_width(lambda vin, code: 0, 0, rollover=rollover)
