@@ -6,8 +6,11 @@ specification and the plan, and who worked by reading and hand calculation.
 A second reading of the plan added two cases, the power-down entry (10) and
 vcm's slope at the sampling instant (16).
 Each row gives the failing case, its severity, the fix now in the design and
-the run that covers it. Figures are schematic and come from the runs named,
-made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` on this tree.
+the run that covers it. Rows 1 to 10 keep the figures of the first cut, which
+were schematic throughout. Rows 11 to 16 give figures from runs with the drawn
+array extracted and the other leaves schematic, made with
+``signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot`` at commit
+9f234ac or later, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +83,20 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
        about 1,800 s a corner.
      - major
      - Each sequence is one transient that stops, alters vin and trim, and
-       resumes. Rollover steps come from the DAC's bit weights.
-     - ``trimmed``. CPU times are in the README.
+       resumes. Rollover steps come from the DAC's bit weights, widened by
+       the departure of codes 15 and 47 read from conversions (row 11).
+     - ``trimmed``: 86 conversions a corner, the sequences after the search
+       side by side. CPU times are in the README.
    * - 8
      - With nominal at trim code 4 the trim range was lopsided.
      - minor
      - The bridge is sized for nominal between codes 3 and 4.
-     - ``dac_weights`` puts a 1 LSB step at trim code 3.6 at tt. ``trimmed``
-       picks codes 4, 2 and 3 at tt, ss_cold and ff_hot.
+     - ``dac_weights`` on the schematic array put a 1 LSB step at trim code
+       3.6 at tt. On the extracted array the bridge is 6.26 um, and the first
+       step is 0.96 LSB at code 3 and 1.07 LSB at code 4 at tt. ``trimmed``
+       picks codes 2, 3 and 1 at tt, ss_cold and ff_hot (commit 9f234ac),
+       one code below the static centre at tt, because the search reads its
+       widths at the default tolerance (design notes).
    * - 9
      - The power and wake budgets did not add up.
      - minor
@@ -114,7 +123,7 @@ made with ``signoff sim signoff/parsa.toml BENCH`` or the whole ``signoff run`` 
        1/4 LSB at the sampling instant. The vcm driver meets this as built.
      - ``convert`` prints, at each sampling instant after steps of both
        signs, the weighted MSB plates and input unit against the source.
-       Worst of eight: 0.004, 0.028 and 0.012 LSB at tt, ss_cold and ff_hot,
+       Worst of eight: 0.003, 0.031 and 0.013 LSB at tt, ss_cold and ff_hot,
        held by the project's row sample_error (at most 1/4 LSB).
 
 Review of the first cut
@@ -132,21 +141,54 @@ waveforms of a convert run at ss_cold, found the cases below.
      - Severity
      - Fix
      - Covered by
+   * - 11
+     - The preamplifier's cross-coupled load saturates once the residue at
+       vx passes 12 to 15 LSB, and its collapsed output recovers in 100 to
+       200 ns at ss_cold, against 31 ns between a trial and the next
+       decision. Each decision leans towards the last one, and codes 15 and
+       47, which follow residues of opposite sign, move apart, so one trim
+       code cannot centre both.
+     - critical
+     - The latch shorts the preamplifier outputs once it has decided and
+       releases them when comp_clk falls and the next trial is set, so every
+       decision starts balanced. The rollover figure now holds for the
+       converter's own transitions.
+     - ``memory`` finds the threshold after residues of +-16 and +-64 LSB at
+       vx, held by the project's row comparator_memory (at most 0.1 LSB).
+       Worst shift 0.031, 0.043 and 0.004 LSB at tt, ss_cold and ff_hot
+       (0.320 and 0.688 LSB at tt and ss_cold with the first cut's
+       comparator). ``trimmed`` reads the transitions of codes 15 and 47
+       from conversions. They depart from the bit weights by at most
+       0.028 LSB, and the rollover figures are 0.091, 0.133 and 0.105 LSB
+       (0.360 LSB at ss_cold with the first cut's comparator).
+   * - 12
+     - The 14 attenuation units halve the signal at the comparator, so one
+       LSB at vx is about 1.9 mV, and the comparator's offset and noise in
+       LSB are twice what the plan assumed.
+     - major
+     - None in this design. Offset and noise are reported in LSB. An
+       offset-cancelled comparator, or an input that lets vcm sit mid-rail
+       without the attenuation, is left to a later design.
+     - ``trimmed`` prints one LSB at vx from the DAC's weight run: 1.916,
+       1.925 and 1.905 mV at tt, ss_cold and ff_hot. ``offset`` gives a
+       sigma of 1.63 mV and a mean of +0.22 mV over 30 seeds at tt (commit
+       eb54a7b), so the input-referred offset sigma is 0.85 LSB. The noise
+       estimate from .noise is not made yet and stays on the pending list.
    * - 13
      - The vcm driver recovers slowly. After a downward full-scale step at
        ss_cold, vx, vn and vcm fall to 0.25 V and take about 250 ns of the
        375 ns sampling window to return, and after a release vcm ramps for
        about 0.55 us.
      - major
-     - None needed. vcm is back within 3.5 mV of its level at every
+     - None needed. vcm is back within 3.9 mV of its level at every
        sampling instant, and its remaining slope moves the sampled input by
-       under 0.03 LSB (row 16). vcm settles within 5 mV 0.74 us after a
+       under 0.04 LSB (row 16). vcm settles within 5 mV 0.76 us after a
        release at ss_cold, well inside the 2.5 us wake count.
      - ``convert`` prints vcm against its level before the step and vcm's
        mean slope over the last 20 ns at each sampling instant. Worst of
-       eight: 0.14, 3.5 and 0.08 mV and 0.006, 0.069 and 0.004 V/us at tt,
+       eight: 0.15, 3.9 and 0.08 mV and 0.006, 0.074 and 0.004 V/us at tt,
        ss_cold and ff_hot. ``wakeup`` prints vcm_settle_us after both
-       releases: 0.27, 0.74 and 0.24 us, held by the project's row vcm_wake
+       releases: 0.28, 0.76 and 0.25 us, held by the project's row vcm_wake
        (at most 2.5 us, the wake count).
    * - 14
      - The LSB plates' return to vssa in cycle 0 pulls vl to -0.37 V at
@@ -156,8 +198,9 @@ waveforms of a convert run at ss_cold, found the cases below.
      - The vl reset is 4 um wide (was 0.5 um) at minimum length. Off, it
        leaks about 7.6 nA at ff_hot while vl sits high in the LSB trials,
        under 0.035 LSB.
-     - ``convert`` prints vl_reset_min: -0.097, -0.082 and -0.116 V at tt,
-       ss_cold and ff_hot (-0.53, -0.50 and -0.55 V with the 0.5 um reset).
+     - ``convert`` prints vl_reset_min: -0.095, -0.080 and -0.114 V at tt,
+       ss_cold and ff_hot (-0.53, -0.50 and -0.55 V with the 0.5 um reset,
+       schematic array).
    * - 15
      - The power bench held a mid-scale input, and the logic's comment said
        the MSB trial is set half a cycle before sample falls while the code
@@ -167,4 +210,4 @@ waveforms of a convert run at ss_cold, found the cases below.
        ``convert`` does. The code is kept, because half a cycle before
        sample falls is the sampling instant itself, and the comment and the
        design notes now say a full cycle.
-     - ``power``: 23.6 uW at tt (limit 100 uW).
+     - ``power``: 24.0 uW at tt (limit 100 uW).
