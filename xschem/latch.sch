@@ -352,6 +352,9 @@ N 2400 90 2400 760 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 120 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
 N 2300 90 2300 60 {}
 N 2300 150 2300 760 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 490 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+N 1000 460 1000 430 {}
+N 1000 520 1000 760 {}
 C {sg13g2_pr/cap_cpara.sym} 3480 -240 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 N 3480 -270 3480 -300 {}
 N 3480 -210 3480 760 {}
