@@ -64,7 +64,7 @@ The offset sigma over 30 seeds at tt is now 2.03 mV with a mean of +0.15 mV (`si
 
 With the equaliser the trim search at ss_cold reads code 15 as 0.813, 0.984 and 1.156 LSB wide at trim codes 2, 4 and 5, within 0.01 LSB of the bit weights, and picks trim code 4, where the rollover step after trim is 0.043 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold`). The departure of the converted widths from the weights, noted under Conversion widths against bit weights, came from this memory.
 
-**Timestep too small in the trim sequence.** With the first version of the equaliser, the levels sequence of trimmed stopped at ss_cold with 'timestep too small' at 5.628 us, 2 ns after a comp_clk edge, while eq was rising. The same deck ran through as a plain transient, and the first-cut latch ran through the same stop-and-resume sequence. eq is the longest wire in the latch and had only gates on it. With its estimated wire load of 3 fF the sequence runs through, and the memory figures did not change.
+**Timestep too small in the trim sequence.** With the first version of the equaliser, the levels sequence of trimmed stopped at ss_cold with 'timestep too small' at 5.628 us, 2 ns after a comp_clk edge, while eq was rising. The first-cut latch ran through the same sequence. eq is the longest wire in the latch and had only gates on it. With its estimated wire load of 3 fF the sequence runs through, and the memory figures did not change.
 
 **Equaliser that injected into one input.** A first equaliser put two switches in series across the inputs in each of two branches, one gated by set and outb and the other by clear and outa, with the set and clear switches both on the inp side. When a branch opened its channel charge went into inp, and a probe of the memory bench (build/, reltol 1e-3) put every threshold at -2.1 mV at tt and -1.5 mV at ss_cold. A single switch between inp and inn splits its charge evenly between them.
 
