@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -1560 -800 2 0 {name=p1 lab=vdda}
-N -1560 -800 3640 -800 {}
+N -1560 -800 3840 -800 {}
 C {devices/iopin.sym} -1560 760 2 0 {name=p2 lab=vssa}
-N -1560 760 3640 760 {}
+N -1560 760 3840 760 {}
 C {devices/ipin.sym} -1560 -280 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -1560 -180 0 0 {name=p4 lab=inn}
 C {nfet.sym} -1320 -230 0 0 {name=M38 model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -160,178 +160,174 @@ N -200 -360 -140 -360 {}
 N -200 -140 460 -140 {}
 N 1200 -360 1140 -360 {}
 C {devices/lab_wire.sym} -140 -60 0 1 {name=l22 lab=clk}
-C {pfet.sym} 1940 -600 0 0 {name=M18 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {minimum, same load both sides} 1900 -680 0 0 0.2 0.2 {}
-N 1960 -600 1960 -630 {}
-C {nfet.sym} 1940 -420 0 0 {name=M19 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 1960 -420 1960 -390 {}
-C {pfet.sym} 2220 -600 0 0 {name=M16 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-N 2240 -600 2240 -630 {}
-C {nfet.sym} 2220 -420 0 0 {name=M17 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 2240 -420 2240 -390 {}
-N 1960 -630 1960 -800 {}
-N 2240 -630 2240 -800 {}
-N 1960 -390 1960 760 {}
-N 2240 -390 2240 760 {}
-N 1920 -600 1920 -420 {}
-N 1960 -570 1960 -450 {}
-N 2200 -600 2200 -420 {}
-N 2240 -570 2240 -450 {}
-N 900 -530 1280 -530 {}
-N 1280 -530 1760 -530 {}
-N 1760 -530 1920 -530 {}
+C {pfet.sym} 2140 -600 0 0 {name=M18 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {minimum, same load both sides} 2100 -680 0 0 0.2 0.2 {}
+N 2160 -600 2160 -630 {}
+C {nfet.sym} 2140 -420 0 0 {name=M19 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 2160 -420 2160 -390 {}
+C {pfet.sym} 2420 -600 0 0 {name=M16 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 2440 -600 2440 -630 {}
+C {nfet.sym} 2420 -420 0 0 {name=M17 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 2440 -420 2440 -390 {}
+N 2160 -630 2160 -800 {}
+N 2440 -630 2440 -800 {}
+N 2160 -390 2160 760 {}
+N 2440 -390 2440 760 {}
+N 2120 -600 2120 -420 {}
+N 2160 -570 2160 -450 {}
+N 2400 -600 2400 -420 {}
+N 2440 -570 2440 -450 {}
+N 900 -530 1260 -530 {}
+N 1260 -530 1900 -530 {}
+N 1900 -530 2120 -530 {}
 N 200 -530 200 -740 {}
-N 200 -740 1360 -740 {}
-N 1360 -740 1840 -740 {}
-N 1840 -740 2160 -740 {}
-N 2160 -740 2160 -560 {}
-N 2160 -560 2200 -560 {}
-C {devices/lab_wire.sym} 2040 0 0 0 {name=l23 lab=clear}
-C {devices/lab_wire.sym} 2280 -500 0 1 {name=l24 lab=set}
-C {pfet.sym} 2500 -640 0 0 {name=M26 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {nor, l=0.2 for pd leakage} 2460 -720 0 0 0.2 0.2 {}
-N 2520 -640 2520 -670 {}
-C {pfet.sym} 2500 -500 0 0 {name=M27 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {nfet.sym} 2500 -260 0 0 {name=M29 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {minimum, drives 5 fF} 2460 -200 0 0 0.2 0.2 {}
-N 2520 -260 2520 -230 {}
-C {nfet.sym} 2660 -260 0 0 {name=M28 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 2680 -260 2680 -230 {}
-N 2520 -500 2610 -500 {}
-C {devices/lab_pin.sym} 2610 -500 0 1 {name=l25 lab=vdda}
-N 2520 -670 2520 -800 {}
-N 2680 -230 2680 760 {}
-N 2520 -230 2520 760 {}
-N 2520 -610 2520 -530 {}
-C {devices/lab_wire.sym} 2520 -580 0 1 {name=l26 lab=np3}
-N 2520 -470 2520 -290 {}
-N 2520 -340 2680 -340 {}
-N 2680 -340 2680 -290 {}
-C {devices/lab_wire.sym} 2600 -340 0 0 {name=l27 lab=comp_b}
-N 2240 -500 2300 -500 {}
-N 2300 -500 2400 -500 {}
-N 2400 -640 2400 -160 {}
-N 2400 -160 2620 -160 {}
-N 2620 -160 2620 -260 {}
-N 2620 -260 2640 -260 {}
-N 2400 -640 2480 -640 {}
-N 2440 -500 2440 -260 {}
-N 2440 -260 2480 -260 {}
-N 2440 -500 2480 -500 {}
-C {pfet.sym} 2980 -680 0 0 {name=M20 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-N 3000 -680 3000 -710 {}
-C {pfet.sym} 2980 -560 0 0 {name=M21 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {pfet.sym} 2980 -440 0 0 {name=M22 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {clears comp while idle} 3040 -380 0 0 0.2 0.2 {}
-C {nfet.sym} 2980 -220 0 0 {name=M25 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 3000 -220 3000 -190 {}
-C {nfet.sym} 3140 -220 0 0 {name=M24 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 3160 -220 3160 -190 {}
-C {nfet.sym} 3300 -220 0 0 {name=M23 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 3320 -220 3320 -190 {}
-N 3000 -560 3090 -560 {}
-C {devices/lab_pin.sym} 3090 -560 0 1 {name=l28 lab=vdda}
-N 3000 -440 3090 -440 {}
-C {devices/lab_pin.sym} 3090 -440 0 1 {name=l29 lab=vdda}
-N 3000 -710 3000 -800 {}
-N 3320 -190 3320 760 {}
-N 3160 -190 3160 760 {}
-N 3000 -190 3000 760 {}
-N 3000 -650 3000 -590 {}
-N 3000 -530 3000 -470 {}
-N 3000 -410 3000 -250 {}
-C {devices/lab_wire.sym} 3000 -620 0 1 {name=l30 lab=np1}
-C {devices/lab_wire.sym} 3000 -500 0 1 {name=l31 lab=np2}
-N 3000 -300 3160 -300 {}
-N 3160 -300 3320 -300 {}
-N 3160 -250 3160 -300 {}
-N 3320 -250 3320 -300 {}
-N 3320 -300 3400 -300 {}
-N 3400 -300 3480 -300 {}
-N 3480 -300 3560 -300 {}
-C {devices/opin.sym} 3560 -300 0 0 {name=p32 lab=comp}
-N 2840 -680 2960 -680 {}
-N 2840 -680 2840 -80 {}
-N 2840 -80 3260 -80 {}
-N 3260 -80 3260 -220 {}
-N 3260 -220 3280 -220 {}
-N 2880 -560 2960 -560 {}
-N 2880 -560 2880 -340 {}
-N 2880 -340 2880 -120 {}
-N 2880 -120 3100 -120 {}
-N 3100 -120 3100 -220 {}
-N 3100 -220 3120 -220 {}
-N 2920 -440 2960 -440 {}
-N 2920 -440 2920 -220 {}
-N 2920 -220 2960 -220 {}
-N 2680 -340 2880 -340 {}
-N 3400 -300 3400 -40 {}
-N 3400 -40 2440 -40 {}
-N 2440 -40 2440 -260 {}
-C {pfet.sym} 1420 240 0 0 {name=M39 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {eq rises only once outa and outb differ, weak pull-ups} 1340 185 0 0 0.2 0.2 {}
-N 1440 240 1440 210 {}
-C {pfet.sym} 1420 360 0 0 {name=M40 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1420 500 0 0 {name=M43 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1420 620 0 0 {name=M44 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 1440 620 1440 650 {}
-C {pfet.sym} 1700 240 0 1 {name=M41 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 1680 240 1680 210 {}
-C {pfet.sym} 1700 360 0 1 {name=M42 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1700 500 0 1 {name=M45 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1700 620 0 1 {name=M46 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-N 1680 620 1680 650 {}
-N 1440 360 1680 360 {}
-C {devices/lab_wire.sym} 1560 360 0 0 {name=l33 lab=vdda}
-N 1440 500 1680 500 {}
-C {devices/lab_wire.sym} 1560 500 0 0 {name=l34 lab=vssa}
-N 1440 210 1440 -800 {}
-N 1680 210 1680 -800 {}
-N 1440 650 1440 760 {}
-N 1680 650 1680 760 {}
-N 1440 270 1440 330 {}
-N 1680 270 1680 330 {}
-N 1440 390 1440 470 {}
-N 1680 390 1680 470 {}
-N 1440 530 1440 590 {}
-N 1680 530 1680 590 {}
-C {devices/lab_wire.sym} 1440 560 0 1 {name=l35 lab=eq_dn1}
-C {devices/lab_wire.sym} 1680 560 0 0 {name=l36 lab=eq_dn2}
-C {devices/lab_wire.sym} 1440 300 0 1 {name=l37 lab=eq_up1}
-C {devices/lab_wire.sym} 1680 300 0 0 {name=l38 lab=eq_up2}
-N 1440 430 1680 430 {}
-C {devices/lab_wire.sym} 1560 430 0 0 {name=l39 lab=eq}
-N 1360 -740 1360 500 {}
-N 1360 500 1400 500 {}
-N 1360 240 1400 240 {}
-N 1280 -530 1280 620 {}
-N 1280 620 1400 620 {}
-N 1760 -530 1760 500 {}
-N 1760 500 1720 500 {}
-N 1760 240 1720 240 {}
-N 1840 -740 1840 620 {}
-N 1840 620 1720 620 {}
-N 1960 -480 2080 -480 {}
-N 2080 -480 2080 0 {}
-N 2080 0 2840 0 {}
-N 2840 0 2840 -80 {}
-N 2080 0 1320 0 {}
-N 1320 0 1320 360 {}
-N 1320 360 1400 360 {}
-N 2300 -500 2300 60 {}
-N 2300 60 1800 60 {}
-N 1800 60 1800 360 {}
-N 1800 360 1720 360 {}
-N 1440 430 -1400 430 {}
+N 200 -740 1340 -740 {}
+N 1340 -740 1980 -740 {}
+N 1980 -740 2360 -740 {}
+N 2360 -740 2360 -560 {}
+N 2360 -560 2400 -560 {}
+C {devices/lab_wire.sym} 2240 0 0 0 {name=l23 lab=clear}
+C {devices/lab_wire.sym} 2480 -500 0 1 {name=l24 lab=set}
+C {pfet.sym} 2700 -640 0 0 {name=M26 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {nor, l=0.2 for pd leakage} 2660 -720 0 0 0.2 0.2 {}
+N 2720 -640 2720 -670 {}
+C {pfet.sym} 2700 -500 0 0 {name=M27 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {nfet.sym} 2700 -260 0 0 {name=M29 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {minimum, drives 5 fF} 2660 -200 0 0 0.2 0.2 {}
+N 2720 -260 2720 -230 {}
+C {nfet.sym} 2860 -260 0 0 {name=M28 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 2880 -260 2880 -230 {}
+N 2720 -500 2810 -500 {}
+C {devices/lab_pin.sym} 2810 -500 0 1 {name=l25 lab=vdda}
+N 2720 -670 2720 -800 {}
+N 2880 -230 2880 760 {}
+N 2720 -230 2720 760 {}
+N 2720 -610 2720 -530 {}
+C {devices/lab_wire.sym} 2720 -580 0 1 {name=l26 lab=np3}
+N 2720 -470 2720 -290 {}
+N 2720 -340 2880 -340 {}
+N 2880 -340 2880 -290 {}
+C {devices/lab_wire.sym} 2800 -340 0 0 {name=l27 lab=comp_b}
+N 2440 -500 2500 -500 {}
+N 2500 -500 2600 -500 {}
+N 2600 -640 2600 -160 {}
+N 2600 -160 2820 -160 {}
+N 2820 -160 2820 -260 {}
+N 2820 -260 2840 -260 {}
+N 2600 -640 2680 -640 {}
+N 2640 -500 2640 -260 {}
+N 2640 -260 2680 -260 {}
+N 2640 -500 2680 -500 {}
+C {pfet.sym} 3180 -680 0 0 {name=M20 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N 3200 -680 3200 -710 {}
+C {pfet.sym} 3180 -560 0 0 {name=M21 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {pfet.sym} 3180 -440 0 0 {name=M22 model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {clears comp while idle} 3240 -380 0 0 0.2 0.2 {}
+C {nfet.sym} 3180 -220 0 0 {name=M25 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 3200 -220 3200 -190 {}
+C {nfet.sym} 3340 -220 0 0 {name=M24 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 3360 -220 3360 -190 {}
+C {nfet.sym} 3500 -220 0 0 {name=M23 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 3520 -220 3520 -190 {}
+N 3200 -560 3290 -560 {}
+C {devices/lab_pin.sym} 3290 -560 0 1 {name=l28 lab=vdda}
+N 3200 -440 3290 -440 {}
+C {devices/lab_pin.sym} 3290 -440 0 1 {name=l29 lab=vdda}
+N 3200 -710 3200 -800 {}
+N 3520 -190 3520 760 {}
+N 3360 -190 3360 760 {}
+N 3200 -190 3200 760 {}
+N 3200 -650 3200 -590 {}
+N 3200 -530 3200 -470 {}
+N 3200 -410 3200 -250 {}
+C {devices/lab_wire.sym} 3200 -620 0 1 {name=l30 lab=np1}
+C {devices/lab_wire.sym} 3200 -500 0 1 {name=l31 lab=np2}
+N 3200 -300 3360 -300 {}
+N 3360 -300 3520 -300 {}
+N 3360 -250 3360 -300 {}
+N 3520 -250 3520 -300 {}
+N 3520 -300 3600 -300 {}
+N 3600 -300 3680 -300 {}
+N 3680 -300 3760 -300 {}
+C {devices/opin.sym} 3760 -300 0 0 {name=p32 lab=comp}
+N 3040 -680 3160 -680 {}
+N 3040 -680 3040 -80 {}
+N 3040 -80 3460 -80 {}
+N 3460 -80 3460 -220 {}
+N 3460 -220 3480 -220 {}
+N 3080 -560 3160 -560 {}
+N 3080 -560 3080 -340 {}
+N 3080 -340 3080 -120 {}
+N 3080 -120 3300 -120 {}
+N 3300 -120 3300 -220 {}
+N 3300 -220 3320 -220 {}
+N 3120 -440 3160 -440 {}
+N 3120 -440 3120 -220 {}
+N 3120 -220 3160 -220 {}
+N 2880 -340 3080 -340 {}
+N 3600 -300 3600 -40 {}
+N 3600 -40 2640 -40 {}
+N 2640 -40 2640 -260 {}
+C {pfet.sym} 1400 240 0 0 {name=M39 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {eq rises only once outa and outb differ, weak pull-ups} 1360 185 0 0 0.2 0.2 {}
+N 1420 240 1420 210 {}
+C {pfet.sym} 1400 360 0 0 {name=M40 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1400 500 0 0 {name=M43 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1400 620 0 0 {name=M44 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 1420 620 1420 650 {}
+C {pfet.sym} 1840 240 0 1 {name=M41 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 1820 240 1820 210 {}
+C {pfet.sym} 1840 360 0 1 {name=M42 model=sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1840 500 0 1 {name=M45 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1840 620 0 1 {name=M46 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 1820 620 1820 650 {}
+N 1420 360 1820 360 {}
+C {devices/lab_wire.sym} 1620 360 0 0 {name=l33 lab=vdda}
+N 1420 500 1820 500 {}
+C {devices/lab_wire.sym} 1620 500 0 0 {name=l34 lab=vssa}
+N 1420 210 1420 -800 {}
+N 1820 210 1820 -800 {}
+N 1420 650 1420 760 {}
+N 1820 650 1820 760 {}
+N 1420 270 1420 330 {}
+N 1820 270 1820 330 {}
+N 1420 390 1420 470 {}
+N 1820 390 1820 470 {}
+N 1420 530 1420 590 {}
+N 1820 530 1820 590 {}
+N 1420 430 1820 430 {}
+C {devices/lab_wire.sym} 1620 430 0 0 {name=l35 lab=eq}
+N 1340 -740 1340 500 {}
+N 1340 500 1380 500 {}
+N 1340 240 1380 240 {}
+N 1260 -530 1260 620 {}
+N 1260 620 1380 620 {}
+N 1900 -530 1900 500 {}
+N 1900 500 1860 500 {}
+N 1900 240 1860 240 {}
+N 1980 -740 1980 620 {}
+N 1980 620 1860 620 {}
+N 2160 -480 2280 -480 {}
+N 2280 -480 2280 0 {}
+N 2280 0 3040 0 {}
+N 3040 0 3040 -80 {}
+N 2280 0 1300 0 {}
+N 1300 0 1300 360 {}
+N 1300 360 1380 360 {}
+N 2500 -500 2500 60 {}
+N 2500 60 1940 60 {}
+N 1940 60 1940 360 {}
+N 1940 360 1860 360 {}
+N 1420 430 -1400 430 {}
 N -1400 430 -1400 -230 {}
 N -1400 -230 -1340 -230 {}
 N -640 -20 -560 -20 {}
 N -560 -20 -560 140 {}
-N -560 140 2960 140 {}
-N 2960 140 2960 -20 {}
-N 2960 -20 2920 -20 {}
-N 2920 -20 2920 -220 {}
-C {devices/lab_wire.sym} -520 140 0 0 {name=l40 lab=idle_b}
+N -560 140 3160 140 {}
+N 3160 140 3160 -20 {}
+N 3160 -20 3120 -20 {}
+N 3120 -20 3120 -220 {}
+C {devices/lab_wire.sym} -520 140 0 0 {name=l36 lab=idle_b}
 C {sg13g2_pr/cap_cpara.sym} -200 -30 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 N -200 0 -200 760 {}
 C {sg13g2_pr/cap_cpara.sym} -100 -240 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
@@ -340,22 +336,38 @@ N -100 -210 -100 760 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -240 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 N 1100 -270 1100 -330 {}
 N 1100 -210 1100 760 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 680 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-N 1840 620 1840 650 {}
-N 1840 710 1840 760 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 680 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-N 1280 620 1280 650 {}
-N 1280 710 1280 760 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 60 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
-N 2400 30 2400 0 {}
-N 2400 90 2400 760 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 120 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
-N 2300 90 2300 60 {}
-N 2300 150 2300 760 {}
+C {sg13g2_pr/cap_cpara.sym} 1980 680 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+N 1980 620 1980 650 {}
+N 1980 710 1980 760 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 680 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+N 1260 620 1260 650 {}
+N 1260 710 1260 760 {}
+C {sg13g2_pr/cap_cpara.sym} 2540 60 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
+N 2540 30 2540 0 {}
+N 2540 90 2540 760 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 120 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
+N 2500 90 2500 60 {}
+N 2500 150 2500 760 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 490 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
 N 1000 460 1000 430 {}
 N 1000 520 1000 760 {}
-C {sg13g2_pr/cap_cpara.sym} 3480 -240 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-N 3480 -270 3480 -300 {}
-N 3480 -210 3480 760 {}
-T {estimated wire loads} 3500 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 310 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
+N 1420 280 1560 280 {}
+N 1560 340 1560 360 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 310 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
+N 1820 280 1680 280 {}
+N 1680 340 1680 360 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 540 2 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
+N 1420 570 1560 570 {}
+N 1560 510 1560 500 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 540 2 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
+N 1820 570 1680 570 {}
+N 1680 510 1680 500 {}
+C {devices/lab_wire.sym} 1480 280 0 0 {name=l37 lab=eq_up1}
+C {devices/lab_wire.sym} 1760 280 0 1 {name=l38 lab=eq_up2}
+C {devices/lab_wire.sym} 1480 570 0 0 {name=l39 lab=eq_dn1}
+C {devices/lab_wire.sym} 1760 570 0 1 {name=l40 lab=eq_dn2}
+C {sg13g2_pr/cap_cpara.sym} 3680 -240 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+N 3680 -270 3680 -300 {}
+N 3680 -210 3680 760 {}
+T {estimated wire loads} 3700 -190 0 0 0.2 0.2 {}
