@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
-**Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. In a convert run at ss_cold with the comparator's nodes saved (the bench's own deck, run from build/), the preamplifier outputs still stood 400 to 515 mV apart 2 ns after every trial that followed a residue of 50 mV or more at vx. The decision at 5.375 us, on -10.6 mV at vx after +50 mV, saw -56.4 mV between the outputs where the settled gain gives -59.3 mV, so it leant by about 0.5 mV at vx towards the last decision. vcm stayed within 0.449 to 0.451 V.
+**Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. In a convert run of the first cut at ss_cold with the comparator's nodes saved (the bench's own deck, run from build/), the preamplifier outputs still stood 400 to 515 mV apart 2 ns after every trial that followed a residue of 50 mV or more at vx. The decision at 5.375 us, on -10.6 mV at vx after +50 mV, saw -56.4 mV between the outputs where the settled gain gives -59.3 mV, so it leant by about 0.5 mV at vx towards the last decision. vcm stayed within 0.449 to 0.451 V.
 
 The memory bench makes one decision on a residue of +16, -16, +64 or -64 LSB at vx, sets the next trial on the falling edge of comp_clk as the converter does, and finds the threshold of the next decision by ten bisection steps. One LSB at vx is 1.90 mV at tt and 1.91 mV at ss_cold, from a plate step. With the first-cut comparator (`signoff sim signoff/parsa.toml memory --corner tt,ss_cold`, and `--corner ff_hot`) the thresholds at vx were as follows.
 
@@ -52,23 +52,23 @@ The comparator_memory row failed at tt and ss_cold.
 
 The row's limit of 0.1 LSB comes from the rollovers. The 15 to 16 transition is decided right after a +16 LSB residue and the 47 to 48 transition right after a -16 LSB one, while the lower transitions of both codes follow residues of about 1 LSB. A shift s between the two signs therefore widens code 15 by about s/2 and narrows code 47 by about s/2. One trim code moves both widths alike, so it leaves at least s/2 on one of them, and the trim search, which centres code 15 as converted, leaves the whole of s on code 47. The rollover row allows 0.3 LSB, and the static steps after trim already take up to 0.19 LSB at ss_cold, so s must stay at about 0.1 LSB or below.
 
-The latch now shorts its inputs, which are the preamplifier outputs, once it has decided, so every decision starts from equal outputs. A 4/0.13 um NMOS across inp and inn is driven by eq. Two weak PMOS branches raise eq only while one StrongARM output is low and the other high (outa low with clear low, or outb low with set low), and two NMOS stacks hold it low while outa and outb are both high. The switch therefore stays open while both outputs fall together in a slow decision, and it opens again as soon as comp_clk falls and the StrongARM resets, which is when the next trial is set. In a convert run at ss_cold with the equaliser, eq rose 1.3 to 3.3 ns after comp_clk and fell 0.45 ns after it, and the closed switch left at most 4.6 mV between the outputs. With the equaliser the memory bench gives the following (same commands).
+The latch now shorts its inputs, which are the preamplifier outputs, once it has decided, so every decision starts from equal outputs. A 4/0.13 um NMOS across inp and inn is driven by eq. Two weak PMOS branches raise eq only while one StrongARM output is low and the other high (outa low with clear low, or outb low with set low), and two NMOS stacks hold it low while outa and outb are both high. The switch therefore stays open while both outputs fall together in a slow decision, and it opens again as soon as comp_clk falls and the StrongARM resets, which is when the next trial is set. In the same convert run with the equaliser, eq rose 1.6 to 3.6 ns after comp_clk and fell 0.49 ns after it, and the closed switch left at most 4.5 mV between the outputs. With the equaliser the memory bench gives the following (same commands).
 
 | Corner | Shift, 16 LSB (LSB) | Shift, 64 LSB (LSB) |
 |---|---|---|
-| tt | -0.008 | -0.023 |
+| tt | -0.004 | -0.023 |
 | ss_cold | -0.012 | -0.035 |
 | ff_hot | -0.004 | -0.004 |
 
-The offset sigma over 30 seeds at tt is now 2.03 mV with a mean of +0.15 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 30`), against 1.86 mV before, because the detector's gates add mismatched load to outa and outb. The converter still converts the eight inputs exactly at ss_cold and ff_hot (`convert`), the active power at tt is 23.6 uW (`power`), and the power-down current at ff_hot is 40.2 nA (`sleep`), of which the latch draws 17.6 nA (`leakage`).
+The offset sigma over 30 seeds at tt is now 2.07 mV with a mean of +0.15 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 30`), against 1.86 mV before, because the detector's gates add mismatched load to outa and outb. The converter still converts the eight inputs exactly at all three corners (`convert`) and wakes in 3.53 us (`wakeup`), the active power at tt is 23.7 uW (`power`), and the power-down current at ff_hot is 40.2 nA (`sleep`), of which the latch draws 17.6 nA against 16.8 nA before (`leakage`).
 
-With the equaliser the trim search at ss_cold reads code 15 as 0.813, 0.984 and 1.156 LSB wide at trim codes 2, 4 and 5, within 0.01 LSB of the bit weights, and picks trim code 4, where the rollover step after trim is 0.043 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold`). The departure of the converted widths from the weights, noted under Conversion widths against bit weights, came from this memory.
+With the equaliser the trim search at ss_cold reads code 15 as 0.859, 0.875, 1.000 and 1.172 LSB wide at trim codes 2, 3, 4 and 5, and picks trim code 4, where the rollover step after trim is 0.043 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold`, 21 min). These widths lie within 0.05 LSB of the bit weights, against up to 0.22 LSB before, so most of the departure noted under Conversion widths against bit weights came from this memory. The rest is of the size that the default reltol leaves in a single transition.
 
-**Timestep too small in the trim sequence.** With the first version of the equaliser, the levels sequence of trimmed stopped at ss_cold with 'timestep too small' at 5.628 us, 2 ns after a comp_clk edge, while eq was rising. The first-cut latch ran through the same sequence. eq is the longest wire in the latch and had only gates on it. With its estimated wire load of 3 fF the sequence runs through, and the memory figures did not change.
+**Timestep too small in the converter benches.** With the first version of the equaliser, the levels sequence of trimmed stopped at ss_cold with 'timestep too small' at 5.628 us, 2 ns after a comp_clk edge, while eq was rising. The first-cut latch ran through the same sequence. With an estimated wire load of 3 fF on eq that sequence ran through, but the power bench then stopped the same way at tt, 1.3 ns into a decision on its mid-scale input, where the StrongARM resolves slowly. The power deck ran through with method=gear or with reltol 1e-4, so the stop is numerical. The detector's four inner nodes had only junctions on them. With wire estimates of 0.5 fF on each of them and 3 fF on eq, both runs go through. The converter benches still run at the default tolerances, so a stop of this kind can come back with another change to the circuit.
 
 **Equaliser that injected into one input.** A first equaliser put two switches in series across the inputs in each of two branches, one gated by set and outb and the other by clear and outa, with the set and clear switches both on the inp side. When a branch opened its channel charge went into inp, and a probe of the memory bench (build/, reltol 1e-3) put every threshold at -2.1 mV at tt and -1.5 mV at ss_cold. A single switch between inp and inn splits its charge evenly between them.
 
-**Thresholds that followed the time steps.** At ngspice's default reltol of 1e-3 the same deck put the threshold after a +2 LSB residue at -0.037 LSB or at -0.162 LSB at ss_cold, depending only on whether an unrelated source had an edge at 60 ns. Tolerances of 1e-3 on nodes near 0.4 V allow errors of a few hundred microvolts, which is the size of the effect. The memory bench runs at reltol 1e-5, where the thresholds after +-2 and +-64 LSB agree with those at 1e-6 within one bisection step (0.004 LSB).
+**Thresholds that followed the time steps.** At ngspice's default reltol of 1e-3 the same deck put the threshold after a +2 LSB residue at -0.037 LSB or at -0.162 LSB at ss_cold, depending only on whether an unrelated source had an edge at 60 ns. Tolerances of 1e-3 on nodes near 0.4 V allow errors of a few hundred microvolts, which is the size of the effect. The memory bench runs at reltol 1e-5, where the first cut's thresholds after +-2 and +-64 LSB agree with those at 1e-6 within one bisection step (0.004 LSB).
 
 **Wrong 1 mV decisions from the time step.** With the equaliser in place, comparator.sp counted wrong decisions at ff_hot at the default reltol and its 0.5 ns maximum step. The same deck with a 0.05 ns step, or at reltol 1e-4, decided every cycle correctly, and the bench now runs at reltol 1e-5. The decision times at tt, ss_cold and ff_hot are 1.46, 3.58 and 0.90 ns (`signoff sim signoff/parsa.toml comparator --corner tt,ss_cold,ff_hot`), against 1.35, 3.29 and 0.84 ns for the first cut in the same deck. The detector's gates on outa and outb cost the 0.3 ns at ss_cold.
 
