@@ -52,7 +52,7 @@ The comparator_memory row failed at tt and ss_cold.
 
 The row's limit of 0.1 LSB comes from the rollovers. The 15 to 16 transition is decided right after a +16 LSB residue and the 47 to 48 transition right after a -16 LSB one, while the lower transitions of both codes follow residues of about 1 LSB. A shift s between the two signs therefore widens code 15 by about s/2 and narrows code 47 by about s/2. One trim code moves both widths alike, so it leaves at least s/2 on one of them, and the trim search, which centres code 15 as converted, leaves the whole of s on code 47. The rollover row allows 0.3 LSB, and the static steps after trim already take up to 0.19 LSB at ss_cold, so s must stay at about 0.1 LSB or below.
 
-The latch now shorts its inputs, which are the preamplifier outputs, once it has decided, so every decision starts from equal outputs. A 4/0.13 um NMOS across inp and inn is driven by eq. Two weak PMOS branches raise eq only while one StrongARM output is low and the other high (outa low with clear low, or outb low with set low), and two NMOS stacks hold it low while outa and outb are both high. The switch therefore stays open while both outputs fall together in a slow decision, and it opens again as soon as comp_clk falls and the StrongARM resets, which is when the next trial is set. In the same convert run with the equaliser, eq rose 1.6 to 3.6 ns after comp_clk and fell 0.49 ns after it, and the closed switch left at most 4.5 mV between the outputs. With the equaliser the memory bench gives the following (same commands).
+The latch now shorts its inputs, which are the preamplifier outputs, once it has decided, so every decision starts from equal outputs. A 4/0.13 um NMOS across inp and inn is driven by eq. Two weak PMOS branches raise eq only while one StrongARM output is low and the other high (outa low with clear low, or outb low with set low), and two NMOS stacks hold it low while outa and outb are both high. The switch therefore stays open while both outputs fall together in a slow decision, and it opens again as soon as comp_clk falls and the StrongARM resets, which is when the next trial is set. In the same kind of convert run with the equaliser, eq rose 1.6 to 3.6 ns after comp_clk and fell 0.49 ns after it, and the closed switch left at most 4.5 mV between the outputs. With the equaliser the memory bench gives the following (same commands).
 
 | Corner | Shift, 16 LSB (LSB) | Shift, 64 LSB (LSB) |
 |---|---|---|
