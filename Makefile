@@ -63,7 +63,7 @@ leakage: all
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
-	signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 2 --out $(BUILD)/crossings
+	signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 4 --out $(BUILD)/crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
