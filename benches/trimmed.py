@@ -3,7 +3,8 @@
 
 The search runs at the corner's process with 1.2 V and 27 C, because trim is chosen there once and
 then held. Each sequence is one transient in a process of its own, since the logic's co-simulation
-library keeps its state in statics, and the sequences after the search run side by side.
+library keeps its state in statics. The widths of one search round, and the sequences after the
+search, run side by side.
 
 The rollover figure is the worst step from the DAC's bit weights, widened by the largest departure
 of codes 15 and 47 read from conversions. Those two codes follow residues of opposite sign, so any
@@ -48,13 +49,13 @@ def converter_at(env, name, header_text, vdd, vin, code):
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
 
-def search_sequence(env):
+def width_sequence(env, code):
+    """Width of code 15 at one trim code, read from conversions at 1.2 V and 27 C for the search."""
     vref = env["vref"]
     header = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP)
-    converter = converter_at(env, "search", header, TRIM_VDD, 15.5 * vref / 256, MID_TRIM)
-    result = trim.search(lambda level, code: converter.convert(level * vref / 256, code))
-    return {"trim": result.trim, "widths": result.widths, "conversions": converter.conversions,
-            "record": converter.record}
+    converter = converter_at(env, f"search_{code}", header, TRIM_VDD, 15.5 * vref / 256, code)
+    width, _ = trim.rollover_width(lambda level, trim_code: converter.convert(level * vref / 256, trim_code), code)
+    return {"code": code, "width": width, "conversions": converter.conversions, "record": converter.record}
 
 
 def levels_sequence(env, code):
@@ -137,8 +138,8 @@ def main():
     env = environment()
     if len(sys.argv) > 1:
         try:
-            if sys.argv[1] == "search":
-                result = search_sequence(env)
+            if sys.argv[1] == "width":
+                result = width_sequence(env, int(sys.argv[2]))
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
             elif sys.argv[1] == "transition":
@@ -152,8 +153,15 @@ def main():
         print(json.dumps(result))
         return
 
-    (search,) = children(["search"])
-    code = search["trim"]
+    def read(wanted):
+        results = children(*(["width", code] for code in wanted))
+        return {result["code"]: (result["width"], result["conversions"]) for result in results}
+
+    try:
+        search = trim.search_rounds(read)
+    except trim.SearchError as error:
+        raise SystemExit(f"trimmed: {error}")
+    code = search.trim
     levels, weights, *transitions = children(
         ["levels", code], ["weights", *sorted({code, MID_TRIM})],
         *(["transition", code, level] for level in (15, 16, 47, 48)))
@@ -170,7 +178,7 @@ def main():
     untrimmed = weights["weights"][str(MID_TRIM)]
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
-    conversions = search["conversions"] + levels["conversions"] + sum(result["conversions"] for result in transitions)
+    conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in transitions)
     print(f"conversions = {conversions}")
 
 

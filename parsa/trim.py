@@ -62,36 +62,50 @@ def rollover_width(convert, trim, steps=7):
     return upper - lower, calls_lower + calls_upper
 
 
-def search(convert, codes=TRIM_CODES, steps=7, start=(2, 5)):
-    """Pick the trim code whose rollover step lies nearest 1 LSB.
+def next_codes(widths, codes=TRIM_CODES, start=(2, 5)):
+    """Trim codes whose code-15 widths the search reads next, given the widths read so far.
 
     The step moves almost linearly with the trim code, in a direction that depends on the array.
-    Two codes set the line, the code it predicts is read, and then its neighbour towards 1 LSB,
-    so no more than four widths are read.
+    The two start codes set the line, and then the two codes either side of its crossing of 1 LSB
+    are read. The codes of one round can be read side by side, and no more than four widths are
+    read in two rounds. An empty list means the search is done.
     """
     codes = sorted(codes)
-    if len(codes) < 2 or any(code not in TRIM_CODES for code in codes):
-        raise SearchError(f"bad trim codes {codes}")
-    result = Search(trim=codes[0])
-
-    def read(code):
-        if code not in result.widths:
-            width, calls = rollover_width(convert, code, steps)
-            result.widths[code] = width
-            result.conversions += calls
-        return result.widths[code]
-
+    if len(codes) < 2 or any(code not in TRIM_CODES for code in codes) or any(code not in codes for code in start):
+        raise SearchError(f"bad trim codes {codes} or start {start}")
+    missing = [code for code in start if code not in widths]
+    if missing:
+        return missing
     first, second = start
-    slope = (read(second) - read(first)) / (second - first)
-    if slope == 0:
-        guess = first
-    else:
-        guess = first + (1.0 - result.widths[first]) / slope
-    guess = min(codes, key=lambda code: (abs(code - guess), code))
-    error = read(guess) - 1.0
-    if slope != 0 and error != 0:
-        toward = guess - 1 if (error > 0) == (slope > 0) else guess + 1
-        if toward in codes:
-            read(toward)
-    result.trim = min(result.widths, key=lambda code: (abs(result.widths[code] - 1.0), code))
-    return result
+    slope = (widths[second] - widths[first]) / (second - first)
+    crossing = first if slope == 0 else first + (1.0 - widths[first]) / slope
+    crossing = min(max(crossing, codes[0]), codes[-1])
+    index = max(index for index, code in enumerate(codes) if code <= crossing)
+    pair = codes[index:index + 2] if index + 1 < len(codes) else codes[index - 1:]
+    return [code for code in pair if code not in widths]
+
+
+def search_rounds(read, codes=TRIM_CODES, start=(2, 5), rounds=3):
+    """Pick the trim code whose rollover step lies nearest 1 LSB.
+
+    read(codes) gives {code: (width, conversions)} for one round of codes.
+    """
+    next_codes({}, codes, start)
+    result = Search(trim=min(codes))
+    for _ in range(rounds):
+        wanted = next_codes(result.widths, codes, start)
+        if not wanted:
+            result.trim = min(result.widths, key=lambda code: (abs(result.widths[code] - 1.0), code))
+            return result
+        found = read(wanted)
+        if sorted(found) != sorted(wanted):
+            raise SearchError(f"asked for the widths at trim codes {wanted}, got {sorted(found)}")
+        for code, (width, conversions) in found.items():
+            result.widths[code] = width
+            result.conversions += conversions
+    raise SearchError(f"no trim code settled in {rounds} rounds: {result.widths}")
+
+
+def search(convert, codes=TRIM_CODES, steps=7, start=(2, 5)):
+    """The trim search, reading one width after another from convert."""
+    return search_rounds(lambda wanted: {code: rollover_width(convert, code, steps) for code in wanted}, codes, start)

@@ -77,3 +77,33 @@ def test_search_refuses_bad_codes():
     with pytest.raises(trim.SearchError):
         trim.search(convert, codes=[0, 9])
 
+
+
+def test_next_codes_start_then_bracket_the_crossing():
+    assert trim.next_codes({}) == [2, 5]
+    assert trim.next_codes({5: 0.9}) == [2]
+    assert trim.next_codes({2: 1.21, 5: 0.85}) == [3, 4]
+    assert trim.next_codes({2: 1.21, 5: 0.85, 3: 1.09, 4: 0.97}) == []
+    assert trim.next_codes({2: 1.71, 5: 1.35}) == [6, 7]
+    assert trim.next_codes({2: 0.29, 5: 0.65}) == [6, 7]
+    assert trim.next_codes({2: 1.2, 5: 1.2}) == [3]
+
+
+def test_search_gives_the_same_code_whatever_order_a_round_is_read_in():
+    widths = {0: 1.4, 1: 1.31, 2: 1.2, 3: 1.11, 4: 0.97, 5: 0.86, 6: 0.75, 7: 0.63}
+
+    def forwards(wanted):
+        return {code: (widths[code], 14) for code in wanted}
+
+    def backwards(wanted):
+        return {code: (widths[code], 14) for code in reversed(wanted)}
+
+    first, second = trim.search_rounds(forwards), trim.search_rounds(backwards)
+    assert first.trim == second.trim == 4
+    assert first.widths == second.widths and list(first.widths) != list(second.widths)
+    assert first.conversions == second.conversions == 4 * 14
+
+
+def test_search_rounds_refuse_a_round_that_misses_a_code():
+    with pytest.raises(trim.SearchError):
+        trim.search_rounds(lambda wanted: {wanted[0]: (1.0, 14)})
