@@ -49,15 +49,6 @@ def converter_at(env, name, header_text, vdd, vin, code):
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
 
-def width_sequence(env, code):
-    """Width of code 15 at one trim code, read from conversions at 1.2 V and 27 C for the search."""
-    vref = env["vref"]
-    header = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP)
-    converter = converter_at(env, f"search_{code}", header, TRIM_VDD, 15.5 * vref / 256, code)
-    width, _ = trim.rollover_width(lambda level, trim_code: converter.convert(level * vref / 256, trim_code), code)
-    return {"code": code, "width": width, "conversions": converter.conversions, "record": converter.record}
-
-
 def levels_sequence(env, code):
     first = bench.LEVELS_LSB[0] * env["vref"] / 256
     converter = converter_at(env, "levels", bench.header_at(env["header"]), env["vdd"], first, code)
@@ -71,14 +62,23 @@ def levels_sequence(env, code):
 TRANSITION_OPTIONS = "reltol=1e-4"
 
 
-def transition_sequence(env, trim_code, code):
-    """Input in LSB at which the output first reaches a code, read from conversions at the corner."""
+def transition_sequence(env, trim_code, code, search=False):
+    """Input in LSB at which the output first reaches a code, read from conversions.
+
+    The search reads at 1.2 V and 27 C and the default tolerance. The rollovers are read at the
+    corner with the tolerance tightened once the converter is awake.
+    """
     vref = env["vref"]
-    converter = converter_at(env, f"transition_{code}", bench.header_at(env["header"]), env["vdd"],
-                             (code - 0.5) * vref / 256, trim_code)
-    converter.session.command(f"option {TRANSITION_OPTIONS}")
+    if search:
+        header, vdd, name = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP), TRIM_VDD, "search"
+    else:
+        header, vdd, name = bench.header_at(env["header"]), env["vdd"], "transition"
+    converter = converter_at(env, f"{name}_{trim_code}_{code}", header, vdd, (code - 0.5) * vref / 256, trim_code)
+    if not search:
+        converter.session.command(f"option {TRANSITION_OPTIONS}")
     level, _ = trim.transition(lambda vin, trim_code: converter.convert(vin * vref / 256, trim_code), code, trim_code)
-    return {"code": code, "level": level, "conversions": converter.conversions, "record": converter.record}
+    return {"trim": trim_code, "code": code, "level": level, "conversions": converter.conversions,
+            "record": converter.record}
 
 
 WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
@@ -138,8 +138,8 @@ def main():
     env = environment()
     if len(sys.argv) > 1:
         try:
-            if sys.argv[1] == "width":
-                result = width_sequence(env, int(sys.argv[2]))
+            if sys.argv[1] == "search":
+                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]), search=True)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
             elif sys.argv[1] == "transition":
@@ -154,8 +154,10 @@ def main():
         return
 
     def read(wanted):
-        results = children(*(["width", code] for code in wanted))
-        return {result["code"]: (result["width"], result["conversions"]) for result in results}
+        results = children(*(["search", code, level] for code in wanted for level in (15, 16)))
+        reached = {(result["trim"], result["code"]): result for result in results}
+        return {code: (reached[code, 16]["level"] - reached[code, 15]["level"],
+                       reached[code, 15]["conversions"] + reached[code, 16]["conversions"]) for code in wanted}
 
     try:
         search = trim.search_rounds(read)
