@@ -44,7 +44,7 @@ def environment():
 
 def converter_at(env, name, header_text, vdd, vin, code):
     """A whole-converter transient in a session of its own, stopped after its first code."""
-    session = Session(env["folder"], open(os.path.join(env["folder"], f"{name}.log"), "w"))
+    session = Session(env["folder"], open(os.path.join(env["folder"], f"{name}.log"), "w", buffering=1))
     deck = bench.converter_deck(ROOT, header_text, env["netlist"], env["vref"], vin, code)
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
@@ -86,7 +86,7 @@ WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "
 
 def weights_sequence(env, codes):
     """Bit weights of the DAC at the corner, MSB first, from the small-signal weight deck at each trim code."""
-    log = open(os.path.join(env["folder"], "weights.log"), "w")
+    log = open(os.path.join(env["folder"], "weights.log"), "w", buffering=1)
     session = Session(env["folder"], log)
     body = open(os.path.join(ROOT, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
     body = body.replace(".include spice/", f".include {ROOT}/spice/")

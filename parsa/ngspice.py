@@ -39,8 +39,12 @@ def spiceinit(folder):
         if not os.path.exists(path):
             raise SimulationError(f"kit model library missing: {path}")
         lines.append(f"osdi {path}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+    # sessions of one bench start side by side in one folder, so none may read a half-written file
+    path = os.path.join(folder, ".spiceinit")
+    partial = f"{path}.{os.getpid()}"
+    with open(partial, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 class Session:
