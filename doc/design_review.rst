@@ -9,8 +9,9 @@ Each row gives the failing case, its severity, the fix now in the design and
 the run that covers it. Rows 1 to 10 keep the figures of the first cut, which
 were schematic throughout. Rows 11 to 16 give figures from runs with the drawn
 array extracted and the other leaves schematic, made with
-``signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot`` at commit
-9f234ac or later, as each row says.
+``signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot`` with gear
+integration at commit dfd2c19, or later where a row says so. Rows 7 and 8
+name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +95,9 @@ array extracted and the other leaves schematic, made with
      - ``dac_weights`` on the schematic array put a 1 LSB step at trim code
        3.6 at tt. On the extracted array the bridge is 6.26 um, and the first
        step is 0.96 LSB at code 3 and 1.07 LSB at code 4 at tt. ``trimmed``
-       picks codes 2, 3 and 1 at tt, ss_cold and ff_hot (commit 9f234ac),
-       one code below the static centre at tt, because the search reads its
-       widths at the default tolerance (design notes).
+       picks codes 2, 4 and 3 at tt, ss_cold and ff_hot (commits 58add9e
+       and 6dd5ebd). The search reads its widths at the default tolerance,
+       so its pick can be one code off the static centre (design notes).
    * - 9
      - The power and wake budgets did not add up.
      - minor
@@ -159,7 +160,7 @@ waveforms of a convert run at ss_cold, found the cases below.
        (0.320 and 0.688 LSB at tt and ss_cold with the first cut's
        comparator). ``trimmed`` reads the transitions of codes 15 and 47
        from conversions. They depart from the bit weights by at most
-       0.028 LSB, and the rollover figures are 0.091, 0.133 and 0.105 LSB
+       0.023 LSB, and the rollover figures are 0.091, 0.077 and 0.142 LSB
        (0.360 LSB at ss_cold with the first cut's comparator).
    * - 12
      - The 14 attenuation units halve the signal at the comparator, so one
@@ -171,8 +172,8 @@ waveforms of a convert run at ss_cold, found the cases below.
        without the attenuation, is left to a later design.
      - ``trimmed`` prints one LSB at vx from the DAC's weight run: 1.916,
        1.925 and 1.905 mV at tt, ss_cold and ff_hot. ``offset`` gives a
-       sigma of 1.63 mV and a mean of +0.22 mV over 30 seeds at tt (commit
-       eb54a7b), so the input-referred offset sigma is 0.85 LSB. The noise
+       sigma of 1.64 mV and a mean of +0.22 mV over 30 seeds at tt (commit
+       dfd2c19), so the input-referred offset sigma is 0.86 LSB. The noise
        estimate from .noise is not made yet and stays on the pending list.
    * - 13
      - The vcm driver recovers slowly. After a downward full-scale step at
@@ -186,7 +187,7 @@ waveforms of a convert run at ss_cold, found the cases below.
        release at ss_cold, well inside the 2.5 us wake count.
      - ``convert`` prints vcm against its level before the step and vcm's
        mean slope over the last 20 ns at each sampling instant. Worst of
-       eight: 0.15, 3.9 and 0.08 mV and 0.006, 0.074 and 0.004 V/us at tt,
+       eight: 0.14, 3.9 and 0.08 mV and 0.007, 0.074 and 0.004 V/us at tt,
        ss_cold and ff_hot. ``wakeup`` prints vcm_settle_us after both
        releases: 0.28, 0.76 and 0.25 us, held by the project's row vcm_wake
        (at most 2.5 us, the wake count).

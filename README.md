@@ -2,7 +2,7 @@
 
 PARSA is an 8-bit, 1 MS/s successive-approximation ADC hard macro for IHP SG13G2, made for a harvester-powered sensor node that sleeps between samples. It samples the input on the MSB half of a 4+4-bit split-capacitor array, resolves one bit per 16 MHz clock with a preamplified StrongARM comparator, and flags each code with ready. A 3-bit trim capacitor on the LSB side removes the bridge-ratio error at the LSB half's rollovers. In power-down every static current path is cut, and a valid code follows the release within 5 us.
 
-This is a first cut at transistor level: every analog leaf is a schematic, nothing is drawn yet, and the figures below are schematic figures.
+The capacitor array is drawn common-centroid by script, and every bench of the converter simulates its extracted netlist. The other analog leaves are schematics, so the converter's figures below are those of the extracted array with schematic switches, comparator and bias.
 
 ```
             vref                                                     vdda vssa
@@ -28,72 +28,82 @@ This is a first cut at transistor level: every analog leaf is a schematic, nothi
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-Every figure below comes from the clean-clone CI run of `signoff run signoff/parsa.toml` on this tree (16 min on 8 cores), and every one is schematic: no block is drawn yet.
+The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the other benches at dfd2c19, with no circuit changed since), and the array's own row from `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Code error, eight DC inputs at trim code 4 (convert) | at most 1 LSB | 0 | 0 | 0 |
 | Code error after trim, 16 DC inputs (trimmed) | at most 1 LSB | 0 | 0 | 0 |
-| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.048 | 0.193 | 0.046 |
-| Rollover step at trim code 4, reported (trimmed) | none | 0.048 | 0.043 | 0.087 |
-| Trim code chosen (trimmed) | | 4 | 2 | 3 |
-| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.86 | | |
+| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.091 | 0.077 | 0.142 |
+| Rollover step at trim code 4, from the weights, reported (trimmed) | none | 0.118 | 0.054 | 0.232 |
+| Trim code chosen (trimmed) | | 2 | 4 | 3 |
+| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.64 | | |
 | Wake-up to the first valid code (wakeup) | at most 5 us | 3.53 | 3.53 | 3.53 |
-| Power-down current (sleep) | at most 200 nA | | | 39.5 |
-| Active power at 1 MS/s (power) | at most 100 uW | 23.5 | | |
+| Power-down current (sleep) | at most 200 nA | | | 41.5 |
+| Active power at 1 MS/s, inputs over the range (power) | at most 100 uW | 24.0 | | |
 | Reference start-up (bias) | at most 2 us | 0.13 | 0.14 | 0.12 |
+| Comparator threshold shift after residues of each sign (memory) | at most 0.1 LSB | 0.031 | 0.043 | 0.004 |
+| Sampled input against the source at the sampling instant (convert) | at most 0.25 LSB | 0.003 | 0.031 | 0.013 |
+| vcm within 5 mV after a release (wakeup) | at most 2.5 us | 0.28 | 0.76 | 0.25 |
+| Array alone at trim code 4, worst rollover step from 1 LSB (array_weights, extracted) | at most 0.3 LSB | 0.054 | 0.058 | 0.123 |
 | DNL after trim, 40 draws (model) | at most 0.5 LSB | not built | | |
 | SNDR near Nyquist, stretch (model) | at least 47 dB | not built | | |
 | Model against transistors (trimmed) | at most 1 LSB | not built | | |
 | Logic bench, reset test, routed slack and violations | | not built | | |
 
-In the same runs vx stays between -0.002 V and 0.696 V and vl between -0.020 V and 0.916 V while the top plates float (convert). The 30 offset seeds at tt have a mean of +0.007 mV (read from the same run's logs), and the offset without mismatch is -0.14 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 0`).
+The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.009 LSB).
 
-The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them.
+One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise is not estimated yet.
+
+While the top plates float, vx stays between 0.008 V and 0.692 V and vl between -0.024 V and 0.867 V (convert). When the plates return to vssa in cycle 0 with the resets closed, vl dips to -0.095, -0.080 and -0.114 V at tt, ss_cold and ff_hot.
+
+The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them. Each block's shortest bench was also run at the crossings of the specification's ranges (`make crossings`, outside CI), and doc/crossings.md records the results.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, a Python with KLayout's module named by `PYTHON_EXE` (for the array's layout script), and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
 make demo     # builds the netlists and the logic, converts eight DC inputs at typical
 make test     # pytest, then signoff run on every configuration in signoff/
+make crossings   # each block's shortest bench at the crossings of the ranges
 ```
 
-`make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
+`make all` netlists the leaves, builds the logic's co-simulation library and draws build/gds/cap_array.gds. signoff/parsa.toml judges the whole converter on the extracted array, and signoff/cap_array.toml judges the drawn array alone (DRC, LVS, extraction and its own row). `make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
 
 ## Power-down current by leaf
 
-Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, schematic).
+Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, extracted array, commit eb54a7b).
 
 | Leaf | Current (nA) |
 |---|---|
-| latch and its clock buffer | 16.8 |
+| latch and its clock buffer | 17.6 |
 | nine bp_driver | 10.7 (1.19 for one) |
 | bias and vcm driver | 6.1 |
+| top_reset | 3.7 |
 | preamp | 2.9 |
-| top_reset | 2.4 |
 | sample_switch | 0.5 |
 | vref | 0.0 |
-| sum | 39.4 |
+| sum | 41.4 |
 
-The whole converter draws 39.5 nA from vdda and vref in power-down at ff_hot (`sleep`, schematic), against the specification's limit of 200 nA.
+The whole converter draws 41.5 nA from vdda and vref in power-down at ff_hot (`sleep`), against the specification's limit of 200 nA. The vl reset, now 4 um wide, is most of top_reset's share.
 
 ## CPU time
 
-One ngspice thread, measured as user time of `signoff sim signoff/parsa.toml BENCH --corner tt` on the development machine.
+One ngspice thread, user time, on the development machine while other runs shared its cores.
 
 | Run | Simulated time | CPU time (s) |
 |---|---|---|
-| convert, 8 conversions | 10.8 us | 92 |
-| wakeup, 2 power-downs | 19.5 us | 88 |
-| power, 4 conversions | 7.8 us | 55 |
-| sleep (ff_hot) | 7.8 us | 33 |
-| bias, 2 start-ups | 6 us | 9 |
-| offset, one seed | 10 decisions | 11 |
-| trimmed, 72 conversions, 2 wake-ups and the weight runs | about 80 us | 791 |
+| convert at ss_cold, 8 conversions | 10.8 us | 133 |
+| one conversion at ss_cold, from convert less a copy stopped after its first code | 1 us | about 15 |
+| one conversion at ff_hot with reltol 1e-4 after the wake | 1 us | 31 |
+| offset, 30 seeds at tt | 30 x 12 decisions | 616 |
+| trimmed at ff_hot | 100 conversions and the weight runs | 3,337 |
+| make crossings, five benches at four corners | | 1,658 |
 
-The whole converter costs about 7 s of CPU a simulated microsecond at tt, so about 7 s a conversion (`power`: 55 s for 7.8 us, `convert`: 92 s for 10.8 us). The clean-clone CI run took 16 min on 8 cores, led by trimmed at its three corners in parallel.
+The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
+
+trimmed reads 86 to 100 conversions a corner: 14 for each code-15 width of the search (three or four widths, each transition in a process of its own), 16 levels, and 28 for the transitions of codes 15 and 47. Those last transitions are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each search round, and the levels, transitions and weight runs after it, go side by side in processes of their own, so trimmed at ff_hot took 13.5 min of wall time on 8 cores shared with the crossings.
 
 ## Pins
 
@@ -121,5 +131,8 @@ A conversion takes 16 clock cycles. After a release of pd or rst_n the logic wai
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the trimmed command bench |
 | parsa/ | trim search, measurements and the ngspice session used by the trimmed bench |
-| signoff/ | parsa.toml, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the script that draws cap_array common-centroid |
+| signoff/ | parsa.toml, cap_array.toml, their locked limits and the pending list |
+| crossings/ | the configuration of `make crossings` |
+| tests/ | pytest cases and, under faults/, the planted faults as patches |
+| doc/ | design review table, design notes and the crossings |

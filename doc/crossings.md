@@ -6,7 +6,7 @@ The three sign-off corners pair slow transistors with the cold end, the low supp
 make crossings
 ```
 
-The target builds the netlists and the logic, then runs `signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 2 --out build/crossings`. The configuration lives outside signoff/ so that CI does not run it. One crossing of one bench is run with `signoff sim crossings/crossings.toml BENCH --corner NAME`.
+The target builds the netlists and the logic, then runs `signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 4 --out build/crossings`. The configuration lives outside signoff/ so that CI does not run it. One crossing of one bench is run with `signoff sim crossings/crossings.toml BENCH --corner NAME`.
 
 ## Corners
 
@@ -33,23 +33,27 @@ The crossings use gear integration with reltol=1e-4 in every bench. With the def
 
 ## Results
 
-The figures below come from one run of `make crossings` on commit 3a197d2, before the reworked comparator and array landed. They are schematic. The crossings must be run again once those blocks change.
+The figures below come from one run of `make crossings` on commit 6dd5ebd, with the drawn array extracted, the comparator's equaliser and the 4 um vl reset. The other leaves are schematics.
 
 | Figure | Limit | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
 | sampled input error, worst of 8 inputs (sampling, LSB) | 0.25 | 0.0004 | 0.004 | 0.0001 | 0.013 |
-| plate settling to 1/4 LSB, slowest of 8 inputs (sampling, ns) | 375 | 76 at 0.8 V | 60 at 0.95 V | 116 at 0.65 V | 68 at 0.95 V |
+| plate settling to 1/4 LSB, slowest of 8 inputs (sampling, ns) | 375 | 78 at 0.8 V | 62 at 0.95 V | 119 at 0.65 V | 69 at 0.95 V |
 | start-up time (bias, us) | 2 | 0.130 | 0.121 | 0.128 | 0.124 |
 | reference current against n UT ln(K)/R (bias) | within 25% | 1.07 | 1.08 | 0.96 | 1.18 |
-| decision time at 1 mV (comparator, ns) | 31 | 2.04 | 1.05 | 2.78 | 0.91 |
-| preamplifier gain (comparator) | | 5.81 | 5.65 | 5.51 | 5.66 |
-| rollover step error at trim code 4 (dac_weights, LSB) | reported | 0.093 | 0.134 | 0.110 | 0.143 |
+| decision time at 1 mV (comparator, ns) | 31 | 2.29 | 1.14 | 3.09 | 0.99 |
+| preamplifier gain (comparator) | | 5.79 | 5.64 | 5.49 | 5.64 |
+| rollover step error at trim code 4 (dac_weights, LSB) | reported | 0.054 | 0.212 | 0.191 | 0.093 |
 | code error, eight inputs (convert, LSB) | 1 | 0 | 0 | 0 | 0 |
-| sampled input error, worst of 8 instants (convert, LSB) | 0.25 | 0.004 | 0.009 | 0.003 | 0.013 |
-| vcm error at the sampling instant, worst (convert, mV) | | 0.35 | 0.14 | 0.36 | 0.07 |
-| vl_reset_min (convert, V) | | -0.099 | -0.098 | -0.077 | -0.125 |
+| sampled input error, worst of 8 instants (convert, LSB) | 0.25 | 0.003 | 0.007 | 0.003 | 0.013 |
+| vcm error at the sampling instant, worst (convert, mV) | | 0.39 | 0.11 | 0.41 | 0.07 |
+| vl_reset_min (convert, V) | | -0.097 | -0.096 | -0.075 | -0.123 |
 
-Every block works at every crossing, and every row with a limit is met. The rollover step at trim code 4 stays within the trim range, so the trim search can centre it. The run took 1,044 s of CPU (527 s on two cores), led by convert with gear integration (294 s at ss_cold_bcs).
+Every block works at every crossing, and every row with a limit is met. The rollover step at trim code 4 stays within the trim range (about 0.1 LSB a code over codes 0 to 7), so the trim search can centre it. The run took 1,658 s of CPU (440 s on four cores).
+
+The comparator bench sets reltol 1e-5 in its own deck. Run under the trapezoidal rule at ss_cold_high and ff_hot_wcs (a copy of the configuration without its [spice] options, `signoff sim build/crossings_trap.toml comparator --corner ss_cold_high,ff_hot_wcs`), it decides every 1 mV input correctly, in 2.30 and 1.00 ns.
+
+An earlier run of the same command on commit 3a197d2, with the schematic array and the first cut's comparator, also met every limit.
 
 ## Failures
 
@@ -58,4 +62,4 @@ With the default trapezoidal rule, the first run of the same command on commit a
 - convert at ss_cold_bcs stopped with "timestep too small" at 5.564 us, at the start of a decision cycle, after three conversions. With gear integration and reltol=1e-4 the same deck converts all eight inputs exactly.
 - The comparator bench at ss_cold_high and ff_hot_wcs gave no decision time. The StrongARM fired on every clock, but it resolved the same way for both signs of its input (outb fell at ss_cold_high, outa at ff_hot_wcs), while the preamplifier outputs alternated by -3.9 and +2.9 mV. The same bench decides correctly at ff with 85 C and 1.32 V and best-case passives (0.84 ns, `signoff sim crossings/crossings.toml comparator --corner ff_hot_low --at vdd=1.32` under the trapezoidal rule), and convert converts its eight inputs exactly at both crossings under the trapezoidal rule. With gear integration the bench decides in 2.04 and 0.91 ns.
 
-A comparator whose decision at 1 mV depends on the integration method is not shown to work there, so this case stays open on the pending list until the reworked comparator is run at these crossings under both methods.
+The first cut's comparator therefore decided at these crossings only under gear integration. The reworked comparator decides correctly under both methods (Results).

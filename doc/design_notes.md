@@ -22,7 +22,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Time step too small at a crossing.** convert stopped with "timestep too small" at ss with -40 C, 1.08 V and best-case passives, 5.564 us into the run, at a comparator decision in the third conversion (`make crossings` on commit ad611c8). The same deck with method=gear and reltol=1e-4 converts all eight inputs exactly in 294 s of CPU, against about 130 s for the trapezoidal rule. The crossings configuration runs with gear, and the sign-off corners keep the trapezoidal rule, under which they pass.
 
-**Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the four transitions of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 210 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
+**Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the four transitions of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 210 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (under the trapezoidal rule at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
 
 ## Array and switches
 
@@ -34,15 +34,15 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Trim centre moved by the drawn array's wiring.** The 6.145 um bridge was sized on the schematic, which carried 10 fF of estimated load on vl. The extracted array has about 41 fF from vl to vssa and the substrate, most of it the vl strap over its vssa shield, and the first rollover step at trim code 4 rose to 1.66 LSB, beyond the trim range (benches/dac_weights.sp on the extracted array at tt, run as a bench of a copy of signoff/parsa.toml with `signoff sim`). The bridge is now 6.26 um. With it the first rollover step at tt is 0.96 LSB at trim code 3 and 1.07 LSB at code 4, so the nominal sits between codes 3 and 4, about a third of a code above 3, and one code moves the step by about 0.10 LSB. The array alone at code 4 (array_weights, `signoff run signoff/cap_array.toml`) is 0.054, 0.058 and 0.123 LSB from 1 LSB at tt, ss_cold and ff_hot.
 
-The trimmed bench on the extracted array, with the comparator's equaliser and the 4 um vl reset (`signoff sim signoff/parsa.toml trimmed --corner tt,ss_cold,ff_hot` at commit 9f234ac), gives:
+The trimmed bench on the extracted array, with the comparator's equaliser, the 4 um vl reset and gear integration (`signoff sim signoff/parsa.toml trimmed --corner tt,ss_cold` at commit 58add9e and `--corner ff_hot` at 6dd5ebd), gives:
 
 | Corner | Code-15 widths read by the search (LSB) | Trim code | Code error (LSB) | Worst static step after trim (LSB) | Departure of codes 15 and 47 (LSB) | Rollover figure (LSB) | At trim code 4 (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.969 at 2, 0.859 at 3, 1.188 at 5 | 2 | 1 | -0.088 | -0.002, -0.002 | 0.091 | 0.118 |
-| ss_cold | 0.906 at 2, 1.016 at 3, 1.203 at 5 | 3 | 1 | -0.105 | -0.013, -0.028 | 0.133 | 0.054 |
-| ff_hot | 0.938 at 1, 1.063 at 2, 1.266 at 5 | 1 | 0 | -0.099 | -0.006, -0.006 | 0.105 | 0.232 |
+| tt | 0.828 at 1, 1.047 at 2, 1.266 at 5 | 2 | 0 | -0.088 | -0.002, -0.002 | 0.091 | 0.118 |
+| ss_cold | 0.844 at 2, 0.875 at 3, 1.047 at 4, 1.109 at 5 | 4 | 0 | +0.054 | -0.007, -0.023 | 0.077 | 0.054 |
+| ff_hot | 0.875 at 2, 0.984 at 3, 1.016 at 4, 1.203 at 5 | 3 | 0 | +0.134 | -0.009, -0.009 | 0.142 | 0.232 |
 
-The code error of 1 LSB at tt and ss_cold is the input at 127.75 LSB, converted as 128. The MSB transition lies more than 0.25 LSB low there, from the MSB weight's fringe shortfall (w_bm3 reads 127.97 LSB) and the comparator's systematic offset.
+In an earlier run under the trapezoidal rule (commit 9f234ac) the search picked codes 2, 3 and 1, and the input at 127.75 LSB converted as 128 at tt and ss_cold, a code error of 1 LSB. The MSB transition lies close to 0.25 LSB low, from the MSB weight's fringe shortfall (w_bm3 reads 127.97 LSB) and the comparator's systematic offset, so that input has little margin. At ff_hot the search, which reads at 1.2 V and 27 C, picks code 3, where the static step at 1.32 V and 85 C is 0.13 LSB long.
 
 **Top plates coupled to the bottom-plate buses.** A TopMetal1 top plate couples to any Metal5 or Metal3 within a few micrometres, and a femtofarad between vx and a bottom-plate bus moves a rollover step by about 0.29 LSB. Every gap between rows therefore holds one TopMetal1 line, either the strap of both neighbouring rows' top plate or a vssa shield where the rows' top plates differ, and a vssa Metal5 mesh fills every space between bottom plates. The bottom-plate buses run on Metal3 under their own row of plates and leave by Metal2 trunks on the right, under that mesh. The extracted couplings from vx to the LSB buses and from vl to the MSB buses are then below 0.03 fF each. The bridge sits left of the array at the height of the vl strap, with its Metal5 plate tied to the vx trunk, so that no vx metal crosses the LSB rows.
 
@@ -66,7 +66,7 @@ The code error of 1 LSB at tt and ss_cold is the input at 127.75 LSB, converted 
 
 **Start-up detector current.** A start-up detector with a pull-up that stayed on drew 150 nA, 15% of the reference. The detector now latches and turns its pull-up off once the loop runs.
 
-**A cut device that nothing misses.** Without the series PMOS above the vcm driver's current source, the converter draws 42.0 nA in power-down at ff_hot against 40.8 nA with it (`signoff sim signoff/parsa.toml sleep --corner ff_hot` on a copy with tests/faults/vcm_cut.patch applied, and on this tree). In power-down vbp is pulled to vdda, so the 9/0.5 um current source is already off and leaks only about 1.2 nA. The cut device stays, because every static path has one, but power_down_current cannot catch its loss.
+**A cut device that nothing misses.** Without the series PMOS above the vcm driver's current source, the converter draws 42.0 nA in power-down at ff_hot against 40.8 nA with it (`signoff sim signoff/parsa.toml sleep --corner ff_hot` on a copy with tests/faults/vcm_cut.patch applied, and without it, both on the schematic array at commit f28126c). In power-down vbp is pulled to vdda, so the 9/0.5 um current source is already off and leaks only about 1.2 nA. The cut device stays, because every static path has one, but power_down_current cannot catch its loss.
 
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
