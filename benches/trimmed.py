@@ -61,9 +61,12 @@ def levels_sequence(env, code):
 # transitions as gear integration at 1e-4 throughout, for half the CPU.
 TRANSITION_OPTIONS = "reltol=1e-4"
 
+# six steps in +-0.5 LSB resolve 1/64 LSB; a transition outside the window widens it
+BISECTION = {"steps": 6, "window": 0.5}
 
-def transition_sequence(env, trim_code, code, search=False):
-    """Input in LSB at which the output first reaches a code, read from conversions.
+
+def width_sequence(env, trim_code, rollover, search=False):
+    """Width of the code below a rollover, from its two transitions read in one transient.
 
     The search reads at 1.2 V and 27 C and the default tolerance. The rollovers are read at the
     corner with the tolerance tightened once the converter is awake.
@@ -72,12 +75,18 @@ def transition_sequence(env, trim_code, code, search=False):
     if search:
         header, vdd, name = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP), TRIM_VDD, "search"
     else:
-        header, vdd, name = bench.header_at(env["header"]), env["vdd"], "transition"
-    converter = converter_at(env, f"{name}_{trim_code}_{code}", header, vdd, (code - 0.5) * vref / 256, trim_code)
+        header, vdd, name = bench.header_at(env["header"]), env["vdd"], "rollover"
+    converter = converter_at(env, f"{name}_{trim_code}_{rollover}", header, vdd, (rollover - 0.5) * vref / 256,
+                             trim_code)
     if not search:
         converter.session.command(f"option {TRANSITION_OPTIONS}")
-    level, _ = trim.transition(lambda vin, trim_code: converter.convert(vin * vref / 256, trim_code), code, trim_code)
-    return {"trim": trim_code, "code": code, "level": level, "conversions": converter.conversions,
+
+    def convert(level, code):
+        return converter.convert(level * vref / 256, code)
+
+    lower, _ = trim.transition(convert, rollover - 1, trim_code, **BISECTION)
+    upper, _ = trim.transition(convert, rollover, trim_code, **BISECTION)
+    return {"trim": trim_code, "code": rollover - 1, "width": upper - lower, "conversions": converter.conversions,
             "record": converter.record}
 
 
@@ -139,11 +148,11 @@ def main():
     if len(sys.argv) > 1:
         try:
             if sys.argv[1] == "search":
-                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]), search=True)
+                result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]))
-            elif sys.argv[1] == "transition":
-                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
+            elif sys.argv[1] == "rollover":
+                result = width_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             else:
@@ -154,21 +163,18 @@ def main():
         return
 
     def read(wanted):
-        results = children(*(["search", code, level] for code in wanted for level in (15, 16)))
-        reached = {(result["trim"], result["code"]): result for result in results}
-        return {code: (reached[code, 16]["level"] - reached[code, 15]["level"],
-                       reached[code, 15]["conversions"] + reached[code, 16]["conversions"]) for code in wanted}
+        return {result["trim"]: (result["width"], result["conversions"])
+                for result in children(*(["search", code] for code in wanted))}
 
     try:
         search = trim.search_rounds(read)
     except trim.SearchError as error:
         raise SystemExit(f"trimmed: {error}")
     code = search.trim
-    levels, weights, *transitions = children(
+    levels, weights, *rollovers = children(
         ["levels", code], ["weights", *sorted({code, MID_TRIM})],
-        *(["transition", code, level] for level in (15, 16, 47, 48)))
-    reached = {result["code"]: result["level"] for result in transitions}
-    widths = {15: reached[16] - reached[15], 47: reached[48] - reached[47]}
+        *(["rollover", code, rollover] for rollover in (16, 48)))
+    widths = {result["code"]: result["width"] for result in rollovers}
     trimmed = weights["weights"][str(code)]
     departures = measure.rollover_departures(trimmed, widths)
     print(f"trim_code = {code}")
@@ -180,7 +186,7 @@ def main():
     untrimmed = weights["weights"][str(MID_TRIM)]
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
-    conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in transitions)
+    conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in rollovers)
     print(f"conversions = {conversions}")
 
 

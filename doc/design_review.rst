@@ -86,8 +86,9 @@ name their own runs.
      - Each sequence is one transient that stops, alters vin and trim, and
        resumes. Rollover steps come from the DAC's bit weights, widened by
        the departure of codes 15 and 47 read from conversions (row 11).
-     - ``trimmed``: 86 conversions a corner, the sequences after the search
-       side by side. CPU times are in the README.
+     - ``trimmed``: about 64 to 76 conversions a corner, the widths of a
+       search round and the sequences after the search side by side. CPU
+       times are in the README.
    * - 8
      - With nominal at trim code 4 the trim range was lopsided.
      - minor

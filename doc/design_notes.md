@@ -22,7 +22,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Time step too small at a crossing.** convert stopped with "timestep too small" at ss with -40 C, 1.08 V and best-case passives, 5.564 us into the run, at a comparator decision in the third conversion (`make crossings` on commit ad611c8). The same deck with method=gear and reltol=1e-4 converts all eight inputs exactly in 294 s of CPU, against about 130 s for the trapezoidal rule. The crossings configuration runs with gear, and the sign-off corners keep the trapezoidal rule, under which they pass.
 
-**Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the four transitions of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 210 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (under the trapezoidal rule at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
+**Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the widths of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 170 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (under the trapezoidal rule at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
 
 ## Array and switches
 
