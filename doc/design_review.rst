@@ -86,7 +86,7 @@ name their own runs.
      - Each sequence is one transient that stops, alters vin and trim, and
        resumes. Rollover steps come from the DAC's bit weights, widened by
        the departure of codes 15 and 47 read from conversions (row 11).
-     - ``trimmed``: about 64 to 76 conversions a corner, the widths of a
+     - ``trimmed``: about 76 to 88 conversions a corner, the widths of a
        search round and the sequences after the search side by side. CPU
        times are in the README.
    * - 8
