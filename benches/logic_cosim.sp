@@ -29,7 +29,7 @@ vcomp comp_source 0 pulse(0 {vdd} 5n 200p 200p {period-200p} {2*period})
 rcomp comp_source comp 1k
 
 xlogic clk rst_n pd comp sample top_rst comp_clk pd_a dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready vddd vssd parsa_logic
++ code7 code6 code5 code4 code3 code2 code1 code0 ready new_code vddd vssd parsa_logic
 
 * bench readout
 bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64 : 0)

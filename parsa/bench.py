@@ -57,7 +57,7 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
         lines.append(f"vtrim{index} trim{index} 0 dc {{{bit}*vdd}}")
     lines += [
         "xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0 "
-        + " ".join(CODE_BITS) + " ready parsa",
+        + " ".join(CODE_BITS) + " ready new_code parsa",
         ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready"]),
         ".tran 1n 1m 0 5n",
         ".end",

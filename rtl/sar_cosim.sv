@@ -1,13 +1,14 @@
 module sar_cosim (
     input  logic [3:0]  pins_in,
-    output logic [20:0] pins_out
+    output logic [21:0] pins_out
 );
 
   // vlnggen reorders ports, so d_cosim gets one vector each way. Its node
   // lists take the most significant bit first.
   //   pins_in  = {comp, pd, rst_n, clk}
-  //   pins_out = {sample, top_rst, comp_clk, pd_a, dac[7:0], code[7:0], ready}
-  logic       sample, top_rst, comp_clk, pd_a, ready;
+  //   pins_out = {sample, top_rst, comp_clk, pd_a, dac[7:0], code[7:0], ready,
+  //              new_code}
+  logic       sample, top_rst, comp_clk, pd_a, ready, new_code;
   logic [7:0] dac, code;
 
   sar_logic core (
@@ -21,9 +22,10 @@ module sar_cosim (
       .pd_a    (pd_a),
       .dac     (dac),
       .code    (code),
-      .ready   (ready)
+      .ready   (ready),
+      .new_code(new_code)
   );
 
-  assign pins_out = {sample, top_rst, comp_clk, pd_a, dac, code, ready};
+  assign pins_out = {sample, top_rst, comp_clk, pd_a, dac, code, ready, new_code};
 
 endmodule

@@ -9,7 +9,8 @@ module sar_logic (
     output logic       pd_a,
     output logic [7:0] dac,
     output logic [7:0] code,
-    output logic       ready
+    output logic       ready,
+    output logic       new_code
 );
 
   localparam int WakeCycles = 40;
@@ -61,11 +62,13 @@ module sar_logic (
       sample_rise <= 1'b0;
       code        <= '0;
       ready       <= 1'b0;
+      new_code    <= 1'b0;
     end else begin
       running     <= running_next;
       count       <= count_next;
       top_rst_n   <= running_next && count_next >= 6'd6;
       sample_rise <= release_sync[0] && !(running_next && count_next >= 6'd7);
+      new_code    <= running && count == 6'd14;
       if (running && count == 6'd14) begin
         code  <= dac;
         ready <= 1'b1;

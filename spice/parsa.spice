@@ -1,11 +1,11 @@
 .subckt parsa vin vref vdda vssa vddd vssd clk rst_n pd trim2 trim1 trim0
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready
++ code7 code6 code5 code4 code3 code2 code1 code0 ready new_code
 
 xanalog vin vref vdda vssa sample top_rst comp_clk pd_a dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim2 trim1 trim0 comp parsa_analog
 
 xlogic clk rst_n pd comp sample top_rst comp_clk pd_a dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready vddd vssd parsa_logic
++ code7 code6 code5 code4 code3 code2 code1 code0 ready new_code vddd vssd parsa_logic
 
 .ends parsa
 
@@ -13,7 +13,7 @@ xlogic clk rst_n pd comp sample top_rst comp_clk pd_a dac7 dac6 dac5 dac4 dac3 d
 * output cells, and they switch at vdd / 2 and swing to vdd of the corner.
 .subckt parsa_logic clk rst_n pd comp sample top_rst comp_clk pd_a
 + dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready vddd vssd
++ code7 code6 code5 code4 code3 code2 code1 code0 ready new_code vddd vssd
 
 * input cells and wiring
 xload_clk clk vssd cparasitic c=5f
@@ -27,13 +27,13 @@ ainput [comp pd rst_n clk] [comp_d pd_d rst_n_d clk_d] logic_input
 acore [comp_d pd_d rst_n_d clk_d]
 + [sample_d top_rst_d comp_clk_d pd_a_d
 +  dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
-+  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ready_d] sar_core
++  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ready_d new_code_d] sar_core
 
 aoutput [sample_d top_rst_d comp_clk_d pd_a_d
 +  dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
-+  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ready_d]
++  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ready_d new_code_d]
 + [sample top_rst comp_clk pd_a dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+  code7 code6 code5 code4 code3 code2 code1 code0 ready] logic_output
++  code7 code6 code5 code4 code3 code2 code1 code0 ready new_code] logic_output
 
 * $ROOT is replaced by the project's root when signoff runs the deck. The
 * library keeps its last outputs in statics, so a deck holds one instance.

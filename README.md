@@ -21,7 +21,7 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
               [preamp] --> [latch] --> comp --------------------------------+
                                                                             v
  clk, rst_n, pd --------------------------------------------------> sar_logic (SystemVerilog, d_cosim)
-                                              sample, top_rst, comp_clk, pd_a, dac[7:0], code[7:0], ready
+                                              sample, top_rst, comp_clk, pd_a, dac[7:0], code[7:0], ready, new_code
 ```
 
 ## Results
@@ -119,6 +119,7 @@ trimmed reads about 76 to 88 conversions a corner: 12 for each code-15 width of 
 | trim[2:0] | in | static bridge trim code |
 | code[7:0] | out | last code |
 | ready | out | high from the first valid code after a release until pd |
+| new_code | out | high for one clock cycle from the rising edge that loads each code |
 
 A conversion takes 16 clock cycles. After a release of pd or rst_n the logic waits two cycles for synchronisation and 40 cycles for the bias, vcm and the plates to settle, so ready rises 3.53 us after the release.
 
