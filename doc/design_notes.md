@@ -115,3 +115,5 @@ With the equaliser the trim search at ss_cold reads code 15 as 0.859, 0.875, 1.0
 **No deriv in a control-block measure.** ngspice 45 refuses `meas tran ... deriv` inside .control ("function 'deriv' currently not supported") and the failed measure voids the run. convert takes vcm's slope as its mean over the 20 ns before the sampling instant.
 
 **Interpolated code value.** `meas find` on the bench's code readout returned 253 + 2.8e-14, so an exact comparison counted an error. Codes are compared within half a code.
+
+**Router stuck on one spacing violation.** The first routed run of sar_logic ended every detailed-routing iteration with one Metal3 spacing violation between the clk pin and VDD, near the left edge of the die. At the stock core margin of 17.5 um the outer power ring lies within about 1 um of the die edge, and the via stacks where the Metal1 rails meet it reach the Metal3 pins on the left and right edges. The margin is now 20 um, and the router finishes with no violation.
