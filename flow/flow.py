@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """flow: sar_logic through the kit's stock ORFS flow, then its violations, slack and power."""
 
+import fcntl
 import os
 import shutil
 import subprocess
@@ -12,7 +13,17 @@ sys.path.insert(0, ROOT)
 from parsa import flow as reports  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-WORK = os.path.join(ROOT, "build", "flow")
+
+# signoff runs this command once for each corner of the logic_power row. The
+# corners' run folders share a parent that signoff empties before each run, so
+# the first run there builds the layout and the others wait for it and read
+# the same reports.
+if os.environ.get("SIGNOFF_DIR"):
+    SHARED = os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"]))
+    WORK = os.path.join(SHARED, "orfs")
+else:
+    SHARED = None
+    WORK = os.path.join(ROOT, "build", "flow")
 STEPS = os.path.join("ihp-sg13g2", "sar_logic", "base")
 LIBRARIES = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib")
 
@@ -54,7 +65,7 @@ def session(name, library, activity=None):
     return run(name, ["openroad", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "corner.tcl")], env)
 
 
-def main():
+def build():
     shutil.rmtree(WORK, ignore_errors=True)
     os.makedirs(WORK)
     make = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={os.path.join(ROOT, 'flow', 'config.mk')}",
@@ -68,8 +79,33 @@ def main():
     run("activity_build", ["iverilog", "-g2012", "-o", image, "tb/sar_logic_activity_tb.sv", "rtl/sar_logic.sv"])
     run("activity", ["vvp", "-n", image, f"+vcd={activity}"])
 
-    slack = {corner: session(f"sta_{corner}", library) for corner, library in CORNER_LIBRARY.items()}
-    power = session("power", POWER_LIBRARY, activity)
+    for corner, library in CORNER_LIBRARY.items():
+        session(f"sta_{corner}", library)
+    session("power", POWER_LIBRARY, activity)
+
+
+def build_once():
+    if SHARED is None:
+        build()
+        return
+    state_path = os.path.join(SHARED, "orfs.state")
+    with open(os.path.join(SHARED, "orfs.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        state = open(state_path).read().strip() if os.path.exists(state_path) else ""
+        if state == "failed":
+            sys.exit(f"flow: the layout failed in an earlier run of this sign-off, logs in {WORK}")
+        if state != "built":
+            with open(state_path, "w") as marker:
+                marker.write("failed\n")
+            build()
+            with open(state_path, "w") as marker:
+                marker.write("built\n")
+
+
+def main():
+    build_once()
+    slack = {corner: read(os.path.join(WORK, f"sta_{corner}.log")) for corner in CORNER_LIBRARY}
+    power = read(os.path.join(WORK, "power.log"))
 
     logs = os.path.join(WORK, "logs", STEPS)
     found = os.path.join(WORK, "reports", STEPS)
