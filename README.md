@@ -49,7 +49,14 @@ The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,
 | DNL after trim, 40 draws (model) | at most 0.5 LSB | not built | | |
 | SNDR near Nyquist, stretch (model) | at least 47 dB | not built | | |
 | Model against transistors (trimmed) | at most 1 LSB | not built | | |
-| Logic bench, reset test, routed slack and violations | | not built | | |
+| Logic bench, failed checks (logic) | none | 0 | | |
+| Reset test, outputs unknown after reset (reset) | none | 0 | | |
+| Routed logic, DRC and routing violations (flow) | none | 0 | | |
+| Routed logic, worst setup or hold slack at the slow corner (flow) | at least 0 ns | 0.579 | | |
+| Routed logic, worst setup or hold slack at the fast corner (flow) | at least 0 ns | 0.099 | | |
+| Logic power at 1 MS/s, routed netlist (flow) | reported | 43.7 uW | | |
+
+The logic rows come from `signoff sim signoff/parsa.toml logic`, `reset` and `flow` at commit b50f822. None of these benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C). The convert bench was run again at tt after new_code was added (commit a9c321a), and its eight inputs still convert with an error of 0 LSB.
 
 The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.009 LSB).
 
@@ -61,7 +68,7 @@ The rows of the specification that are not met yet, and the parts not built yet,
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Python 3.11, a Python with KLayout's module named by `PYTHON_EXE` (for the array's layout script), and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3.11, a Python with KLayout's module named by `PYTHON_EXE` (for the array's layout script), and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
 make demo     # builds the netlists and the logic, converts eight DC inputs at typical
@@ -70,6 +77,47 @@ make crossings   # each block's shortest bench at the crossings of the ranges
 ```
 
 `make all` netlists the leaves, builds the logic's co-simulation library and draws build/gds/cap_array.gds. signoff/parsa.toml judges the whole converter on the extracted array, and signoff/cap_array.toml judges the drawn array alone (DRC, LVS, extraction and its own row). `make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
+
+## Logic
+
+sar_logic runs the conversion from clk and hands each code to the node with ready and new_code. new_code is a flop output, high for exactly one clock cycle from the rising edge that loads code, and it is cleared with every other flop by pd or rst_n without a clock. In the whole converter the logic is co-simulated through d_cosim, and spice/parsa.spice carries new_code out through its own output bridge.
+
+### Logic bench
+
+The logic bench (tb/sar_logic_tb.sv, built by Verilator with `--timing`) drives sar_logic from a behavioural array and comparator. The array holds vin at the falling edge of top_rst, and 2 ns after each rising edge of comp_clk the comparator sets comp high when vref dac / 256 lies above the held input. With this ideal comparator every code must equal floor(256 vin / vref).
+
+| Check | Condition |
+|---|---|
+| codes | 1024 inputs at (i + 0.5) vref / 1024, then 0 and vref, each code exact, all 256 codes seen |
+| ready after a release | exactly 57 rising edges (2 for the synchroniser, 40 for the wake count, 15 for the first conversion), after reset, after each power-down and after a reset in mid-conversion |
+| new_code | one cycle wide, once for each sampling instant, with ready high and the new code on the same edge, and code unchanged between strobes |
+| power-down | entered in mid-conversion with clk running, stopped high (comp_clk high) and stopped low. 10 ns after pd rises and again after 1 us with no clock edge, pd_a and top_rst are high, sample, comp_clk, ready and new_code are low and dac is 0 |
+| reset in mid-conversion | the same power-down state 10 ns after rst_n falls and after three edges, then the exact ready count and correct codes |
+
+The bench prints each check, and benches/logic.py counts the failures (4244 checks at commit b50f822). A log without its closing tally, or with any line it cannot read, stops the bench with an error. The planted fault tests/faults/comparator_edge.patch registers comp on the rising edge. Applied to a copy under build/ and run by hand with `signoff sim signoff/parsa.toml logic`, it gave 1031 failures.
+
+### Reset test
+
+The reset test (tb/sar_logic_reset_tb.sv, Icarus with `-g2012`) starts with every flop unknown and asserts rst_n before the first clock edge. Each output is read with no clock edge yet, after three edges in reset, and at both edges of each of the 80 cycles after the release, which cover the wake count and the first code. An output that reads X or Z at any of these instants is counted.
+
+### Routed flow
+
+flow/flow.py runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on sar_logic with flow/config.mk and flow/constraint.sdc, then the KLayout deck of the flow (sg13g2_minimal). The settings that depart from the platform's defaults are listed below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | each corner repaired, with 0.1 ns of setup and hold margin |
+| CORE_MARGIN | 20 um | at 17.5 um the ring's via stacks lie within 1 um of the pins on the left and right edges |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the library's fanout limit of 8 |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the cells' own grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells are left out of the fill |
+
+The SDC sets a 62.5 ns clock with 0.25 ns uncertainty, input and output delays of 20% of the period, and a derate of 0.95 early and 1.05 late. rst_n and pd are not timed, because they clear the flops without a clock and their release reaches the state only through the two-stage synchroniser. comp_clk is clk gated by compare_enable, which changes on the falling edge while clk is low. OpenSTA does not infer a gating check on that AND gate, so the gating is covered by the logic bench and not by the flow's slack.
+
+After the flow, the routed netlist is read with its extracted SPEF in one OpenSTA session for each corner, and the worst setup and hold slack are reported. At the slow corner setup slack is 17.58 ns and hold slack 0.579 ns, and at the fast corner 18.11 ns and 0.099 ns (commit b50f822). Violations are the detailed router's remaining DRC count, the antenna check after routing and the items of the KLayout deck. The deck's 15 density rules (AFil, GFil, MxFil, Mx.j/k and TMx.c/d) are printed but not counted, because they judge a chip's whole area and its fill. Metal fill from the flow (USE_FILL) was tried once and left every one of them open except the two TopMetal rules. Logic power is read with the typical library from 64 conversions of a full-scale sine at 1 MS/s, simulated in Icarus (tb/sar_logic_activity_tb.sv). Only the ports' activity is annotated from that simulation, and OpenSTA propagates it to the inner nets.
+
+signoff runs the flow bench once for each corner of the logic power row. The first of these runs builds the layout, and the others wait on a lock and read the same reports.
 
 ## Power-down current by leaf
 
@@ -100,6 +148,8 @@ One ngspice thread, user time, on the development machine while other runs share
 | offset, 30 seeds at tt | 30 x 12 decisions | 616 |
 | trimmed at ff_hot | 100 conversions and the weight runs | 3,337 |
 | make crossings, five benches at four corners | | 1,658 |
+| logic, Verilator build and 1,037 codes | about 1 ms | 23 |
+| flow, ORFS to the routed layout, its DRC, slack and power | | 187 |
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
@@ -130,6 +180,8 @@ A conversion takes 16 clock cycles. After a release of pd or rst_n the logic wai
 | xschem/ | leaf schematics and symbols, and the MOS symbols that carry junction areas |
 | spice/ | the hierarchy above the leaves: dac, comparator, parsa_analog, parsa |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
+| tb/ | the logic bench, the reset test and the activity run for the logic's power |
+| flow/ | the ORFS configuration, SDC, track and routing settings, and flow.py |
 | benches/ | ngspice decks and the trimmed command bench |
 | parsa/ | trim search, measurements and the ngspice session used by the trimmed bench |
 | layout/ | the script that draws cap_array common-centroid |
