@@ -94,7 +94,7 @@ The logic bench (tb/sar_logic_tb.sv, built by Verilator with `--timing`) drives 
 | power-down | entered in mid-conversion with clk running, stopped high (comp_clk high) and stopped low. 10 ns after pd rises and again after 1 us with no clock edge, pd_a and top_rst are high, sample, comp_clk, ready and new_code are low and dac is 0 |
 | reset in mid-conversion | the same power-down state 10 ns after rst_n falls and after three edges, then the exact ready count and correct codes |
 
-The bench prints each check, and benches/logic.py counts the failures (4244 checks at commit b50f822). A log without its closing tally, or with any line it cannot read, stops the bench with an error. The planted fault tests/faults/comparator_edge.patch registers comp on the rising edge. Applied to a copy under build/ and run by hand with `signoff sim signoff/parsa.toml logic`, it gave 1031 failures.
+The bench prints each check, and benches/logic.py counts the failures (4244 checks at commit b50f822). A log without its closing tally, or with any line it cannot read, stops the bench with an error. The planted fault tests/faults/comparator_edge.patch registers comp on the rising edge. Applied to a copy of commit eba7042 under build/ and run by hand with `signoff sim signoff/parsa.toml logic`, it gave 1031 failures.
 
 ### Reset test
 
