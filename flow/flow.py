@@ -127,8 +127,8 @@ def main():
         print(f"{corner}: setup {setup:.3f} ns, hold {hold:.3f} ns")
 
     print(f"violations = {routing + antenna + sum(block.values())}")
-    print(f"slack_slow_ns = {min(worst['slow']):.4f}")
-    print(f"slack_fast_ns = {min(worst['fast']):.4f}")
+    print(f"slack_slow_ns = {reports.corner_slack(slack['slow']):.4f}")
+    print(f"slack_fast_ns = {reports.corner_slack(slack['fast']):.4f}")
     print(f"logic_power_uw = {power_w * 1e6:.2f}")
 
 

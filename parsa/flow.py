@@ -91,6 +91,11 @@ def worst_slack(report):
     return float(setup[0]), float(hold[0])
 
 
+def corner_slack(report):
+    """The corner's figure: the worse of its setup and hold slack, in ns."""
+    return min(worst_slack(report))
+
+
 def total_power(report):
     """Total power in W from report_power's table."""
     if not re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total", report, re.M):

@@ -86,7 +86,12 @@ def test_worst_slack_reads_setup_and_hold():
     report = "worst slack max 17.5754\nworst slack min 0.0985\n"
     assert flow.worst_slack(report) == (17.5754, 0.0985)
     assert flow.worst_slack("worst slack max -0.2500\nworst slack min 3e-2\n") == (-0.25, 0.03)
-    assert min(flow.worst_slack("worst slack max 0.4\nworst slack min 2.1\n")) == 0.4
+
+
+def test_corner_slack_is_the_worse_of_setup_and_hold():
+    assert flow.corner_slack("worst slack max 17.5754\nworst slack min 0.0985\n") == 0.0985
+    assert flow.corner_slack("worst slack max 0.4\nworst slack min 2.1\n") == 0.4
+    assert flow.corner_slack("worst slack min -0.02\nworst slack max 5\n") == -0.02
 
 
 def test_worst_slack_missing_or_doubled_fails():
