@@ -56,7 +56,7 @@ The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,
 | Routed logic, worst setup or hold slack at the fast corner (flow) | at least 0 ns | 0.099 | | |
 | Logic power at 1 MS/s, routed netlist (flow) | reported | 43.7 uW | | |
 
-The logic rows come from `signoff sim signoff/parsa.toml logic`, `reset` and `flow` at commit b50f822. None of these benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C). The convert bench was run again at tt after new_code was added (commit a9c321a), and its eight inputs still convert with an error of 0 LSB.
+The logic rows come from `signoff sim signoff/parsa.toml logic`, `reset` and `flow` at commit 7dd62aa. None of these benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C). The convert bench was run again at tt after new_code was added (commit a9c321a), and its eight inputs still convert with an error of 0 LSB.
 
 The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.009 LSB).
 
@@ -94,7 +94,7 @@ The logic bench (tb/sar_logic_tb.sv, built by Verilator with `--timing`) drives 
 | power-down | entered in mid-conversion with clk running, stopped high (comp_clk high) and stopped low. 10 ns after pd rises and again after 1 us with no clock edge, pd_a and top_rst are high, sample, comp_clk, ready and new_code are low and dac is 0 |
 | reset in mid-conversion | the same power-down state 10 ns after rst_n falls and after three edges, then the exact ready count and correct codes |
 
-The bench prints each check, and benches/logic.py counts the failures (4244 checks at commit b50f822). A log without its closing tally, or with any line it cannot read, stops the bench with an error. The planted fault tests/faults/comparator_edge.patch registers comp on the rising edge. Applied to a copy of commit eba7042 under build/ and run by hand with `signoff sim signoff/parsa.toml logic`, it gave 1031 failures.
+The bench prints each check, and benches/logic.py counts the failures (4244 checks at commit 7dd62aa). A log without its closing tally, or with any line it cannot read, stops the bench with an error. The planted fault tests/faults/comparator_edge.patch registers comp on the rising edge. Applied to a copy of commit eba7042 under build/ and run by hand with `signoff sim signoff/parsa.toml logic`, it gave 1031 failures.
 
 ### Reset test
 
@@ -115,7 +115,7 @@ flow/flow.py runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on s
 
 The SDC sets a 62.5 ns clock with 0.25 ns uncertainty, input and output delays of 20% of the period, and a derate of 0.95 early and 1.05 late. rst_n and pd are not timed, because they clear the flops without a clock and their release reaches the state only through the two-stage synchroniser. comp_clk is clk gated by compare_enable, which changes on the falling edge while clk is low. OpenSTA does not infer a gating check on that AND gate, so the gating is covered by the logic bench and not by the flow's slack.
 
-After the flow, the routed netlist is read with its extracted SPEF in one OpenSTA session for each corner, and the worst setup and hold slack are reported. At the slow corner setup slack is 17.58 ns and hold slack 0.579 ns, and at the fast corner 18.11 ns and 0.099 ns (commit b50f822). Violations are the detailed router's remaining DRC count, the antenna check after routing and the items of the KLayout deck. The deck's 15 density rules (AFil, GFil, MxFil, Mx.j/k and TMx.c/d) are printed but not counted, because they judge a chip's whole area and its fill. Metal fill from the flow (USE_FILL) was tried once and left every one of them open except the two TopMetal rules. Logic power is read with the typical library from 64 conversions of a full-scale sine at 1 MS/s, simulated in Icarus (tb/sar_logic_activity_tb.sv). Only the ports' activity is annotated from that simulation, and OpenSTA propagates it to the inner nets.
+After the flow, the routed netlist is read with its extracted SPEF in one OpenSTA session for each corner, and the worst setup and hold slack are reported. At the slow corner setup slack is 17.58 ns and hold slack 0.579 ns, and at the fast corner 18.11 ns and 0.099 ns (commit 7dd62aa). Violations are the detailed router's remaining DRC count, the antenna check after routing and the items of the KLayout deck. The deck's 15 density rules (AFil, GFil, MxFil, Mx.j/k and TMx.c/d) are printed but not counted, because they judge a chip's whole area and its fill. Metal fill from the flow (USE_FILL) was tried once and left every one of them open except the two TopMetal rules. Logic power is read with the typical library from 64 conversions of a full-scale sine at 1 MS/s, simulated in Icarus (tb/sar_logic_activity_tb.sv). Only the ports' activity is annotated from that simulation, and OpenSTA propagates it to the inner nets.
 
 signoff runs the flow bench once for each corner of the logic power row. The first of these runs builds the layout, and the others wait on a lock and read the same reports.
 
