@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """flow: sar_logic through the kit's stock ORFS flow, then its violations, slack and power."""
 
-import fcntl
 import os
 import shutil
 import subprocess
@@ -14,16 +13,9 @@ from parsa import flow as reports  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
-# signoff runs this command once for each corner of the logic_power row. The
-# corners' run folders share a parent that signoff empties before each run, so
-# the first run there builds the layout and the others wait for it and read
-# the same reports.
-if os.environ.get("SIGNOFF_DIR"):
-    SHARED = os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"]))
-    WORK = os.path.join(SHARED, "orfs")
-else:
-    SHARED = None
-    WORK = os.path.join(ROOT, "build", "flow")
+# signoff runs this command once for each corner of the logic_power row, and
+# each run builds the layout in its own folder, because benches share nothing
+WORK = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build"), "flow")
 STEPS = os.path.join("ihp-sg13g2", "sar_logic", "base")
 LIBRARIES = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib")
 
@@ -84,26 +76,8 @@ def build():
     session("power", POWER_LIBRARY, activity)
 
 
-def build_once():
-    if SHARED is None:
-        build()
-        return
-    state_path = os.path.join(SHARED, "orfs.state")
-    with open(os.path.join(SHARED, "orfs.lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        state = open(state_path).read().strip() if os.path.exists(state_path) else ""
-        if state == "failed":
-            sys.exit(f"flow: the layout failed in an earlier run of this sign-off, logs in {WORK}")
-        if state != "built":
-            with open(state_path, "w") as marker:
-                marker.write("failed\n")
-            build()
-            with open(state_path, "w") as marker:
-                marker.write("built\n")
-
-
 def main():
-    build_once()
+    build()
     slack = {corner: read(os.path.join(WORK, f"sta_{corner}.log")) for corner in CORNER_LIBRARY}
     power = read(os.path.join(WORK, "power.log"))
 

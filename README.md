@@ -117,7 +117,7 @@ The SDC sets a 62.5 ns clock with 0.25 ns uncertainty, input and output delays o
 
 After the flow, the routed netlist is read with its extracted SPEF in one OpenSTA session for each corner, and the worst setup and hold slack are reported. At the slow corner setup slack is 17.58 ns and hold slack 0.579 ns, and at the fast corner 18.11 ns and 0.099 ns (commit 7dd62aa). Violations are the detailed router's remaining DRC count, the antenna check after routing and the items of the KLayout deck. The deck's 15 density rules (AFil, GFil, MxFil, Mx.j/k and TMx.c/d) are printed but not counted, because they judge a chip's whole area and its fill. Metal fill from the flow (USE_FILL) was tried once and left every one of them open except the two TopMetal rules. Logic power is read with the typical library from 64 conversions of a full-scale sine at 1 MS/s, simulated in Icarus (tb/sar_logic_activity_tb.sv). Only the ports' activity is annotated from that simulation, and OpenSTA propagates it to the inner nets.
 
-signoff runs the flow bench once for each corner of the logic power row. The first of these runs builds the layout, and the others wait on a lock and read the same reports.
+signoff runs the flow bench once for each corner of the logic power row, and each run builds the layout in its own run folder.
 
 ## Power-down current by leaf
 

@@ -118,4 +118,4 @@ With the equaliser the trim search at ss_cold reads code 15 as 0.859, 0.875, 1.0
 
 **Router stuck on one spacing violation.** The first routed run of sar_logic ended every detailed-routing iteration with one Metal3 spacing violation between the clk pin and VDD, near the left edge of the die. At the stock core margin of 17.5 um the outer power ring lies within about 1 um of the die edge, and the via stacks where the Metal1 rails meet it reach the Metal3 pins on the left and right edges. The margin is now 20 um, and the router finishes with no violation.
 
-**Flow runs overwriting each other.** signoff runs the flow bench once for each corner of the logic power row, and the three runs of the first `signoff sim signoff/parsa.toml flow` worked in the same folder at once. Each deleted the others' synthesis results, and the ss_cold and ff_hot runs stopped in synthesis. The runs of one sign-off now share a folder beside their run folders, where the first builds the layout under a lock and the others read its reports.
+**Flow runs overwriting each other.** signoff runs the flow bench once for each corner of the logic power row, and the three runs of the first `signoff sim signoff/parsa.toml flow` worked in the same folder at once. Each deleted the others' synthesis results, and the ss_cold and ff_hot runs stopped in synthesis. Each run now builds the layout in its own run folder, at the cost of three identical flows of about 3 min of CPU each.
