@@ -4,229 +4,296 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=pd}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vbp}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vcm}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vdda}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vssa}
-C {pfet.sym} 0 0 0 0 {name=M1 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l0_0 lab=pd_n}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l0_1 lab=pd}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l0_2 lab=vdda}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l0_3 lab=vdda}
-T {pd inverter, minimum} -40 45 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=M2 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l1_0 lab=pd_n}
-C {devices/lab_pin.sym} -20 200 0 1 {name=l1_1 lab=pd}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l1_2 lab=vssa}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l1_3 lab=vssa}
-T {pd inverter, minimum} -40 245 0 0 0.2 0.2 {}
-C {pfet.sym} 0 400 0 0 {name=M3 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l2_0 lab=pd_b}
-C {devices/lab_pin.sym} -20 400 0 1 {name=l2_1 lab=pd_n}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l2_2 lab=vdda}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l2_3 lab=vdda}
-T {pd buffer, minimum} -40 445 0 0 0.2 0.2 {}
-C {nfet.sym} 0 600 0 0 {name=M4 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l3_0 lab=pd_b}
-C {devices/lab_pin.sym} -20 600 0 1 {name=l3_1 lab=pd_n}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l3_2 lab=vssa}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l3_3 lab=vssa}
-T {pd buffer, minimum} -40 645 0 0 0.2 0.2 {}
-C {nfet.sym} 0 800 0 0 {name=M5 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l4_0 lab=vbn}
-C {devices/lab_pin.sym} -20 800 0 1 {name=l4_1 lab=vbn}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l4_2 lab=vssa}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l4_3 lab=vssa}
-T {unit, weak inversion} -40 845 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1000 0 0 {name=M6 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l5_0 lab=n2}
-C {devices/lab_pin.sym} -20 1000 0 1 {name=l5_1 lab=vbn}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l5_2 lab=vr}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l5_3 lab=vssa}
-T {one of K=4 units} -40 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 360 0 0 0 {name=M7 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l6_0 lab=n2}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l6_1 lab=vbn}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l6_2 lab=vr}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6_3 lab=vssa}
-T {one of K=4 units} 320 45 0 0 0.2 0.2 {}
-C {nfet.sym} 360 200 0 0 {name=M8 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 380 170 0 0 {name=l7_0 lab=n2}
-C {devices/lab_pin.sym} 340 200 0 1 {name=l7_1 lab=vbn}
-C {devices/lab_pin.sym} 380 230 0 0 {name=l7_2 lab=vr}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l7_3 lab=vssa}
-T {one of K=4 units} 320 245 0 0 0.2 0.2 {}
-C {nfet.sym} 360 400 0 0 {name=M9 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 380 370 0 0 {name=l8_0 lab=n2}
-C {devices/lab_pin.sym} 340 400 0 1 {name=l8_1 lab=vbn}
-C {devices/lab_pin.sym} 380 430 0 0 {name=l8_2 lab=vr}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l8_3 lab=vssa}
-T {one of K=4 units} 320 445 0 0 0.2 0.2 {}
-C {pfet.sym} 360 600 0 0 {name=M10 model=sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 380 630 0 0 {name=l9_0 lab=p1}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l9_1 lab=vpc}
-C {devices/lab_pin.sym} 380 570 0 0 {name=l9_2 lab=vdda}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l9_3 lab=vdda}
-T {long, keeps the mirror ratio} 320 645 0 0 0.2 0.2 {}
-C {pfet.sym} 360 800 0 0 {name=M11 model=sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 380 830 0 0 {name=l10_0 lab=vpc}
-C {devices/lab_pin.sym} 340 800 0 1 {name=l10_1 lab=vpc}
-C {devices/lab_pin.sym} 380 770 0 0 {name=l10_2 lab=vdda}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l10_3 lab=vdda}
-T {long, keeps the mirror ratio} 320 845 0 0 0.2 0.2 {}
-C {nfet.sym} 360 1000 0 0 {name=M12 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 380 970 0 0 {name=l11_0 lab=vbn}
-C {devices/lab_pin.sym} 340 1000 0 1 {name=l11_1 lab=pd_n}
-C {devices/lab_pin.sym} 380 1030 0 0 {name=l11_2 lab=p1}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l11_3 lab=vssa}
-T {cut, min length} 320 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 720 0 0 0 {name=M13 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l12_0 lab=n2}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l12_1 lab=pd_n}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l12_2 lab=vpc}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l12_3 lab=vssa}
-T {cut, min length} 680 45 0 0 0.2 0.2 {}
-C {nfet.sym} 720 200 0 0 {name=M14 model=sg13_lv_nmos w=9.5u l=2u ng=1 m=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u}
-C {devices/lab_pin.sym} 740 170 0 0 {name=l13_0 lab=n3}
-C {devices/lab_pin.sym} 700 200 0 1 {name=l13_1 lab=vbn}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l13_2 lab=vssa}
-C {devices/lab_pin.sym} 740 200 0 0 {name=l13_3 lab=vssa}
-T {about half the unit, 0.5 uA} 680 245 0 0 0.2 0.2 {}
-C {nfet.sym} 720 400 0 0 {name=M15 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 740 370 0 0 {name=l14_0 lab=n3}
-C {devices/lab_pin.sym} 700 400 0 1 {name=l14_1 lab=pd_n}
-C {devices/lab_pin.sym} 740 430 0 0 {name=l14_2 lab=vbp}
-C {devices/lab_pin.sym} 740 400 0 0 {name=l14_3 lab=vssa}
-T {cut, min length} 680 445 0 0 0.2 0.2 {}
-C {pfet.sym} 720 600 0 0 {name=M16 model=sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l15_0 lab=vbp}
-C {devices/lab_pin.sym} 700 600 0 1 {name=l15_1 lab=vbp}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l15_2 lab=vdda}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l15_3 lab=vdda}
-T {vbp diode, 1/20 of tail} 680 645 0 0 0.2 0.2 {}
-C {pfet.sym} 720 800 0 0 {name=M17 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 740 830 0 0 {name=l16_0 lab=vpc}
-C {devices/lab_pin.sym} 700 800 0 1 {name=l16_1 lab=pd_n}
-C {devices/lab_pin.sym} 740 770 0 0 {name=l16_2 lab=vdda}
-C {devices/lab_pin.sym} 740 800 0 0 {name=l16_3 lab=vdda}
-T {clamp, l=0.2 for leakage} 680 845 0 0 0.2 0.2 {}
-C {pfet.sym} 720 1000 0 0 {name=M18 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 740 1030 0 0 {name=l17_0 lab=vbp}
-C {devices/lab_pin.sym} 700 1000 0 1 {name=l17_1 lab=pd_n}
-C {devices/lab_pin.sym} 740 970 0 0 {name=l17_2 lab=vdda}
-C {devices/lab_pin.sym} 740 1000 0 0 {name=l17_3 lab=vdda}
-T {clamp, l=0.2 for leakage} 680 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 0 0 0 {name=M19 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l18_0 lab=vbn}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l18_1 lab=pd_b}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l18_2 lab=vssa}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l18_3 lab=vssa}
-T {clamp, minimum} 1040 45 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 200 0 0 {name=M20 model=sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1100 170 0 0 {name=l19_0 lab=vpc}
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l19_1 lab=su}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=l19_2 lab=ns}
-C {devices/lab_pin.sym} 1100 200 0 0 {name=l19_3 lab=vssa}
-T {injects a few uA} 1040 245 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 400 0 0 {name=M21 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l20_0 lab=ns}
-C {devices/lab_pin.sym} 1060 400 0 1 {name=l20_1 lab=pd_n}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l20_2 lab=vbn}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=l20_3 lab=vssa}
-T {cut, min length} 1040 445 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 600 0 0 {name=M22 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 1100 630 0 0 {name=l21_0 lab=su1}
-C {devices/lab_pin.sym} 1060 600 0 1 {name=l21_1 lab=sy}
-C {devices/lab_pin.sym} 1100 570 0 0 {name=l21_2 lab=vdda}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l21_3 lab=vdda}
-T {hv and long, under 120 nA} 1040 645 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 800 0 0 {name=M23 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 1100 830 0 0 {name=l22_0 lab=su}
-C {devices/lab_pin.sym} 1060 800 0 1 {name=l22_1 lab=sy}
-C {devices/lab_pin.sym} 1100 770 0 0 {name=l22_2 lab=su1}
-C {devices/lab_pin.sym} 1100 800 0 0 {name=l22_3 lab=vdda}
-T {hv and long, under 120 nA} 1040 845 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 1000 0 0 {name=M24 model=sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 1100 970 0 0 {name=l23_0 lab=su}
-C {devices/lab_pin.sym} 1060 1000 0 1 {name=l23_1 lab=vbn}
-C {devices/lab_pin.sym} 1100 1030 0 0 {name=l23_2 lab=nd}
-C {devices/lab_pin.sym} 1100 1000 0 0 {name=l23_3 lab=vssa}
-T {a fifth of the unit, outdrives pull-up} 1040 1045 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 0 0 0 {name=M25 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l24_0 lab=nd}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l24_1 lab=pd_n}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l24_2 lab=vssa}
-C {devices/lab_pin.sym} 1460 0 0 0 {name=l24_3 lab=vssa}
-T {cut, min length} 1400 45 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 200 0 0 {name=M26 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l25_0 lab=su}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l25_1 lab=pd_n}
-C {devices/lab_pin.sym} 1460 170 0 0 {name=l25_2 lab=vdda}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l25_3 lab=vdda}
-T {minimum, l=0.2 for leakage} 1400 245 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 400 0 0 {name=M27 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {devices/lab_pin.sym} 1460 430 0 0 {name=l26_0 lab=sy}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l26_1 lab=su}
-C {devices/lab_pin.sym} 1460 370 0 0 {name=l26_2 lab=vdda}
-C {devices/lab_pin.sym} 1460 400 0 0 {name=l26_3 lab=vdda}
-T {minimum, l=0.2 for leakage} 1400 445 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 600 0 0 {name=M28 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {devices/lab_pin.sym} 1460 570 0 0 {name=l27_0 lab=sy}
-C {devices/lab_pin.sym} 1420 600 0 1 {name=l27_1 lab=su}
-C {devices/lab_pin.sym} 1460 630 0 0 {name=l27_2 lab=vssa}
-C {devices/lab_pin.sym} 1460 600 0 0 {name=l27_3 lab=vssa}
-T {minimum} 1400 645 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 800 0 0 {name=M29 model=sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1460 830 0 0 {name=l28_0 lab=vdda}
-C {devices/lab_pin.sym} 1420 800 0 1 {name=l28_1 lab=su}
-C {devices/lab_pin.sym} 1460 770 0 0 {name=l28_2 lab=vdda}
-C {devices/lab_pin.sym} 1460 800 0 0 {name=l28_3 lab=vdda}
-T {couples su to vdda at power-up} 1400 845 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 1000 0 0 {name=M30 model=sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1460 970 0 0 {name=l29_0 lab=vssa}
-C {devices/lab_pin.sym} 1420 1000 0 1 {name=l29_1 lab=sy}
-C {devices/lab_pin.sym} 1460 1030 0 0 {name=l29_2 lab=vssa}
-C {devices/lab_pin.sym} 1460 1000 0 0 {name=l29_3 lab=vssa}
-T {holds sy low at power-up} 1400 1045 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 0 0 0 {name=M31 model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l30_0 lab=vt_top}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l30_1 lab=pd_b}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l30_2 lab=vdda}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l30_3 lab=vdda}
-T {cut, min length} 1760 45 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 200 0 0 {name=M32 model=sg13_lv_pmos w=9u l=0.5u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l31_0 lab=vcm}
-C {devices/lab_pin.sym} 1780 200 0 1 {name=l31_1 lab=vbp}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l31_2 lab=vt_top}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l31_3 lab=vdda}
-T {9x the diode, about 5 uA} 1760 245 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 400 0 0 {name=M33 model=sg13_lv_pmos w=20u l=0.2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l32_0 lab=vssa}
-C {devices/lab_pin.sym} 1780 400 0 1 {name=l32_1 lab=vssa}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l32_2 lab=vcm}
-C {devices/lab_pin.sym} 1820 400 0 0 {name=l32_3 lab=vcm}
-T {same as the preamp input device} 1760 445 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 600 0 0 {name=M34 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l33_0 lab=vcm}
-C {devices/lab_pin.sym} 1780 600 0 1 {name=l33_1 lab=pd_b}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l33_2 lab=vssa}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l33_3 lab=vssa}
-T {minimum, vcm to vssa in pd} 1760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=lw0_0 lab=vbp}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=lw0_1 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 120 1300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 120 1270 0 0 {name=lw1_0 lab=vcm}
-C {devices/lab_pin.sym} 120 1330 0 0 {name=lw1_1 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 240 1300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1270 0 0 {name=lw2_0 lab=vpc}
-C {devices/lab_pin.sym} 240 1330 0 0 {name=lw2_1 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 360 1300 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 360 1270 0 0 {name=lw3_0 lab=vbn}
-C {devices/lab_pin.sym} 360 1330 0 0 {name=lw3_1 lab=vssa}
-T {estimated wire loads} 0 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=lr_0 lab=vr}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=lr_1 lab=vssa}
-T {about 50 kohm, 1 uA with K=4} 2220 40 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -2000 -480 0 0 {name=p1 lab=pd}
+C {devices/opin.sym} 1100 -640 0 0 {name=p2 lab=vbp}
+C {devices/opin.sym} 1100 -320 0 0 {name=p3 lab=vcm}
+C {devices/iopin.sym} -2000 -700 2 0 {name=p4 lab=vdda}
+C {devices/iopin.sym} -2000 300 2 0 {name=p5 lab=vssa}
+N -2000 -700 840 -700 {}
+N -2000 300 960 300 {}
+T {pd buffers, minimum size} -1840 -780 0 0 0.3 0.3 {}
+T {start-up} -1340 -780 0 0 0.3 0.3 {}
+T {beta multiplier} -420 -780 0 0 0.3 0.3 {}
+T {vbp} 480 -780 0 0 0.3 0.3 {}
+T {vcm driver} 800 -780 0 0 0.3 0.3 {}
+N -2000 -480 -1820 -480 {}
+C {pfet.sym} -1800 -560 0 0 {name=M1 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N -1780 -560 -1780 -590 {}
+N -1780 -590 -1780 -700 {}
+C {nfet.sym} -1800 -400 0 0 {name=M2 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+N -1780 -400 -1780 -370 {}
+N -1780 -370 -1780 300 {}
+N -1780 -530 -1780 -430 {}
+N -1820 -560 -1820 -400 {}
+N -1780 -480 -1570 -480 {}
+C {devices/lab_wire.sym} -1680 -480 0 0 {name=l1 lab=pd_n}
+C {pfet.sym} -1550 -560 0 0 {name=M3 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N -1530 -560 -1530 -590 {}
+N -1530 -590 -1530 -700 {}
+C {nfet.sym} -1550 -400 0 0 {name=M4 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+N -1530 -400 -1530 -370 {}
+N -1530 -370 -1530 300 {}
+N -1530 -530 -1530 -430 {}
+N -1570 -560 -1570 -400 {}
+N -1530 -480 -1440 -480 {}
+C {devices/lab_pin.sym} -1440 -480 0 1 {name=l2 lab=pd_b}
+C {pfet.sym} -1320 -420 0 0 {name=M26 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {minimum,
+l=0.2 for leakage} -1480 -390 0 0 0.2 0.2 {}
+N -1300 -420 -1300 -450 {}
+N -1300 -450 -1300 -700 {}
+N -1380 -420 -1340 -420 {}
+C {devices/lab_pin.sym} -1380 -420 0 0 {name=l3 lab=pd_n}
+N -1300 -390 -1300 -340 {}
+N -1300 -340 -1100 -340 {}
+C {pfet.sym} -1120 -560 0 0 {name=M22 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {hv and long,
+under 120 nA} -1030 -660 0 0 0.2 0.2 {}
+N -1100 -560 -1100 -590 {}
+N -1100 -590 -1100 -700 {}
+N -1100 -530 -1100 -450 {}
+C {devices/lab_wire.sym} -1100 -490 0 1 {name=l4 lab=su1}
+C {pfet.sym} -1120 -420 0 0 {name=M23 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N -1100 -420 -1060 -420 {}
+C {devices/lab_pin.sym} -1060 -420 0 1 {name=l5 lab=vdda}
+N -1140 -560 -1140 -420 {}
+N -1180 -490 -1140 -490 {}
+C {devices/lab_pin.sym} -1180 -490 0 0 {name=l6 lab=sy}
+N -1100 -390 -1100 -130 {}
+C {devices/lab_wire.sym} -1100 -300 0 1 {name=l7 lab=su}
+C {pfet.sym} -1220 -260 0 1 {name=M29 model=sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {couples su to vdda
+at power-up} -1420 -290 0 0 0.2 0.2 {}
+N -1200 -260 -1100 -260 {}
+N -1240 -290 -1240 -260 {}
+N -1240 -260 -1240 -230 {}
+N -1240 -230 -1240 -200 {}
+C {devices/lab_pin.sym} -1240 -200 0 0 {name=l8 lab=vdda}
+C {nfet.sym} -1120 -100 0 0 {name=M24 model=sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {a fifth of the unit,
+outdrives the pull-up} -1340 -170 0 0 0.2 0.2 {}
+N -1100 -100 -1060 -100 {}
+C {devices/lab_pin.sym} -1060 -100 0 1 {name=l9 lab=vssa}
+N -1180 -100 -1140 -100 {}
+C {devices/lab_pin.sym} -1180 -100 0 0 {name=l10 lab=vbn}
+N -1100 -70 -1100 30 {}
+C {devices/lab_wire.sym} -1100 -20 0 1 {name=l11 lab=nd}
+C {nfet.sym} -1120 60 0 0 {name=M25 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -1100 60 -1100 90 {}
+N -1100 90 -1100 300 {}
+N -1180 60 -1140 60 {}
+C {devices/lab_pin.sym} -1180 60 0 0 {name=l12 lab=pd_n}
+N -1100 -220 -940 -220 {}
+C {pfet.sym} -920 -300 0 0 {name=M27 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {minimum,
+l=0.2 for leakage} -890 -400 0 0 0.2 0.2 {}
+N -900 -300 -900 -330 {}
+N -900 -330 -900 -700 {}
+C {nfet.sym} -920 -140 0 0 {name=M28 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {minimum} -890 -100 0 0 0.2 0.2 {}
+N -900 -140 -900 -110 {}
+N -900 -110 -900 300 {}
+N -900 -270 -900 -170 {}
+N -940 -300 -940 -140 {}
+N -900 -220 -820 -220 {}
+C {devices/lab_wire.sym} -860 -220 0 0 {name=l13 lab=sy}
+N -820 -220 -820 -60 {}
+C {nfet.sym} -800 -60 0 0 {name=M30 model=sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {holds sy low
+at power-up} -770 0 0 0 0.2 0.2 {}
+N -780 -90 -780 -60 {}
+N -780 -60 -780 -30 {}
+N -780 -30 -780 300 {}
+C {nfet.sym} -660 -300 0 0 {name=M20 model=sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {injects a few uA} -620 -420 0 0 0.2 0.2 {}
+N -720 -300 -680 -300 {}
+C {devices/lab_pin.sym} -720 -300 0 0 {name=l14 lab=su}
+N -640 -300 -600 -300 {}
+C {devices/lab_pin.sym} -600 -300 0 1 {name=l15 lab=vssa}
+N -640 -270 -640 -190 {}
+C {devices/lab_wire.sym} -640 -230 0 1 {name=l16 lab=ns}
+C {nfet.sym} -660 -160 0 0 {name=M21 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -720 -160 -680 -160 {}
+C {devices/lab_pin.sym} -720 -160 0 0 {name=l17 lab=pd_n}
+N -640 -160 -600 -160 {}
+C {devices/lab_pin.sym} -600 -160 0 1 {name=l18 lab=vssa}
+N -640 -130 -640 -90 {}
+C {devices/lab_pin.sym} -640 -90 0 0 {name=l19 lab=vbn}
+N -640 -330 -640 -480 {}
+N -640 -480 -400 -480 {}
+N -400 -480 -240 -480 {}
+N -240 -480 -100 -480 {}
+C {devices/lab_wire.sym} -520 -480 0 0 {name=l20 lab=vpc}
+C {sg13g2_pr/cap_cpara.sym} -400 -450 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+N -400 -420 -400 -400 {}
+C {devices/lab_pin.sym} -400 -400 0 0 {name=l21 lab=vssa}
+C {pfet.sym} -260 -560 0 0 {name=M17 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {clamp,
+l=0.2 for leakage} -420 -660 0 0 0.2 0.2 {}
+N -240 -560 -240 -590 {}
+N -240 -590 -240 -700 {}
+N -240 -530 -240 -480 {}
+N -320 -560 -280 -560 {}
+C {devices/lab_pin.sym} -320 -560 0 0 {name=l22 lab=pd_n}
+C {pfet.sym} -80 -560 0 1 {name=M11 model=sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N -100 -560 -100 -590 {}
+N -100 -590 -100 -700 {}
+N -100 -530 -100 -480 {}
+N -60 -560 100 -560 {}
+N -100 -480 20 -480 {}
+N 20 -480 20 -560 {}
+C {pfet.sym} 120 -560 0 0 {name=M10 model=sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {long, keeps the
+mirror ratio} 160 -660 0 0 0.2 0.2 {}
+N 140 -560 140 -590 {}
+N 140 -590 140 -700 {}
+N 140 -530 140 -430 {}
+C {devices/lab_wire.sym} 140 -480 0 1 {name=l23 lab=p1}
+C {nfet.sym} -120 -400 2 1 {name=M13 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N -100 -480 -100 -430 {}
+N -180 -400 -140 -400 {}
+C {devices/lab_pin.sym} -180 -400 0 0 {name=l24 lab=pd_n}
+N -100 -400 -60 -400 {}
+C {devices/lab_pin.sym} -60 -400 0 1 {name=l25 lab=vssa}
+N -100 -370 -100 -200 {}
+C {nfet.sym} 160 -400 2 0 {name=M12 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 180 -400 220 -400 {}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l26 lab=pd_n}
+N 140 -400 100 -400 {}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l27 lab=vssa}
+N 140 -370 140 -130 {}
+C {devices/lab_wire.sym} 140 -300 0 1 {name=l28 lab=vbn}
+T {four units, K = 4} -500 -260 0 0 0.2 0.2 {}
+N -520 -200 -20 -200 {}
+C {devices/lab_wire.sym} -300 -200 0 0 {name=l29 lab=n2}
+C {nfet.sym} -500 -100 0 1 {name=M6 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+N -520 -130 -520 -200 {}
+N -520 -70 -520 0 {}
+N -520 -100 -540 -100 {}
+C {devices/lab_pin.sym} -540 -100 0 0 {name=l30 lab=vssa}
+C {nfet.sym} -380 -100 0 0 {name=M7 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+N -360 -130 -360 -200 {}
+N -360 -70 -360 0 {}
+N -360 -100 -340 -100 {}
+C {devices/lab_pin.sym} -340 -100 0 1 {name=l31 lab=vssa}
+N -480 -100 -400 -100 {}
+C {nfet.sym} -160 -100 0 1 {name=M8 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+N -180 -130 -180 -200 {}
+N -180 -70 -180 0 {}
+N -180 -100 -200 -100 {}
+C {devices/lab_pin.sym} -200 -100 0 0 {name=l32 lab=vssa}
+C {nfet.sym} -40 -100 0 0 {name=M9 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+N -20 -130 -20 -200 {}
+N -20 -70 -20 0 {}
+N -20 -100 0 -100 {}
+C {devices/lab_pin.sym} 0 -100 0 1 {name=l33 lab=vssa}
+N -140 -100 -60 -100 {}
+N -440 -100 -440 -40 {}
+N -120 -100 -120 -40 {}
+N 100 -100 100 -40 {}
+N -440 -40 -120 -40 {}
+N -120 -40 100 -40 {}
+N -520 0 -280 0 {}
+N -280 0 -20 0 {}
+C {devices/lab_wire.sym} -420 0 0 0 {name=l34 lab=vr}
+C {sg13g2_pr/rppd.sym} -280 100 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {about 50 kohm, 1 uA with K = 4} -250 90 0 0 0.2 0.2 {}
+N -280 0 -280 70 {}
+N -280 130 -280 300 {}
+C {nfet.sym} 120 -100 0 0 {name=M5 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+T {unit, weak inversion} 160 -40 0 0 0.2 0.2 {}
+N 100 -100 100 -160 {}
+N 100 -160 140 -160 {}
+N 140 -100 140 -70 {}
+N 140 -70 140 300 {}
+N 140 -250 260 -250 {}
+N 260 -250 380 -250 {}
+C {sg13g2_pr/cap_cpara.sym} 260 -220 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+N 260 -190 260 -170 {}
+C {devices/lab_pin.sym} 260 -170 0 0 {name=l35 lab=vssa}
+N 380 -250 380 -130 {}
+C {nfet.sym} 360 -100 0 0 {name=M19 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {clamp, minimum} 390 -50 0 0 0.2 0.2 {}
+N 300 -100 340 -100 {}
+C {devices/lab_pin.sym} 300 -100 0 0 {name=l36 lab=pd_b}
+N 380 -100 380 -70 {}
+N 380 -70 380 300 {}
+C {pfet.sym} 480 -560 0 0 {name=M18 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {clamp,
+l=0.2 for leakage} 310 -660 0 0 0.2 0.2 {}
+N 500 -560 500 -590 {}
+N 500 -590 500 -700 {}
+N 420 -560 460 -560 {}
+C {devices/lab_pin.sym} 420 -560 0 0 {name=l37 lab=pd_n}
+N 500 -530 500 -340 {}
+N 440 -340 500 -340 {}
+N 500 -340 600 -340 {}
+C {sg13g2_pr/cap_cpara.sym} 440 -310 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+N 440 -280 440 -260 {}
+C {devices/lab_pin.sym} 440 -260 0 0 {name=l38 lab=vssa}
+C {pfet.sym} 620 -420 0 1 {name=M16 model=sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {vbp diode,
+1/20 of the tail} 620 -520 0 0 0.2 0.2 {}
+N 600 -420 600 -450 {}
+N 600 -450 600 -700 {}
+N 600 -390 600 -340 {}
+N 600 -340 700 -340 {}
+N 700 -340 700 -420 {}
+N 640 -420 700 -420 {}
+N 700 -420 740 -420 {}
+N 740 -420 800 -420 {}
+N 740 -420 740 -640 {}
+N 740 -640 1100 -640 {}
+C {nfet.sym} 580 -240 2 1 {name=M15 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 600 -340 600 -270 {}
+N 520 -240 560 -240 {}
+C {devices/lab_pin.sym} 520 -240 0 0 {name=l39 lab=pd_n}
+N 600 -240 640 -240 {}
+C {devices/lab_pin.sym} 640 -240 0 1 {name=l40 lab=vssa}
+N 600 -210 600 -90 {}
+C {devices/lab_wire.sym} 600 -150 0 1 {name=l41 lab=n3}
+C {nfet.sym} 580 -60 0 0 {name=M14 model=sg13_lv_nmos w=9.5u l=2u ng=1 m=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u}
+T {half the unit,
+0.5 uA} 610 -20 0 0 0.2 0.2 {}
+N 600 -60 600 -30 {}
+N 600 -30 600 300 {}
+N 520 -60 560 -60 {}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l42 lab=vbn}
+C {pfet.sym} 820 -560 0 0 {name=M31 model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+N 840 -560 840 -590 {}
+N 840 -590 840 -700 {}
+N 760 -560 800 -560 {}
+C {devices/lab_pin.sym} 760 -560 0 0 {name=l43 lab=pd_b}
+N 840 -530 840 -450 {}
+C {devices/lab_wire.sym} 840 -510 0 1 {name=l44 lab=vt_top}
+C {pfet.sym} 820 -420 0 0 {name=M32 model=sg13_lv_pmos w=9u l=0.5u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u}
+T {9x the diode,
+about 5 uA} 920 -470 0 0 0.2 0.2 {}
+N 840 -420 880 -420 {}
+C {devices/lab_pin.sym} 880 -420 0 1 {name=l45 lab=vdda}
+N 840 -390 840 -320 {}
+N 840 -320 840 -270 {}
+C {pfet.sym} 820 -240 0 0 {name=M33 model=sg13_lv_pmos w=20u l=0.2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+T {same as the preamp
+input device} 650 -310 0 0 0.2 0.2 {}
+N 840 -240 840 -270 {}
+N 800 -240 800 -180 {}
+N 800 -180 840 -180 {}
+N 840 -210 840 -180 {}
+N 840 -180 840 300 {}
+N 840 -320 960 -320 {}
+N 960 -320 1040 -320 {}
+N 1040 -320 1100 -320 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 -290 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+N 1040 -260 1040 -240 {}
+C {devices/lab_pin.sym} 1040 -240 0 0 {name=l46 lab=vssa}
+N 960 -320 960 -130 {}
+C {nfet.sym} 940 -100 0 0 {name=M34 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {minimum, vcm to
+vssa in power-down} 970 -60 0 0 0.2 0.2 {}
+N 960 -100 960 -70 {}
+N 960 -70 960 300 {}
+N 880 -100 920 -100 {}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l47 lab=pd_b}
+T {the cuts are minimum length and open every branch in power-down,
+while the clamps hold vpc and vbp at vdda and vbn and vcm at vssa. C1 to C4 are estimated wire loads.} -2000 360 0 0 0.2 0.2 {}
