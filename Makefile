@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim gds demo test leakage crossings clean
+.PHONY: all netlists cosim gds demo test leakage crossings datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim gds
@@ -64,6 +64,25 @@ leakage: all
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	signoff sim crossings/crossings.toml sampling bias comparator dac_weights convert -j 4 --out $(BUILD)/crossings
+
+# the datasheet's plots, outside CI: the whole converter at tt (waves), the
+# drawn array, and the model bench's curves
+VENV := $(BUILD)/venv
+PLOTS := doc/plots
+WAVES := $(BUILD)/signoff/datasheet.sim.waves/spec/waves/tt/waves.txt
+CURVES := $(BUILD)/signoff/parsa.sim.model/spec/model/tt/curves.json
+
+$(VENV)/datasheet.stamp: doc/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r $<
+	touch $@
+
+datasheet: all $(VENV)/datasheet.stamp
+	signoff sim doc/datasheet.toml waves --corner tt
+	$(VENV)/bin/python doc/plots.py waves $(WAVES) $(PLOTS)
+	$(PYTHON_EXE) doc/array_plot.py $(GDS) $(PLOTS)/array.png
+	signoff sim signoff/parsa.toml model --corner tt
+	$(VENV)/bin/python doc/plots.py model $(CURVES) $(PLOTS)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
