@@ -67,9 +67,10 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem
 make demo     # builds the netlists and the logic, converts eight DC inputs at typical
 make test     # pytest, then signoff run on every configuration in signoff/
 make crossings   # each block's shortest bench at the crossings of the ranges
+make datasheet   # the datasheet's plots, from the whole converter at tt and the drawn array
 ```
 
-`make all` netlists the leaves, builds the logic's co-simulation library and draws build/gds/cap_array.gds. signoff/parsa.toml judges the whole converter on the extracted array, and signoff/cap_array.toml judges the drawn array alone (DRC, LVS, extraction and its own row). `make demo` prints each input voltage with its code. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
+`make all` netlists the leaves, builds the logic's co-simulation library and draws build/gds/cap_array.gds. signoff/parsa.toml judges the whole converter on the extracted array, and signoff/cap_array.toml judges the drawn array alone (DRC, LVS, extraction and its own row). `make demo` prints each input voltage with its code. doc/datasheet.md describes the converter as a reference manual, with its timing, characteristics and plots. `make datasheet` redraws its plots under doc/plots/ and needs matplotlib, which it installs from doc/requirements.txt into build/venv. CI does not run it. `.ci/run` sets up a fresh machine (Debian packages, a Python venv from requirements.txt) and runs `make test`.
 
 ## Power-down current by leaf
 
@@ -135,4 +136,4 @@ A conversion takes 16 clock cycles. After a release of pd or rst_n the logic wai
 | signoff/ | parsa.toml, cap_array.toml, their locked limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
 | tests/ | pytest cases and, under faults/, the planted faults as patches |
-| doc/ | design review table, design notes and the crossings |
+| doc/ | datasheet and its plots, design review table, design notes and the crossings |

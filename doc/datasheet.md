@@ -1,0 +1,105 @@
+# PARSA datasheet
+
+PARSA is an 8-bit, 1 MS/s successive-approximation ADC hard macro for IHP SG13G2. It is made for a sensor node that sleeps between samples, so every static current path is cut in power-down and a valid code follows a release within 5 us.
+
+## Design
+
+The input is sampled on the bottom plates of the MSB half of a 4+4-bit split-capacitor array and of one input unit, through a CMOS transmission gate. The LSB half sits at vssa while the input is sampled. After the sampling instant each bottom plate is driven to vref or vssa by its own driver, one bit per clock cycle from the MSB down. A bridge capacitor joins the two halves, and a 3-bit binary trim capacitor on the LSB side (trim[2:0]) removes the bridge-ratio error that would otherwise appear as a step at every rollover of the LSB half. Trim is chosen once for each process corner at 1.2 V and 27 C and then held.
+
+The top plates (vx for the array, vn for a matched hold capacitor) are reset to vcm while the input is sampled. Fourteen attenuation units on vx, and fourteen on vn, halve the signal at the comparator, so one LSB of input is about 1.9 mV at vx. The comparator is a preamplifier with active loads followed by a StrongARM latch, clocked by comp_clk. A beta-multiplier reference on an rppd resistor, with its start-up circuit, biases the preamplifier (vbp) and drives vcm. The SAR logic is synthesisable SystemVerilog.
+
+The array is drawn common-centroid by script and every converter figure below is simulated on its extracted netlist. The switches, comparator, bias and top-plate reset are schematics.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | analog in | input, 0 to vref |
+| vref | analog in | 1.0 V reference |
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | logic supply, at vdda |
+| clk | in | 16 MHz conversion clock, may stop while pd is high |
+| rst_n | in | asynchronous reset, low active |
+| pd | in | power-down, asynchronous entry, synchronised release |
+| trim[2:0] | in | static bridge trim code |
+| code[7:0] | out | last code |
+| ready | out | high from the first valid code after a release until pd |
+
+## Operation
+
+### Conversion
+
+A conversion takes 16 cycles of clk, counted from the rising edge at which sample and top_rst are asserted. The input is held at the sampling instant, which is the falling edge of sample in cycle 6. The top plates are released half a cycle earlier, so the charge that sets the code is fixed before the bottom-plate switches move.
+
+| Cycle | sample | top_rst | comp_clk | Action |
+|---|---|---|---|---|
+| 0 | high | high | low | dac cleared on the falling edge, so the LSB plates return to vssa while vx, vn and vl are held |
+| 1 to 4 | high | high | low | the MSB half and the input unit track vin |
+| 5 | high | high | low | MSB trial (dac = 0x80) set on the falling edge |
+| 6 | falls on the falling edge | falls on the rising edge | low | top plates released, then the input is held |
+| 7 to 14 | low | low | pulses in the high phase | one bit a cycle, MSB in cycle 7 and LSB in cycle 14, each decision registered on the falling edge with the next trial |
+| 15 | low | low | low | code loaded and ready asserted on the rising edge |
+
+A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles.
+
+The conversion below is the first one after a power-down release, with vin at 150.5 LSB (0.588 V). The comparator's input (vx - vn) starts at -43 mV after the sampling instant, which is 22.5 LSB at about 1.9 mV an LSB, and the code is 150.
+
+![First conversion after a release](plots/conversion.png)
+
+This plot and the wake-up plot come from the waves bench of `make datasheet` at tt (gear integration, extracted array, commit e3f54c3).
+
+### Wake-up
+
+The release of pd or rst_n passes through a two-stage synchroniser. The analog blocks are powered (pd_a falls) once the release has been synchronised, and a wake count then holds sample and top_rst for 40 cycles (2.5 us), so that the bias, vcm and the plates settle before the first sampling instant. The first conversion follows directly, and ready rises on the 57th rising edge of clk after the release.
+
+![Wake-up from power-down](plots/wakeup.png)
+
+In the waves run, pd falls 40 ns into a clock period and ready rises 3.523 us later. The wakeup bench, which releases pd twice from each end of the input range, gives 3.53 us at every corner (table below).
+
+### Power-down
+
+pd clears every flop of the logic without a clock, so the clock may stop while pd is high. In power-down sample is low, top_rst is high and pd_a is high. The bias cuts its branches, vbp is pulled to vdda and vcm to vssa, and each bottom-plate driver holds its plate at vssa. The converter then draws 41.5 nA from vdda and vref at ff_hot.
+
+### Trim
+
+trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. The nominal bridge sits between trim codes 3 and 4 at tt, and one trim code moves the rollover step by about 0.10 LSB. The trim search reads the width of code 15 at several trim codes and picks the code whose width is closest to 1 LSB. The codes chosen by the trimmed bench are given in the table below.
+
+## Characteristics
+
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure comes from `signoff sim signoff/parsa.toml BENCH` with gear integration on the extracted array. The run column names the bench and the commit. The figures of the array alone come from `signoff run signoff/cap_array.toml`, and the commit of that run is not recorded.
+
+| Characteristic | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Code error, eight DC inputs at trim code 4 (LSB) | at most 1 | 0 | 0 | 0 | convert, dfd2c19 |
+| Code error after trim, 16 DC inputs (LSB) | at most 1 | 0 | 0 | 0 | trimmed, 58add9e (tt, ss_cold) and 6dd5ebd (ff_hot) |
+| Rollover step after trim, distance from 1 LSB (LSB) | at most 0.3 | 0.091 | 0.077 | 0.142 | trimmed, as above |
+| Rollover step at trim code 4, from the weights (LSB) | reported | 0.118 | 0.054 | 0.232 | trimmed, as above |
+| Trim code chosen | | 2 | 4 | 3 | trimmed, as above |
+| One LSB of input at vx (mV) | | 1.916 | 1.925 | 1.905 | trimmed, as above |
+| Comparator offset sigma, 30 seeds (mV) | at most 5 | 1.64 | | | offset, dfd2c19 |
+| Wake-up to the first valid code (us) | at most 5 | 3.53 | 3.53 | 3.53 | wakeup, dfd2c19 |
+| vcm within 5 mV after a release (us) | at most 2.5 | 0.28 | 0.76 | 0.25 | wakeup, dfd2c19 |
+| Power-down current (nA) | at most 200 | | | 41.5 | sleep, dfd2c19 |
+| Active power at 1 MS/s, inputs over the range (uW) | at most 100 | 24.0 | | | power, dfd2c19 |
+| Reference start-up (us) | at most 2 | 0.13 | 0.14 | 0.12 | bias, dfd2c19 |
+| Comparator threshold shift after residues of each sign (LSB) | at most 0.1 | 0.031 | 0.043 | 0.004 | memory, dfd2c19 |
+| Sampled input against the source at the sampling instant (LSB) | at most 0.25 | 0.003 | 0.031 | 0.013 | convert, dfd2c19 |
+| Array alone at trim code 4, worst rollover step from 1 LSB (LSB) | at most 0.3 | 0.054 | 0.058 | 0.123 | array_weights |
+
+The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise and the sampling noise have not been estimated yet. The converter's linearity over all codes and its spectrum come from the model, whose figures are below. The convert bench was run again at tt on commit 224ed06, after the leaf schematics were redrawn, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB.
+
+## Linearity and spectrum
+
+These two plots are not made yet, because the model bench (model) is not built yet. `make datasheet` stops at that bench for now, after the other plots have been written. Once the bench exists, the same target draws the DNL and INL of the worst of the 40 mismatch draws after trim (plots/linearity.png) and the model's spectrum of a near-Nyquist sine with its SNDR (plots/spectrum.png) from the bench's curves at tt.
+
+## Capacitor array
+
+The array is drawn by layout/cap_array.py and measures 158.6 um by 140.0 um. Its units sit in a grid of 10 columns and 12 rows, with vssa dummies around the edge. The two MSB rows and the two LSB rows between them are point-symmetric about the middle of the vl strap. Each of the rows above and below them contains seven attenuation units on vx, and the four rows at one end contain the 31 units of the vn hold capacitor. The bridge sits to the left of the array at the height of the vl strap, and the trim capacitors sit to its right. The bottom-plate buses run on Metal3 under their own row and leave by Metal2 trunks on the right.
+
+![Drawn capacitor array](plots/array.png)
+
+The plot shows Metal2 in blue, Metal3 in green, Metal4 in ochre, Metal5 in orange, the MIM layer in grey hatching and TopMetal1 in purple hatching. It is drawn from build/gds/cap_array.gds by doc/array_plot.py, which `make datasheet` runs.
+
+## Making the plots
+
+`make datasheet` builds the netlists, the logic and the array, runs the waves bench at tt on the whole converter (doc/datasheet.toml, about a minute of CPU), and writes the PNGs under doc/plots/ with doc/plots.py and doc/array_plot.py. It needs matplotlib, which it installs from doc/requirements.txt into build/venv, and a Python with KLayout's module named by PYTHON_EXE. CI does not run this target.
