@@ -48,7 +48,7 @@ N -1300 -390 -1300 -340 {}
 N -1300 -340 -1100 -340 {}
 C {pfet.sym} -1120 -560 0 0 {name=M22 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {hv and long,
-under 120 nA} -1030 -660 0 0 0.2 0.2 {}
+under 120 nA} -1290 -600 0 0 0.2 0.2 {}
 N -1100 -560 -1100 -590 {}
 N -1100 -590 -1100 -700 {}
 N -1100 -530 -1100 -450 {}
@@ -57,10 +57,12 @@ C {pfet.sym} -1120 -420 0 0 {name=M23 model=sg13_hv_pmos w=0.3u l=10u ng=1 m=1 a
 N -1100 -420 -1060 -420 {}
 C {devices/lab_pin.sym} -1060 -420 0 1 {name=l5 lab=vdda}
 N -1140 -560 -1140 -420 {}
-N -1180 -490 -1140 -490 {}
-C {devices/lab_pin.sym} -1180 -490 0 0 {name=l6 lab=sy}
+N -820 -220 -820 -620 {}
+N -820 -620 -1160 -620 {}
+N -1160 -620 -1160 -490 {}
+N -1160 -490 -1140 -490 {}
 N -1100 -390 -1100 -130 {}
-C {devices/lab_wire.sym} -1100 -300 0 1 {name=l7 lab=su}
+C {devices/lab_wire.sym} -1100 -170 0 1 {name=l7 lab=su}
 C {pfet.sym} -1220 -260 0 1 {name=M29 model=sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {couples su to vdda
 at power-up} -1420 -290 0 0 0.2 0.2 {}
@@ -74,8 +76,6 @@ T {a fifth of the unit,
 outdrives the pull-up} -1340 -170 0 0 0.2 0.2 {}
 N -1100 -100 -1060 -100 {}
 C {devices/lab_pin.sym} -1060 -100 0 1 {name=l9 lab=vssa}
-N -1180 -100 -1140 -100 {}
-C {devices/lab_pin.sym} -1180 -100 0 0 {name=l10 lab=vbn}
 N -1100 -70 -1100 30 {}
 C {devices/lab_wire.sym} -1100 -20 0 1 {name=l11 lab=nd}
 C {nfet.sym} -1120 60 0 0 {name=M25 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} -1180 60 0 0 {name=l12 lab=pd_n}
 N -1100 -220 -940 -220 {}
 C {pfet.sym} -920 -300 0 0 {name=M27 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {minimum,
-l=0.2 for leakage} -890 -400 0 0 0.2 0.2 {}
+l=0.2 for leakage} -1085 -330 0 0 0.2 0.2 {}
 N -900 -300 -900 -330 {}
 N -900 -330 -900 -700 {}
 C {nfet.sym} -920 -140 0 0 {name=M28 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -106,8 +106,9 @@ N -780 -60 -780 -30 {}
 N -780 -30 -780 300 {}
 C {nfet.sym} -660 -300 0 0 {name=M20 model=sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 T {injects a few uA} -620 -420 0 0 0.2 0.2 {}
+N -1100 -360 -720 -360 {}
+N -720 -360 -720 -300 {}
 N -720 -300 -680 -300 {}
-C {devices/lab_pin.sym} -720 -300 0 0 {name=l14 lab=su}
 N -640 -300 -600 -300 {}
 C {devices/lab_pin.sym} -600 -300 0 1 {name=l15 lab=vssa}
 N -640 -270 -640 -190 {}
@@ -117,8 +118,10 @@ N -720 -160 -680 -160 {}
 C {devices/lab_pin.sym} -720 -160 0 0 {name=l17 lab=pd_n}
 N -640 -160 -600 -160 {}
 C {devices/lab_pin.sym} -600 -160 0 1 {name=l18 lab=vssa}
-N -640 -130 -640 -90 {}
-C {devices/lab_pin.sym} -640 -90 0 0 {name=l19 lab=vbn}
+N -640 -130 -640 -40 {}
+N -640 -40 -440 -40 {}
+N -640 -40 -1140 -40 {}
+N -1140 -40 -1140 -100 {}
 N -640 -330 -640 -480 {}
 N -640 -480 -400 -480 {}
 N -400 -480 -240 -480 {}
@@ -201,7 +204,7 @@ T {about 50 kohm, 1 uA with K = 4} -250 90 0 0 0.2 0.2 {}
 N -280 0 -280 70 {}
 N -280 130 -280 300 {}
 C {nfet.sym} 120 -100 0 0 {name=M5 model=sg13_lv_nmos w=20u l=2u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-T {unit, weak inversion} 160 -40 0 0 0.2 0.2 {}
+T {unit, weak inversion} 160 -20 0 0 0.2 0.2 {}
 N 100 -100 100 -160 {}
 N 100 -160 140 -160 {}
 N 140 -100 140 -70 {}
@@ -213,7 +216,7 @@ N 260 -190 260 -170 {}
 C {devices/lab_pin.sym} 260 -170 0 0 {name=l35 lab=vssa}
 N 380 -250 380 -130 {}
 C {nfet.sym} 360 -100 0 0 {name=M19 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {clamp, minimum} 390 -50 0 0 0.2 0.2 {}
+T {clamp, minimum} 390 -20 0 0 0.2 0.2 {}
 N 300 -100 340 -100 {}
 C {devices/lab_pin.sym} 300 -100 0 0 {name=l36 lab=pd_b}
 N 380 -100 380 -70 {}
@@ -257,8 +260,9 @@ T {half the unit,
 0.5 uA} 610 -20 0 0 0.2 0.2 {}
 N 600 -60 600 -30 {}
 N 600 -30 600 300 {}
-N 520 -60 560 -60 {}
-C {devices/lab_pin.sym} 520 -60 0 0 {name=l42 lab=vbn}
+N 100 -40 540 -40 {}
+N 540 -40 540 -60 {}
+N 540 -60 560 -60 {}
 C {pfet.sym} 820 -560 0 0 {name=M31 model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 N 840 -560 840 -590 {}
 N 840 -590 840 -700 {}

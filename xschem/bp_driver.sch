@@ -80,21 +80,21 @@ than the vssa opening} -150 -275 0 0 0.2 0.2 {}
 N -280 -240 -240 -240 {}
 C {devices/lab_pin.sym} -240 -240 0 1 {name=l4 lab=vssa}
 N -280 -210 -280 -180 {}
-C {devices/lab_pin.sym} -280 -180 0 1 {name=l5 lab=pass_gate}
-T {pulled down into pass_gate, so it does not fight
-the hold pmos while sampling} -150 -200 0 0 0.2 0.2 {}
+N -280 -180 -160 -180 {}
+N -160 -180 -160 260 {}
 N -320 -400 -320 -240 {}
 N -320 -240 -320 100 {}
 N -320 100 -320 260 {}
 N -440 -80 -320 -80 {}
 N -280 -320 220 -320 {}
 C {devices/lab_wire.sym} 0 -320 0 0 {name=l6 lab=ref_gate}
-T {vssa gate} -500 -20 0 0 0.3 0.3 {}
+T {vssa gate} -540 -50 0 0 0.3 0.3 {}
 C {pfet.sym} -300 100 0 0 {name=M10 model=sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {long, vssa closes
-after vref opens} -170 60 0 0 0.2 0.2 {}
-N -280 70 -280 20 {}
-C {devices/lab_pin.sym} -280 20 0 1 {name=l7 lab=enable}
+after vref opens} -530 80 0 0 0.2 0.2 {}
+N -560 -320 -560 20 {}
+N -560 20 -280 20 {}
+N -280 20 -280 70 {}
 N -280 100 -240 100 {}
 C {devices/lab_pin.sym} -240 100 0 1 {name=l8 lab=vdda}
 N -280 130 -280 230 {}
@@ -107,7 +107,9 @@ C {nfet.sym} -100 260 0 0 {name=M12 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 a
 T {thick oxide,
 off in power-down} -70 330 0 0 0.2 0.2 {}
 N -160 260 -120 260 {}
-C {devices/lab_pin.sym} -160 260 0 0 {name=l9 lab=pass_gate}
+N -160 260 -160 420 {}
+N -160 420 -790 420 {}
+N -790 420 -790 -320 {}
 N -80 260 -80 290 {}
 N -80 290 -80 500 {}
 N -80 230 -80 180 {}
@@ -152,4 +154,5 @@ N 630 -100 630 100 {}
 N 580 100 630 100 {}
 N 630 0 760 0 {}
 T {vref and vssa wait for enable, which rises only after pass_gate is low. the top plates open 31 ns before sample falls,
-so a later overlap of the bottom-plate switches moves no charge that sets the code and only kicks vin and vref.} -1500 560 0 0 0.2 0.2 {}
+so a later overlap of the bottom-plate switches moves no charge that sets the code and only kicks vin and vref.
+ref_gate is pulled down into pass_gate rather than vssa, so it does not fight the hold pmos while sampling.} -1500 560 0 0 0.2 0.2 {}
