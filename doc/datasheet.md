@@ -33,14 +33,14 @@ A conversion takes 16 cycles of clk, counted from the rising edge at which sampl
 
 | Cycle | sample | top_rst | comp_clk | Action |
 |---|---|---|---|---|
-| 0 | high | high | low | dac cleared on the falling edge, so the LSB plates return to vssa while vx, vn and vl are held |
+| 0 | high | high | low | the MSB plates and the input unit go to vs and the LSB plates to vssa while vx, vn and vl are held, and dac is cleared on the falling edge |
 | 1 to 4 | high | high | low | the MSB half and the input unit track vin |
-| 5 | high | high | low | MSB trial (dac = 0x80) set on the falling edge |
+| 5 | high | high | low | MSB trial (dac = 0x80) set on the falling edge, while sample still holds the plates |
 | 6 | falls on the falling edge | falls on the rising edge | low | top plates released, then the input is held |
 | 7 to 14 | low | low | pulses in the high phase | one bit a cycle, MSB in cycle 7 and LSB in cycle 14, each decision registered on the falling edge with the next trial |
 | 15 | low | low | low | code loaded and ready asserted on the rising edge |
 
-A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles.
+While sample is high every bottom-plate driver ignores its dac input. A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles.
 
 The conversion below is the first one after a power-down release, with vin at 150.5 LSB (0.588 V). The comparator's input (vx - vn) starts at -43 mV after the sampling instant, which is 22.5 LSB at about 1.9 mV an LSB, and the code is 150.
 
@@ -54,7 +54,7 @@ The release of pd or rst_n passes through a two-stage synchroniser. The analog b
 
 ![Wake-up from power-down](plots/wakeup.png)
 
-In the waves run, pd falls 40 ns into a clock period and ready rises 3.523 us later. The wakeup bench, which releases pd twice from each end of the input range, gives 3.53 us at every corner (table below).
+In the waves run, pd falls 40 ns into a clock period and ready rises 3.523 us later. The wakeup bench releases pd twice, once after a conversion at each end of the input range, and gives 3.53 us at every corner (table below).
 
 ### Power-down
 
@@ -90,11 +90,11 @@ The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset 
 
 ## Linearity and spectrum
 
-These two plots are not made yet, because the model bench (model) is not built yet. `make datasheet` stops at that bench for now, after the other plots have been written. Once the bench exists, the same target draws the DNL and INL of the worst of the 40 mismatch draws after trim (plots/linearity.png) and the model's spectrum of a near-Nyquist sine with its SNDR (plots/spectrum.png) from the bench's curves at tt.
+These two plots are not made yet, because the model bench (model) is not built. Until that bench exists, `make datasheet` stops with an error at its step, after the other plots have been written. Once the bench exists, the same target draws the DNL and INL of the worst of the 40 mismatch draws after trim (plots/linearity.png) and the model's spectrum of a near-Nyquist sine with its SNDR (plots/spectrum.png) from the bench's curves at tt.
 
 ## Capacitor array
 
-The array is drawn by layout/cap_array.py and measures 158.6 um by 140.0 um. Its units sit in a grid of 10 columns and 12 rows, with vssa dummies around the edge. The two MSB rows and the two LSB rows between them are point-symmetric about the middle of the vl strap. Each of the rows above and below them contains seven attenuation units on vx, and the four rows at one end contain the 31 units of the vn hold capacitor. The bridge sits to the left of the array at the height of the vl strap, and the trim capacitors sit to its right. The bottom-plate buses run on Metal3 under their own row and leave by Metal2 trunks on the right.
+The array is drawn by layout/cap_array.py and measures 158.6 um by 140.0 um. Its units sit in a grid of 10 columns and 12 rows, with vssa dummies around the edge. The two MSB rows and the two LSB rows between them are point-symmetric about the middle of the vl strap. Each of the rows above and below them contains seven attenuation units on vx, and the four rows at one end contain the 31 units of the vn hold capacitor. The bridge sits to the left of the array at the height of the vl strap, and the trim capacitors sit to the right of the array, beside the bus trunks. The bottom-plate buses run on Metal3 under their own row and leave by Metal2 trunks on the right.
 
 ![Drawn capacitor array](plots/array.png)
 
