@@ -101,6 +101,7 @@ One ngspice thread, user time, on the development machine while other runs share
 | offset, 30 seeds at tt | 30 x 12 decisions | 616 |
 | trimmed at ff_hot | 100 conversions and the weight runs | 3,337 |
 | make crossings, five benches at four corners | | 1,658 |
+| waves at tt (make datasheet), the wake and one conversion | 5.7 us | 57 |
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
