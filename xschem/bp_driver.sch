@@ -51,8 +51,9 @@ and low trip point} -670 -560 0 0 0.2 0.2 {}
 N -680 -400 -680 -430 {}
 N -680 -430 -680 -600 {}
 C {nfet.sym} -700 -240 0 0 {name=M6 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {wide thick oxide,
-opens vref early} -670 -160 0 0 0.2 0.2 {}
+T {wide, thick
+oxide, opens
+vref early} -670 -160 0 0 0.2 0.2 {}
 N -680 -240 -680 -210 {}
 N -680 -210 -680 500 {}
 N -680 -370 -680 -270 {}
@@ -62,8 +63,9 @@ C {devices/lab_wire.sym} -620 -320 0 0 {name=l3 lab=enable}
 N -560 -320 -560 -400 {}
 N -560 -400 -520 -400 {}
 C {pfet.sym} -500 -400 0 0 {name=M9 model=sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-T {wide, holds vref
-open until enable rises} -470 -560 0 0 0.2 0.2 {}
+T {wide, holds the vref
+switch open until
+enable rises} -470 -560 0 0 0.2 0.2 {}
 N -480 -400 -480 -430 {}
 N -480 -430 -480 -600 {}
 N -480 -370 -480 -340 {}
@@ -76,12 +78,12 @@ N -280 -430 -280 -600 {}
 N -280 -370 -280 -270 {}
 C {nfet.sym} -300 -240 0 0 {name=M8 model=sg13_hv_nmos w=0.3u l=0.9u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {long thick oxide, slower
-than the vssa opening} -150 -275 0 0 0.2 0.2 {}
-N -280 -240 -240 -240 {}
-C {devices/lab_pin.sym} -240 -240 0 1 {name=l4 lab=vssa}
+than the vssa opening} -100 -300 0 0 0.2 0.2 {}
+N -280 -240 -180 -240 {}
+C {devices/lab_pin.sym} -180 -240 0 1 {name=l4 lab=vssa}
 N -280 -210 -280 -180 {}
-N -280 -180 -160 -180 {}
-N -160 -180 -160 260 {}
+N -280 -180 -60 -180 {}
+N -60 -180 -60 260 {}
 N -320 -400 -320 -240 {}
 N -320 -240 -320 100 {}
 N -320 100 -320 260 {}
@@ -95,31 +97,32 @@ after vref opens} -530 80 0 0 0.2 0.2 {}
 N -560 -320 -560 20 {}
 N -560 20 -280 20 {}
 N -280 20 -280 70 {}
-N -280 100 -240 100 {}
-C {devices/lab_pin.sym} -240 100 0 1 {name=l8 lab=vdda}
+N -280 100 -180 100 {}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l8 lab=vdda}
 N -280 130 -280 230 {}
 C {nfet.sym} -300 260 0 0 {name=M11 model=sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 T {wide thick oxide,
-vssa opens first} -270 330 0 0 0.2 0.2 {}
+vssa opens first} -430 330 0 0 0.2 0.2 {}
 N -280 260 -280 290 {}
 N -280 290 -280 500 {}
-C {nfet.sym} -100 260 0 0 {name=M12 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 0 260 0 0 {name=M12 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {thick oxide,
-off in power-down} -70 330 0 0 0.2 0.2 {}
-N -160 260 -120 260 {}
-N -160 260 -160 420 {}
-N -160 420 -790 420 {}
+off in power-down} 30 330 0 0 0.2 0.2 {}
+N -60 260 -20 260 {}
+N -60 260 -60 420 {}
+N -60 420 -790 420 {}
 N -790 420 -790 -320 {}
-N -80 260 -80 290 {}
-N -80 290 -80 500 {}
-N -80 230 -80 180 {}
-N -280 180 -80 180 {}
-N -80 180 240 180 {}
+N 20 260 20 290 {}
+N 20 290 20 500 {}
+N 20 230 20 180 {}
+N -280 180 20 180 {}
+N 20 180 240 180 {}
 C {devices/lab_wire.sym} 100 180 0 0 {name=l10 lab=ground_gate}
 N 220 -320 220 -400 {}
 N 220 -400 280 -400 {}
 C {pfet.sym} 300 -400 0 0 {name=M13 model=sg13_lv_pmos w=2u l=0.3u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {8 units settle in 2 ns} 400 -430 0 0 0.2 0.2 {}
+T {vref and vssa switches,
+8 units settle in 2 ns} 410 -445 0 0 0.2 0.2 {}
 N 150 -480 320 -480 {}
 N 320 -480 320 -430 {}
 N 320 -400 360 -400 {}
@@ -128,7 +131,6 @@ N 320 -370 320 -230 {}
 N 240 180 240 -200 {}
 N 240 -200 280 -200 {}
 C {nfet.sym} 300 -200 0 0 {name=M14 model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {8 units settle in 2 ns} 400 -215 0 0 0.2 0.2 {}
 N 320 -200 320 -170 {}
 N 320 -170 320 500 {}
 N 320 -300 470 -300 {}
@@ -141,14 +143,14 @@ C {nfet.sym} 550 -120 3 1 {name=M15 model=sg13_lv_nmos w=3u l=0.5u ng=1 m=1 as=1
 T {long channel, lower threshold near 0.6 V} 600 -260 0 0 0.2 0.2 {}
 N 550 -140 550 -200 {}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l11 lab=pass_gate}
-N 550 -100 550 -60 {}
-C {devices/lab_pin.sym} 550 -60 0 0 {name=l12 lab=vssa}
+N 550 -100 550 -20 {}
+C {devices/lab_pin.sym} 550 -20 0 0 {name=l12 lab=vssa}
 C {pfet.sym} 550 120 1 1 {name=M16 model=sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 T {carries the path above 0.65 V} 600 230 0 0 0.2 0.2 {}
 N 550 140 550 200 {}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l13 lab=pass_gate_n}
-N 550 100 550 60 {}
-C {devices/lab_pin.sym} 550 60 0 0 {name=l14 lab=vdda}
+N 550 100 550 20 {}
+C {devices/lab_pin.sym} 550 20 0 0 {name=l14 lab=vdda}
 N 580 -100 630 -100 {}
 N 630 -100 630 100 {}
 N 580 100 630 100 {}

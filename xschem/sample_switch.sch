@@ -52,7 +52,7 @@ N 230 -140 280 -140 {}
 N 280 -140 280 140 {}
 N 230 140 280 140 {}
 N 280 0 400 0 {}
-N 200 -140 200 -100 {}
-C {devices/lab_pin.sym} 200 -100 0 0 {name=l3 lab=vssa}
-N 200 140 200 100 {}
-C {devices/lab_pin.sym} 200 100 0 0 {name=l4 lab=vdda}
+N 200 -140 200 -40 {}
+C {devices/lab_pin.sym} 200 -40 0 0 {name=l3 lab=vssa}
+N 200 140 200 40 {}
+C {devices/lab_pin.sym} 200 40 0 0 {name=l4 lab=vdda}

@@ -30,4 +30,4 @@ N 660 0 660 30 {}
 N 660 30 660 200 {}
 N 660 -30 660 -100 {}
 N 660 -100 740 -100 {}
-T {narrow, for a small off junction on the trim plates} 100 90 0 0 0.2 0.2 {}
+T {all three narrow, for a small off junction on the trim plates} -160 230 0 0 0.2 0.2 {}
