@@ -56,6 +56,8 @@ if time[length(time) - 1] lt 5.69u
   echo "waves: the transient stopped early"
   quit 1
 end
+
+* wake time and the first code
 let t_ready = -1
 let code = -1
 meas tran t_ready when v(ready)=vth rise=1
@@ -69,6 +71,7 @@ let wake_us = (t_ready - trel) * 1e6
 echo "wake_us = $&wake_us"
 echo "code = $&code"
 
+* table for doc/plots.py
 set wr_singlescale
 set wr_vecnames
 option numdgt=6

@@ -86,7 +86,7 @@ Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and f
 | Sampled input against the source at the sampling instant (LSB) | at most 0.25 | 0.003 | 0.031 | 0.013 | convert, dfd2c19 |
 | Array alone at trim code 4, worst rollover step from 1 LSB (LSB) | at most 0.3 | 0.054 | 0.058 | 0.123 | array_weights |
 
-The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise and the sampling noise have not been estimated yet. The converter's linearity over all codes and its spectrum come from the model, whose figures are below. The convert bench was run again at tt on commits 224ed06 and 9d0b275, after the leaf schematics were redrawn, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB both times.
+The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise and the sampling noise have not been estimated yet. The converter's linearity over all codes and its spectrum come from the model, whose figures are below. The convert bench was run again at tt on commit 6dc9ba5, whose redrawn leaf schematics netlist to the same devices as before, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB.
 
 ## Linearity and spectrum
 
