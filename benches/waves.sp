@@ -36,7 +36,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0
-+ code7 code6 code5 code4 code3 code2 code1 code0 ready parsa
++ code7 code6 code5 code4 code3 code2 code1 code0 ready new_code parsa
 
 bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64 : 0)
 + + (v(code5) > {vdd/2} ? 32 : 0) + (v(code4) > {vdd/2} ? 16 : 0) + (v(code3) > {vdd/2} ? 8 : 0)

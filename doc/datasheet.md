@@ -24,6 +24,7 @@ The array is drawn common-centroid by script and every converter figure below is
 | trim[2:0] | in | static bridge trim code |
 | code[7:0] | out | last code |
 | ready | out | high from the first valid code after a release until pd |
+| new_code | out | high for one clock cycle from the rising edge that loads each code |
 
 ## Operation
 
@@ -38,9 +39,9 @@ A conversion takes 16 cycles of clk, counted from the rising edge at which sampl
 | 5 | high | high | low | MSB trial (dac = 0x80) set on the falling edge, while sample still holds the plates |
 | 6 | falls on the falling edge | falls on the rising edge | low | top plates released, then the input is held |
 | 7 to 14 | low | low | pulses in the high phase | one bit a cycle, MSB in cycle 7 and LSB in cycle 14, each decision registered on the falling edge with the next trial |
-| 15 | low | low | low | code loaded and ready asserted on the rising edge |
+| 15 | low | low | low | code loaded, ready and new_code asserted on the rising edge |
 
-While sample is high every bottom-plate driver ignores its dac input. A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles.
+While sample is high every bottom-plate driver ignores its dac input. A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles. new_code is high for that one cycle, so the node can latch each code once.
 
 The conversion below is the first one after a power-down release, with vin at 150.5 LSB (0.588 V). The comparator's input (vx - vn) starts at -43 mV after the sampling instant, which is 22.5 LSB at about 1.9 mV an LSB, and the code is 150.
 
