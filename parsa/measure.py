@@ -1,6 +1,8 @@
-"""Converter measurements: code error, rollover steps from bit weights, DNL."""
+"""Converter measurements: code error, rollover steps from bit weights, DNL, INL and SNDR."""
 
 import math
+
+import numpy
 
 BITS = 8
 CODES = 1 << BITS
@@ -133,3 +135,44 @@ def worst(values):
     if not values:
         raise MeasurementError("nothing to take the worst of")
     return max(values, key=lambda value: (abs(value), value))
+
+
+def inl_from_transitions(transitions):
+    """INL in LSB at each transition (codes 1..255) against the line through the first and last."""
+    dnl = dnl_from_transitions(transitions)
+    inl = [0.0]
+    for value in dnl:
+        inl.append(inl[-1] + value)
+    return inl
+
+
+def spectrum(codes, cycles):
+    """Power of each bin 0..N/2 of a coherently sampled record, in dB of a full-scale sine."""
+    try:
+        codes = [float(code) for code in codes]
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"garbled record: {error}") from None
+    samples = len(codes)
+    if samples < 16 or samples & (samples - 1):
+        raise MeasurementError(f"a record of {samples} samples is not a power of two of at least 16")
+    if not 0 < cycles < samples / 2 or math.gcd(samples, cycles) != 1:
+        raise MeasurementError(f"{cycles} cycles in {samples} samples are not coherent")
+    if any(not math.isfinite(code) for code in codes):
+        raise MeasurementError("the record holds a value that is not a number")
+    record = numpy.asarray(codes) - sum(codes) / samples
+    power = numpy.abs(numpy.fft.rfft(record)) ** 2
+    full_scale = (CODES / 2) ** 2 * samples ** 2 / 4
+    return [10 * math.log10(max(float(value), 1e-30) / full_scale) for value in power]
+
+
+def sndr(codes, cycles):
+    """Signal to noise and distortion in dB of a coherently sampled sine, DC left out."""
+    bins = spectrum(codes, cycles)
+    power = [10 ** (value / 10) for value in bins]
+    signal = power[cycles]
+    if signal < max(power[1:]) or bins[cycles] < -60:
+        raise MeasurementError(f"no sine at bin {cycles}")
+    rest = sum(power[1:]) - signal
+    if not rest > 0:
+        raise MeasurementError("the record holds no noise or distortion at all, so it is not a converter's")
+    return 10 * math.log10(signal / rest)

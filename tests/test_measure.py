@@ -1,5 +1,6 @@
 import math
 
+import numpy
 import pytest
 
 from parsa import measure
@@ -133,3 +134,51 @@ def test_converter_rollover_error_adds_the_largest_departure_in_either_order():
 def test_departures_refuse_garbled_widths(widths):
     with pytest.raises(measure.MeasurementError):
         measure.rollover_departures(IDEAL, widths)
+
+
+def sine(samples=1024, cycles=67, amplitude=100.0, harmonic=0.0, noise=0.0):
+    rng = numpy.random.default_rng(2039)
+    phase = 2 * math.pi * cycles * numpy.arange(samples) / samples
+    record = 128 + amplitude * numpy.sin(phase) + harmonic * numpy.sin(2 * phase + 0.3)
+    return list(record + noise * rng.standard_normal(samples))
+
+
+@pytest.mark.parametrize("noise, expected", [(1.0, 36.99), (2.0, 30.97)])
+def test_sndr_of_a_sine_with_known_noise(noise, expected):
+    assert measure.sndr(sine(noise=noise), 67) == pytest.approx(expected, abs=0.25)
+
+
+def test_sndr_of_a_sine_with_known_distortion():
+    assert measure.sndr(sine(harmonic=1.0), 67) == pytest.approx(40.0, abs=1e-6)
+    assert measure.sndr(sine(harmonic=0.5), 67) == pytest.approx(46.02, abs=1e-2)
+
+
+def test_spectrum_puts_a_full_scale_sine_at_zero_dbfs():
+    bins = measure.spectrum(sine(amplitude=128.0, noise=0.01), 67)
+    assert bins[67] == pytest.approx(0.0, abs=1e-3)
+    assert bins[67] - bins[66] > 60
+    assert len(bins) == 513
+
+
+@pytest.mark.parametrize("record, cycles", [
+    (sine()[:1000], 67),
+    (sine(), 64),
+    (sine(), 600),
+    (sine()[:100] + [None] + sine()[101:], 67),
+    (sine()[:100] + [float("nan")] + sine()[101:], 67),
+    ([128.0] * 1024, 67),
+])
+def test_sndr_refuses_truncated_or_garbled_records(record, cycles):
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr(record, cycles)
+
+
+def test_inl_follows_a_shifted_half():
+    levels = [float(code) for code in range(1, 256)]
+    levels = levels[:127] + [level + 0.5 for level in levels[127:]]
+    inl = measure.inl_from_transitions(levels)
+    lsb = 254.5 / 254
+    assert inl[0] == 0.0 and inl[-1] == pytest.approx(0.0, abs=1e-9)
+    assert inl[127] == pytest.approx((128.5 - 1.0) / lsb - 127, abs=1e-9)
+    assert inl[126] == pytest.approx((127.0 - 1.0) / lsb - 126, abs=1e-9)
+    assert max(inl) == inl[127] > 0.2
