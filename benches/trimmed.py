@@ -13,14 +13,13 @@ memory of the last decision in the comparator moves them apart.
 
 import json
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from parsa import bench, measure, trim  # noqa: E402
+from parsa import bench, measure, model, trim  # noqa: E402
 from parsa.ngspice import Session, SimulationError  # noqa: E402
 
 TRIM_VDD = 1.2
@@ -90,37 +89,27 @@ def width_sequence(env, trim_code, rollover, search=False):
             "record": converter.record}
 
 
-WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
-
-
 def weights_sequence(env, codes):
     """Bit weights of the DAC at the corner, MSB first, from the small-signal weight deck at each trim code."""
-    log = open(os.path.join(env["folder"], "weights.log"), "w", buffering=1)
-    session = Session(env["folder"], log)
-    body = open(os.path.join(ROOT, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
-    body = body.replace(".include spice/", f".include {ROOT}/spice/")
-    if body.count(".param trim=4") != 1:
-        raise SimulationError("the weight deck has no single '.param trim=4' line to set")
-    header = bench.header_at(env["header"]).rstrip()
-    result = {"weights": {}, "lsb_vx_mv": {}}
-    for code in codes:
-        deck = "\n".join([
-            f"dac weights at trim {code}",
-            header,
-            f".include {env['netlist']}",
-            body.replace(".param trim=4", f".param trim={code}"),
-        ])
-        deck_name = f"weights_{code}.sp"
-        with open(os.path.join(env["folder"], deck_name), "w") as handle:
-            handle.write(deck)
-        lines = session.command_lines(f"source {deck_name}")
-        printed = "\n".join(line.replace("stdout ", "") for line in lines)
-        figures = dict(re.findall(r"^(w_b\w+|lsb_vx_mv) = (\S+)$", printed, re.M))
-        if any(name not in figures for name in WEIGHT_NAMES + ("lsb_vx_mv",)):
-            raise SimulationError(f"weight deck at trim {code} printed {sorted(figures)}")
-        result["weights"][code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
-        result["lsb_vx_mv"][code] = float(figures["lsb_vx_mv"])
-    return result
+    return bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], codes)
+
+
+def model_difference(env, weights, code, record):
+    """Worst |model code - transistor code| on the levels, the model fitted to this corner's weight runs."""
+    try:
+        array = model.at_corner(env["header"], env["netlist"], env["temp"], {code: weights["weights"][str(code)]},
+                                {code: weights["lsb_vx_mv"][str(code)]}, env["vref"])
+    except (OSError, model.ModelError) as error:
+        raise SystemExit(f"trimmed: the model could not be set up: {error}")
+    converter = model.Converter(array, env["vref"])
+    levels = [level for level, _ in record]
+    transistors = [code_read for _, code_read in record]
+    if len(levels) != len(bench.LEVELS_LSB):
+        raise SystemExit(f"trimmed: {len(levels)} levels converted, not {len(bench.LEVELS_LSB)}")
+    codes = converter.codes(levels, code)
+    for level, model_code, transistor_code in zip(levels, codes, transistors):
+        print(f"level {level} LSB: model {model_code}, transistors {transistor_code}")
+    return int(max(abs(int(model_code) - transistor_code) for model_code, transistor_code in zip(codes, transistors)))
 
 
 def children(*sequences):
@@ -186,6 +175,7 @@ def main():
     untrimmed = weights["weights"][str(MID_TRIM)]
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
+    print(f"model_diff_lsb = {model_difference(env, weights, code, levels['record'])}")
     conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in rollovers)
     print(f"conversions = {conversions}")
 

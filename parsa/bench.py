@@ -130,3 +130,36 @@ def levels_error(converter, trim, vref):
     inputs = [level * vref / 256 for level in LEVELS_LSB]
     codes = [converter.convert(vin, trim) for vin in inputs]
     return measure.code_error(inputs, codes, vref), list(zip(LEVELS_LSB, codes))
+
+
+WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
+
+
+def dac_weights(folder, root, header_path, netlist, codes, log_name="weights.log"):
+    """Bit weights of the DAC at the corner, MSB first, and one LSB at vx, from the weight deck at each trim code."""
+    log = open(os.path.join(folder, log_name), "w", buffering=1)
+    session = Session(folder, log)
+    body = open(os.path.join(root, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
+    body = body.replace(".include spice/", f".include {root}/spice/")
+    if body.count(".param trim=4") != 1:
+        raise SimulationError("the weight deck has no single '.param trim=4' line to set")
+    header = header_at(header_path).rstrip()
+    result = {"weights": {}, "lsb_vx_mv": {}}
+    for code in codes:
+        deck = "\n".join([
+            f"dac weights at trim {code}",
+            header,
+            f".include {netlist}",
+            body.replace(".param trim=4", f".param trim={code}"),
+        ])
+        deck_name = f"weights_{code}.sp"
+        with open(os.path.join(folder, deck_name), "w") as handle:
+            handle.write(deck)
+        lines = session.command_lines(f"source {deck_name}")
+        printed = "\n".join(line.replace("stdout ", "") for line in lines)
+        figures = dict(re.findall(r"^(w_b\w+|lsb_vx_mv) = (\S+)$", printed, re.M))
+        if any(name not in figures for name in WEIGHT_NAMES + ("lsb_vx_mv",)):
+            raise SimulationError(f"weight deck at trim {code} printed {sorted(figures)}")
+        result["weights"][code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
+        result["lsb_vx_mv"][code] = float(figures["lsb_vx_mv"])
+    return result

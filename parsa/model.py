@@ -245,7 +245,9 @@ def fit(array, weights, lsb_vx_mv, vref):
 
     vn gets the same device capacitance as vx, because its preamplifier input and resets are identical.
     """
-    codes = sorted(int(code) for code in weights)
+    weights = {int(code): value for code, value in weights.items()}
+    lsb_vx_mv = {int(code): value for code, value in lsb_vx_mv.items()}
+    codes = sorted(weights)
     if not codes:
         raise ModelError("no weight runs to fit")
     sums = {code: sum(measure._weights(weights[code])[4:]) for code in codes}
@@ -273,6 +275,15 @@ def fit(array, weights, lsb_vx_mv, vref):
     target = float(lsb_vx_mv[code]) * 1e-3
     vx_extra = _solve(lambda value: fitted.with_(vx_extra=value).lsb_vx(vref, code), target, 0.0, 5e-12)
     return fitted.with_(vx_extra=vx_extra, vn_extra=vx_extra)
+
+
+def at_corner(header_path, netlist_path, temp, weights, lsb_vx_mv, vref):
+    """The extracted array at the corner's MIM density and temperature, fitted to the weight runs."""
+    with open(header_path) as handle:
+        density = corner_area_density(handle.read())
+    with open(netlist_path) as handle:
+        mims, couplings = read_array(handle.read())
+    return fit(Array(mims, couplings, area_density=density, temp=temp), weights, lsb_vx_mv, vref)
 
 
 # the converter

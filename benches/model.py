@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""model: DNL after trim over mismatch draws, SNDR near Nyquist, and the converter's noise and offset.
+
+The array's capacitors come from the extracted netlist at the corner's MIM density. The devices'
+capacitance on vl and on the off trim plates is fitted to the DAC weight runs at trim codes 0 and 7,
+and on vx to one LSB at vx. The comparator's noise comes from .noise of the preamplifier with its
+bias and the latch as load, integrated over the preamplifier's own bandwidth, and its threshold
+from a DC sweep of the preamplifier under each draw's MOS mismatch seed. ngspice has no periodic
+noise analysis, so the noise figures are estimates from .noise and kT/C, not from transients.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+import numpy  # noqa: E402
+
+from parsa import bench, measure, model, trim  # noqa: E402
+from parsa.ngspice import SimulationError, spiceinit  # noqa: E402
+
+DRAWS = 40
+WEIGHT_CODES = (0, 7)
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2039
+SINE_DBFS = -0.5
+
+
+def environment():
+    try:
+        return {
+            "folder": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"model: signoff environment incomplete: {error}")
+
+
+def draw_name(index):
+    return f"mismatch_{index:02d}"
+
+
+def batch(env, name, header_text, body_path, wanted):
+    """Run one deck in a batch ngspice of its own and return the figures it printed."""
+    with open(os.path.join(ROOT, body_path)) as handle:
+        body = handle.read().split("\n", 1)[1]
+    deck = "\n".join([f"{name}", header_text.rstrip(), f".include {env['netlist']}", body])
+    with open(os.path.join(env["folder"], f"{name}.sp"), "w") as handle:
+        handle.write(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=env["folder"], capture_output=True, text=True)
+    with open(os.path.join(env["folder"], f"{name}.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {run.returncode}")
+    fatal = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if fatal:
+        raise SimulationError(f"{name}: {fatal[0].strip()}")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise SimulationError(f"{name} printed no {', '.join(missing)}")
+    return {figure: float(figures[figure]) for figure in wanted}
+
+
+def with_mos_mismatch(header_text, seed):
+    """The corner's header with the kit's MOS mismatch sections and a seed of its own."""
+    text, count = re.subn(r"(?mi)^(\.lib\s+\S*cornerMOS[lh]v\.lib\s+mos_\w\w)\s*$", r"\1_mismatch", header_text)
+    if count != 2:
+        raise SimulationError("the header has no two MOS corner sections to set to mismatch")
+    text, count = re.subn(r"(?mi)^(\.option.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    if count != 1:
+        raise SimulationError("the header has no single seed option")
+    return text
+
+
+def preamplifier(env):
+    header = open(env["header"]).read()
+    figures = batch(env, "preamp_noise", header, "benches/preamp_noise.sp",
+                    ["preamp_gain", "preamp_bandwidth_mhz", "preamp_input_noise_uv", "preamp_offset_uv", "rppd_ohm",
+                     "rppd_noise_v"])
+    thermal = math.sqrt(4 * model.BOLTZMANN * (env["temp"] + 273.15) * figures["rppd_ohm"])
+    figures["rppd_noise_ratio"] = figures["rppd_noise_v"] / thermal
+    thresholds = {}
+    for index in range(1, DRAWS + 1):
+        name = draw_name(index)
+        printed = batch(env, f"threshold_{name}", with_mos_mismatch(header, index), "benches/preamp_offset.sp",
+                        ["preamp_threshold_uv"])
+        thresholds[name] = printed["preamp_threshold_uv"] * 1e-6
+    return figures, thresholds
+
+
+def weight_runs(env):
+    """Start the weight runs in a process of their own, beside the preamplifier runs."""
+    return subprocess.Popen([sys.executable, os.path.abspath(__file__), "weights", *map(str, WEIGHT_CODES)],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def collect(process):
+    stdout, stderr = process.communicate()
+    sys.stderr.write(stderr)
+    if process.returncode != 0:
+        raise SystemExit(f"model: the weight runs failed (exit {process.returncode})")
+    return json.loads(stdout.strip().splitlines()[-1])
+
+
+def trimmed_draw(array, vref, threshold):
+    converter = model.Converter(array, vref, model.Comparator(threshold=threshold))
+    search = trim.search(converter.convert)
+    levels = converter.transitions(search.trim)
+    return converter, search, levels
+
+
+def main():
+    env = environment()
+    if len(sys.argv) > 1:
+        if sys.argv[1] != "weights":
+            raise SystemExit(f"model: unknown sequence {sys.argv[1]}")
+        try:
+            result = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"],
+                                       [int(code) for code in sys.argv[2:]])
+        except SimulationError as error:
+            raise SystemExit(f"model: {error}")
+        print(json.dumps(result))
+        return
+
+    spiceinit(env["folder"])
+    process = weight_runs(env)
+    try:
+        preamp, thresholds = preamplifier(env)
+    except (SimulationError, OSError) as error:
+        process.kill()
+        raise SystemExit(f"model: {error}")
+    runs = collect(process)
+
+    try:
+        array = model.at_corner(env["header"], env["netlist"], env["temp"], runs["weights"], runs["lsb_vx_mv"],
+                                env["vref"])
+    except (OSError, model.ModelError) as error:
+        raise SystemExit(f"model: {error}")
+    vref = env["vref"]
+
+    # model against its own weight runs
+    misfit = max(abs(fitted - read) for code, read_weights in runs["weights"].items()
+                 for fitted, read in zip(array.weights(int(code)), read_weights))
+    print(f"fit: vx_extra {array.vx_extra * 1e15:.2f} fF, vl_extra {array.vl_extra * 1e15:.2f} fF, "
+          f"off trim plate {array.trim_off * 1e15:.2f} fF")
+    for code in model.TRIM_CODES:
+        print(f"trim {code}: first rollover step {measure.rollover_steps(array.weights(code))[0]:.4f} LSB, "
+              f"worst {measure.rollover_error(array.weights(code)):+.4f} LSB (nominal array)")
+
+    # mismatch draws, each trimmed by the search
+    dnl, inl, chosen = {}, {}, {}
+    for index in range(1, DRAWS + 1):
+        name = draw_name(index)
+        try:
+            _, search, levels = trimmed_draw(array.drawn(name), vref, thresholds[name])
+            dnl[name] = measure.dnl_from_transitions(levels)
+            inl[name] = measure.inl_from_transitions(levels)
+        except (model.ModelError, trim.SearchError, measure.MeasurementError) as error:
+            raise SystemExit(f"model: draw {name}: {error}")
+        chosen[name] = search.trim
+        print(f"{name}: trim {search.trim}, widths {search.widths}, dnl {measure.worst(dnl[name]):+.4f} LSB, "
+              f"inl {measure.worst(inl[name]):+.4f} LSB, threshold {thresholds[name] * 1e3:+.3f} mV")
+    worst = model.worst_draw(dnl)
+
+    # noise at the worst draw's trim code
+    drawn = array.drawn(worst)
+    code = chosen[worst]
+    lsb_vx = drawn.lsb_vx(vref, code)
+    kt_c = model.ktc_noise(drawn, code, env["temp"])
+    comparator_noise = preamp["preamp_input_noise_uv"] * 1e-6
+    noise = math.hypot(kt_c, comparator_noise)
+
+    converter = model.Converter(drawn, vref, model.Comparator(threshold=thresholds[worst], noise=comparator_noise),
+                                sample_noise=kt_c)
+    rng = numpy.random.default_rng(model.CONVERSION_NOISE_SEED)
+    codes = model.sine_record(converter, code, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, rng)
+    try:
+        sndr = measure.sndr(codes, SINE_CYCLES)
+        bins = measure.spectrum(codes, SINE_CYCLES)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"model: {error}")
+
+    offsets = numpy.array([thresholds[draw_name(index)] for index in range(1, DRAWS + 1)]) / lsb_vx
+    print(f"worst draw: {worst} at trim {code}")
+    print(f"trim codes chosen: {[chosen[draw_name(index)] for index in range(1, DRAWS + 1)]}")
+    print(f"dnl_max_lsb = {max(abs(value) for value in dnl[worst])}")
+    print(f"inl_max_lsb = {max(abs(value) for value in inl[worst])}")
+    print(f"sndr_db = {sndr}")
+    print(f"lsb_vx_mv = {lsb_vx * 1e3}")
+    print(f"kt_c_uv = {kt_c * 1e6}")
+    print(f"comparator_noise_uv = {comparator_noise * 1e6}")
+    print(f"noise_lsb = {noise / lsb_vx}")
+    print(f"preamp_gain = {preamp['preamp_gain']}")
+    print(f"preamp_bandwidth_mhz = {preamp['preamp_bandwidth_mhz']}")
+    print(f"offset_nominal_lsb = {preamp['preamp_offset_uv'] * 1e-6 / lsb_vx}")
+    print(f"offset_mean_lsb = {float(numpy.mean(offsets))}")
+    print(f"offset_sigma_lsb = {float(numpy.std(offsets, ddof=1))}")
+    print(f"rppd_noise_ratio = {preamp['rppd_noise_ratio']}")
+    print(f"weight_misfit_lsb = {misfit}")
+
+    codes_axis = list(range(measure.CODES))
+    curves = {
+        "codes": codes_axis,
+        "dnl_lsb": [None] + list(dnl[worst]) + [None],
+        "inl_lsb": [None] + list(inl[worst]),
+        "draw": worst,
+        "spectrum_bins": list(range(len(bins))),
+        "spectrum_dbfs": bins,
+        "sndr_db": sndr,
+        "corner": env["corner"],
+    }
+    with open(os.path.join(env["folder"], "curves.json"), "w") as handle:
+        json.dump(curves, handle)
+
+
+if __name__ == "__main__":
+    main()
