@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""model: DNL after trim over mismatch draws, SNDR near Nyquist, and the converter's noise and offset.
+"""model: DNL after trim over mismatch draws, SNDR near Nyquist, and noise and offset in LSB.
 
-The array's capacitors come from the extracted netlist at the corner's MIM density. The devices'
-capacitance on vl and on the off trim plates is fitted to the DAC weight runs at trim codes 0 and 7,
-and on vx to one LSB at vx. The comparator's noise comes from .noise of the preamplifier with its
-bias and the latch as load, integrated over the preamplifier's own bandwidth, and its threshold
-from a DC sweep of the preamplifier under each draw's MOS mismatch seed. ngspice has no periodic
-noise analysis, so the noise figures are estimates from .noise and kT/C, not from transients.
+ngspice has no periodic noise analysis, so the noise figures are estimates: .noise of the
+preamplifier with its bias and the latch as load, integrated over its own bandwidth, and kT/C of
+the resets.
 """
 
 import json

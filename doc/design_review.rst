@@ -174,8 +174,10 @@ waveforms of a convert run at ss_cold, found the cases below.
      - ``trimmed`` prints one LSB at vx from the DAC's weight run: 1.916,
        1.925 and 1.905 mV at tt, ss_cold and ff_hot. ``offset`` gives a
        sigma of 1.64 mV and a mean of +0.22 mV over 30 seeds at tt (commit
-       dfd2c19), so the input-referred offset sigma is 0.86 LSB. The noise
-       estimate from .noise is not made yet and stays on the pending list.
+       dfd2c19), so the input-referred offset sigma is 0.86 LSB. ``model``
+       estimates the input-referred noise from .noise of the preamplifier
+       and kT/C of vx, vl and vn at 0.088, 0.082 and 0.100 LSB rms at tt,
+       ss_cold and ff_hot (commit 41b7f97).
    * - 13
      - The vcm driver recovers slowly. After a downward full-scale step at
        ss_cold, vx, vn and vcm fall to 0.25 V and take about 250 ns of the

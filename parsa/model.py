@@ -372,12 +372,6 @@ def worst_draw(dnl_by_draw):
     return max(sorted(dnl_by_draw), key=lambda name: max(abs(value) for value in dnl_by_draw[name]))
 
 
-def trim_search(converter, steps=7):
-    """The trim search of parsa.trim, run on the model's conversions."""
-    from parsa import trim
-    return trim.search(converter.convert, steps=steps)
-
-
 def sine_record(converter, trim, samples=4096, cycles=2039, amplitude_dbfs=-0.5, rng=None):
     """Codes of a coherently sampled sine about mid-scale, with its amplitude in dB of full scale."""
     if math.gcd(samples, cycles) != 1 or not 0 < cycles < samples / 2:

@@ -28,7 +28,7 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the other benches at dfd2c19, with no circuit changed since), and the array's own row from `signoff run signoff/cap_array.toml`.
+The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the model at 41b7f97, model against transistors at tt at 1060c06, the other benches at dfd2c19, with no circuit changed since), and the array's own row from `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -46,18 +46,44 @@ The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,
 | Sampled input against the source at the sampling instant (convert) | at most 0.25 LSB | 0.003 | 0.031 | 0.013 |
 | vcm within 5 mV after a release (wakeup) | at most 2.5 us | 0.28 | 0.76 | 0.25 |
 | Array alone at trim code 4, worst rollover step from 1 LSB (array_weights, extracted) | at most 0.3 LSB | 0.054 | 0.058 | 0.123 |
-| DNL after trim, 40 draws (model) | at most 0.5 LSB | not built | | |
-| SNDR near Nyquist, stretch (model) | at least 47 dB | not built | | |
-| Model against transistors (trimmed) | at most 1 LSB | not built | | |
+| DNL after trim, worst of 40 mismatch draws (model) | at most 0.5 LSB | 0.231 | 0.263 | 0.267 |
+| INL after trim, same draw, reported (model) | none | 0.117 | 0.183 | 0.137 |
+| SNDR near Nyquist, stretch (model) | at least 47 dB | 48.93 | 48.89 | 48.90 |
+| Input-referred noise, kT/C and preamplifier, estimate (model) | none | 0.088 LSB | 0.082 LSB | 0.100 LSB |
+| Preamplifier threshold sigma at DC, 40 seeds (model) | none | 1.04 LSB | 1.02 LSB | 1.08 LSB |
+| Model against transistors (trimmed) | at most 1 LSB | 0 | not run | not run |
 | Logic bench, reset test, routed slack and violations | | not built | | |
 
 The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.009 LSB).
 
-One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise is not estimated yet.
+One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The model's threshold sigma (1.04 LSB at tt) is the preamplifier's alone, read at DC under 40 other MOS mismatch seeds, and is larger than the offset bench's. The difference has not been looked into.
+
+The noise is an estimate, because ngspice has no periodic noise analysis. The preamplifier's output noise from .noise, with its bias and the latch as load, is integrated over its own bandwidth and divided by its gain (153, 146 and 175 uV rms at tt, ss_cold and ff_hot). The resets leave kT/C on vx, vl and vn (68, 57 and 78 uV rms of vx - vn). The two add to 0.088, 0.082 and 0.100 LSB rms at the input. The latch's own noise, divided by the preamplifier's gain of about 6, is left out. The kit's rppd strip of the bias makes the thermal noise of its resistance in .noise (ratio 1.00 at every corner), and KLU is not used because it breaks .noise.
 
 While the top plates float, vx stays between 0.008 V and 0.692 V and vl between -0.024 V and 0.867 V (convert). When the plates return to vssa in cycle 0 with the resets closed, vl dips to -0.095, -0.080 and -0.114 V at tt, ss_cold and ff_hot.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them. Each block's shortest bench was also run at the crossings of the specification's ranges (`make crossings`, outside CI), and doc/crossings.md records the results.
+
+## Model
+
+parsa/model.py solves the charge equations of the array after sampling. vx, vl and every trim plate whose switch is off keep their charge, so a step of the bottom plates moves them by dv_f = -C_ff^-1 C_fd dv_d, where C is the nodal capacitance matrix. The capacitors are those of the extracted array at the corner's MIM density and temperature, and each MIM draws its own mismatch with a sigma of 1% over the square root of its area in um2. The capacitance that the devices add on vl and on the off trim plates is fitted to the DAC weight runs at trim codes 0 and 7, and the one on vx to one LSB at vx. The fitted model reproduces the weight runs within 0.0013, 0.0004 and 0.0125 LSB at tt, ss_cold and ff_hot.
+
+Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
+
+The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. At tt (commit 1060c06) every level gives the same code on both. At ss_cold and ff_hot the bench was not run at this commit. The model fitted to the weight runs recorded by the trimmed runs of commits 58add9e and 6dd5ebd gives the transistors' codes on all 16 levels at those corners too, computed outside the bench.
+
+Each run of the model bench writes curves.json into its run folder:
+
+| Key | Contents |
+|---|---|
+| codes | output codes 0 to 255 |
+| dnl_lsb | DNL of each code in the worst draw, null for codes 0 and 255 |
+| inl_lsb | INL at the lower transition of each code in the worst draw, null for code 0 |
+| draw | name of the worst draw |
+| spectrum_bins | FFT bins 0 to 2048 of the sine record |
+| spectrum_dbfs | power of each bin in dB of a full-scale sine |
+| sndr_db | SNDR of the sine record |
+| corner | corner of the run |
 
 ## Set-up and use
 
@@ -100,6 +126,8 @@ One ngspice thread, user time, on the development machine while other runs share
 | offset, 30 seeds at tt | 30 x 12 decisions | 616 |
 | trimmed at ff_hot | 100 conversions and the weight runs | 3,337 |
 | make crossings, five benches at four corners | | 1,658 |
+| model at tt, with its weight runs and 41 preamplifier runs | 40 draws | 83 |
+| trimmed at tt with the model's agreement, commit 1060c06 | 76 conversions and the weight runs | 1,921 |
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
@@ -129,8 +157,8 @@ A conversion takes 16 clock cycles. After a release of pd or rst_n the logic wai
 | xschem/ | leaf schematics and symbols, and the MOS symbols that carry junction areas |
 | spice/ | the hierarchy above the leaves: dac, comparator, parsa_analog, parsa |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the trimmed command bench |
-| parsa/ | trim search, measurements and the ngspice session used by the trimmed bench |
+| benches/ | ngspice decks and the trimmed and model command benches |
+| parsa/ | trim search, measurements, the charge model and the ngspice session of the command benches |
 | layout/ | the script that draws cap_array common-centroid |
 | signoff/ | parsa.toml, cap_array.toml, their locked limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
