@@ -272,6 +272,8 @@ def fit(array, weights, lsb_vx_mv, vref):
                               1e-18, 1e-12)
         fitted = array.with_(vl_extra=extra, trim_off=trim_off)
     code = codes[0]
+    if code not in lsb_vx_mv:
+        raise ModelError(f"no LSB at vx for trim code {code}")
     target = float(lsb_vx_mv[code]) * 1e-3
     vx_extra = _solve(lambda value: fitted.with_(vx_extra=value).lsb_vx(vref, code), target, 0.0, 5e-12)
     return fitted.with_(vx_extra=vx_extra, vn_extra=vx_extra)

@@ -182,3 +182,15 @@ def test_corner_density_read_from_the_kit_section(tmp_path):
         model.corner_area_density(f".lib {kit} cap_bcs\n")
     with pytest.raises(model.ModelError):
         model.corner_area_density(".lib models.lib mos_tt\n")
+
+
+def test_fit_refuses_missing_or_garbled_weight_runs():
+    ideal = array("ideal_array.spice")
+    with pytest.raises(model.ModelError):
+        model.fit(ideal, {}, {}, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        model.fit(ideal, {4: [128, 64, 32, 16, 8, 4, 2]}, {4: 1.9}, 1.0)
+    with pytest.raises(model.ModelError):
+        model.fit(ideal, {4: [128, 64, 32, 16, 80, 40, 20, 10]}, {4: 1.9}, 1.0)
+    with pytest.raises(model.ModelError):
+        model.fit(ideal, {4: ideal.weights(4)}, {3: 1.9}, 1.0)
