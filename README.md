@@ -28,7 +28,7 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the model at 41b7f97, model against transistors at tt at 1060c06, the other benches at dfd2c19, with no circuit changed since), and the array's own row from `signoff run signoff/cap_array.toml`.
+The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the model at 41b7f97 and again with the same figures at 87fc7fe, model against transistors at tt at 1060c06, the other benches at dfd2c19, with no circuit changed since), and the array's own row from `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
