@@ -129,8 +129,12 @@ def plot_model(path, outdir):
     save(figure, os.path.join(outdir, "linearity.png"))
 
     figure, axis = plt.subplots(figsize=(7, 3))
-    axis.plot(curves["spectrum_bins"], curves["spectrum_dbfs"])
-    axis.set_xlabel("bin")
+    # bins 0 to N/2 of an N-point record at 1 MS/s
+    frequency_khz = curves["spectrum_bins"] * 1e3 / (2 * curves["spectrum_bins"][-1])
+    axis.plot(frequency_khz, curves["spectrum_dbfs"], linewidth=0.6)
+    axis.set_xlabel("frequency (kHz) at 1 MS/s")
+    axis.set_xlim(0, 500)
+    axis.set_ylim(-130, 5)
     axis.set_ylabel("dBFS")
     axis.set_title(f"Model spectrum of a near-Nyquist sine, SNDR {curves['sndr_db']:.1f} dB, {curves['corner']}")
     figure.tight_layout()

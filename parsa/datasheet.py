@@ -62,13 +62,20 @@ def first_fall(time, signal, threshold, after=None):
     return first_rise(time, -np.asarray(signal, dtype=float), -threshold, after)
 
 
-def _numbers(curves, key, path):
+def _numbers(curves, key, path, undefined=()):
+    """A list of finite numbers, with null allowed only at the indices in undefined (read as nan)."""
     values = curves[key]
     if not isinstance(values, list) or not values:
         raise DataError(f"{path}: {key} is not a list of numbers")
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in values):
-        raise DataError(f"{path}: {key} holds a value that is not a finite number")
-    return np.array(values, dtype=float)
+    numbers = []
+    for index, value in enumerate(values):
+        if value is None and index in undefined:
+            numbers.append(math.nan)
+        elif isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+            numbers.append(float(value))
+        else:
+            raise DataError(f"{path}: {key}[{index}] is not a finite number")
+    return np.array(numbers)
 
 
 def read_curves(path):
@@ -87,8 +94,9 @@ def read_curves(path):
     codes = _numbers(curves, "codes", path)
     if list(codes) != list(range(256)):
         raise DataError(f"{path}: codes must run from 0 to 255")
-    dnl = _numbers(curves, "dnl_lsb", path)
-    inl = _numbers(curves, "inl_lsb", path)
+    # the end codes have no width, and code 0 no lower transition
+    dnl = _numbers(curves, "dnl_lsb", path, undefined=(0, 255))
+    inl = _numbers(curves, "inl_lsb", path, undefined=(0,))
     if dnl.size != codes.size or inl.size != codes.size:
         raise DataError(f"{path}: dnl_lsb and inl_lsb must hold one value a code")
 

@@ -75,6 +75,8 @@ def mutated(tmp_path, change):
     lambda curves: curves.__setitem__("dnl_lsb", curves["dnl_lsb"][:-1]),
     lambda curves: curves.__setitem__("spectrum_dbfs", curves["spectrum_dbfs"][:-1]),
     lambda curves: curves.__setitem__("inl_lsb", [None] * 256),
+    lambda curves: curves["dnl_lsb"].__setitem__(128, None),
+    lambda curves: curves["inl_lsb"].__setitem__(255, None),
     lambda curves: curves.__setitem__("sndr_db", "48.7"),
     lambda curves: curves.__setitem__("draw", ""),
 ])
@@ -86,3 +88,14 @@ def test_incomplete_curves_fail(tmp_path, change):
 def test_garbled_curves_fail():
     with pytest.raises(datasheet.DataError):
         datasheet.read_curves(f"{CASES}/curves_garbled.json")
+
+
+def test_end_codes_may_be_undefined(tmp_path):
+    def ends(curves):
+        curves["dnl_lsb"][0] = curves["dnl_lsb"][255] = None
+        curves["inl_lsb"][0] = None
+
+    curves = datasheet.read_curves(mutated(tmp_path, ends))
+    assert np.isnan(curves["dnl_lsb"][0]) and np.isnan(curves["dnl_lsb"][255])
+    assert np.isnan(curves["inl_lsb"][0])
+    assert np.isfinite(curves["dnl_lsb"][1:255]).all()

@@ -86,12 +86,29 @@ Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and f
 | Comparator threshold shift after residues of each sign (LSB) | at most 0.1 | 0.031 | 0.043 | 0.004 | memory, dfd2c19 |
 | Sampled input against the source at the sampling instant (LSB) | at most 0.25 | 0.003 | 0.031 | 0.013 | convert, dfd2c19 |
 | Array alone at trim code 4, worst rollover step from 1 LSB (LSB) | at most 0.3 | 0.054 | 0.058 | 0.123 | array_weights |
+| DNL after trim, worst of 40 mismatch draws (LSB) | at most 0.5 | 0.231 | 0.263 | 0.267 | model, 41b7f97 |
+| INL after trim, same draw (LSB) | reported | 0.117 | 0.183 | 0.137 | model, 41b7f97 |
+| SNDR near Nyquist, stretch (dB) | at least 47 | 48.93 | 48.89 | 48.90 | model, 41b7f97 |
+| Input-referred noise, kT/C and preamplifier, estimate (LSB rms) | | 0.088 | 0.082 | 0.100 | model, 41b7f97 |
+| Preamplifier threshold sigma at DC, 40 seeds (LSB) | | 1.04 | 1.02 | 1.08 | model, 41b7f97 |
+| Model against transistors, 16 levels (LSB) | at most 1 | 0 | | | trimmed, 1060c06 |
+| Logic bench, failed checks | none | 0 | | | logic, 7dd62aa |
+| Reset test, outputs unknown after reset | none | 0 | | | reset, 7dd62aa |
+| Routed logic, DRC and routing violations | none | 0 | | | flow, 7dd62aa |
+| Routed logic, worst slack at the slow and fast corners (ns) | at least 0 | 0.579 and 0.099 | | | flow, 7dd62aa |
+| Logic power at 1 MS/s, routed netlist (uW) | reported | 43.7 | | | flow, 7dd62aa |
 
-The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The comparator's noise and the sampling noise have not been estimated yet. The converter's linearity over all codes and its spectrum come from the model, whose figures are below. The convert bench was run again at tt on commit 6dc9ba5, whose redrawn leaf schematics netlist to the same devices as before, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB.
+The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma of the whole comparator is 0.86 LSB. The model bench reads the preamplifier's threshold alone at DC under 40 seeds of its own and finds 1.04 LSB at tt, so the offset seen by a user is about 1 LSB rms, or about 3 LSB at three sigma. ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of vx and vn plus the preamplifier's input-referred noise from .noise, without the latch. It is 0.09 to 0.10 LSB rms. The logic figures come from a digital simulation and the flow's own slow and fast libraries, so they carry no analog corner. The converter's linearity over all codes and its spectrum come from the model. The convert bench was run again at tt on commit 6dc9ba5, whose redrawn leaf schematics netlist to the same devices as before, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB.
 
 ## Linearity and spectrum
 
-These two plots are not made yet, because the model bench (model) is not built. Until that bench exists, `make datasheet` stops with an error at its step, after the other plots have been written. Once the bench exists, the same target draws the DNL and INL of the worst of the 40 mismatch draws after trim (plots/linearity.png) and the model's spectrum of a near-Nyquist sine with its SNDR (plots/spectrum.png) from the bench's curves at tt.
+The model (parsa/model.py) solves the charge equations of the extracted array at the corner, with a mismatch draw for every capacitor and the preamplifier threshold of the same seed. Each of its 40 draws is trimmed by the same search that runs on the transistors. The worst draw at tt after trim is shown below, with its spectrum for a -0.5 dBFS sine of 2039 cycles in 4096 samples, kT/C and comparator noise included (model bench at tt, commit 7a441f1, the same figures as at 41b7f97).
+
+![DNL and INL of the worst draw](plots/linearity.png)
+
+Every large step is a rollover of the LSB half (code 16m - 1), where the MSB units change over. The worst is -0.231 LSB at code 127, the change from the lower MSB units to the MSB itself, and the other rollovers stay within 0.045 LSB. Within each group of 16 codes the DNL stays within 0.014 LSB.
+
+![Model spectrum](plots/spectrum.png)
 
 ## Capacitor array
 
@@ -103,4 +120,4 @@ The plot shows Metal2 in blue, Metal3 in green, Metal4 in ochre, Metal5 in orang
 
 ## Making the plots
 
-`make datasheet` builds the netlists, the logic and the array, runs the waves bench at tt on the whole converter (doc/datasheet.toml, about a minute of CPU), and writes the PNGs under doc/plots/ with doc/plots.py and doc/array_plot.py. It needs matplotlib, which it installs from doc/requirements.txt into build/venv, and a Python with KLayout's module named by PYTHON_EXE. CI does not run this target.
+`make datasheet` builds the netlists, the logic and the array, runs the waves bench at tt on the whole converter (doc/datasheet.toml, about a minute of CPU) and the model bench at tt, and writes the PNGs under doc/plots/ with doc/plots.py and doc/array_plot.py. It needs matplotlib, which it installs from doc/requirements.txt into build/venv, and a Python with KLayout's module named by PYTHON_EXE. CI does not run this target.
