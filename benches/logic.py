@@ -3,7 +3,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -18,25 +17,15 @@ SOURCES = ["tb/sar_logic_tb.sv", "rtl/sar_logic.sv"]
 def main():
     shutil.rmtree(BUILD, ignore_errors=True)
     os.makedirs(BUILD)
-    build = subprocess.run(
+    digital.run_logged(
         ["verilator", "--binary", "--timing", "-j", "2", "--Mdir", BUILD,
          "--top-module", "sar_logic_tb", "-o", "sar_logic_tb", *SOURCES],
-        capture_output=True, text=True)
-    with open(os.path.join(BUILD, "build.log"), "w") as log:
-        log.write(build.stdout + build.stderr)
-    if build.returncode != 0:
-        sys.stderr.write(build.stderr[-4000:])
-        sys.exit("logic: the Verilator build failed")
-
-    run = subprocess.run([os.path.join(BUILD, "sar_logic_tb")], capture_output=True, text=True)
-    with open(os.path.join(BUILD, "run.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
-        sys.exit(f"logic: the bench stopped with exit status {run.returncode}")
+        os.path.join(BUILD, "build.log"), "logic", "the Verilator build")
+    output = digital.run_logged([os.path.join(BUILD, "sar_logic_tb")], os.path.join(BUILD, "run.log"),
+                                "logic", "the bench")
 
     try:
-        failed = digital.failed_checks(run.stdout)
+        failed = digital.failed_checks(output)
     except digital.ReportError as error:
         sys.exit(f"logic: {error}")
     for line in failed[:20]:

@@ -28,20 +28,6 @@ SINE_CYCLES = 2039
 SINE_DBFS = -0.5
 
 
-def environment():
-    try:
-        return {
-            "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"model: signoff environment incomplete: {error}")
-
 
 def draw_name(index):
     return f"mismatch_{index:02d}"
@@ -118,7 +104,7 @@ def trimmed_draw(array, vref, threshold):
 
 
 def main():
-    env = environment()
+    env = bench.signoff_environment("model")
     if len(sys.argv) > 1:
         if sys.argv[1] != "weights":
             raise SystemExit(f"model: unknown sequence {sys.argv[1]}")

@@ -3,7 +3,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -19,20 +18,12 @@ def main():
     shutil.rmtree(BUILD, ignore_errors=True)
     os.makedirs(BUILD)
     image = os.path.join(BUILD, "sar_logic_reset_tb.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", image, *SOURCES], capture_output=True, text=True)
-    if build.returncode != 0:
-        sys.stderr.write(build.stdout[-4000:] + build.stderr[-4000:])
-        sys.exit("reset: the Icarus build failed")
-
-    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
-    with open(os.path.join(BUILD, "run.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
-        sys.exit(f"reset: vvp stopped with exit status {run.returncode}")
+    digital.run_logged(["iverilog", "-g2012", "-o", image, *SOURCES], os.path.join(BUILD, "build.log"),
+                       "reset", "the Icarus build")
+    output = digital.run_logged(["vvp", "-n", image], os.path.join(BUILD, "run.log"), "reset", "vvp")
 
     try:
-        unknown = digital.unknown_outputs(run.stdout)
+        unknown = digital.unknown_outputs(output)
     except digital.ReportError as error:
         sys.exit(f"reset: {error}")
     if unknown:

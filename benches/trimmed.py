@@ -27,19 +27,6 @@ TRIM_TEMP = 27
 MID_TRIM = 4
 
 
-def environment():
-    try:
-        return {
-            "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"trimmed: signoff environment incomplete: {error}")
-
 
 def converter_at(env, name, header_text, vdd, vin, code):
     """A whole-converter transient in a session of its own, stopped after its first code."""
@@ -133,7 +120,7 @@ def children(*sequences):
 
 
 def main():
-    env = environment()
+    env = bench.signoff_environment("trimmed")
     if len(sys.argv) > 1:
         try:
             if sys.argv[1] == "search":

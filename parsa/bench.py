@@ -16,6 +16,22 @@ HIERARCHY = ("spice/dac.spice", "spice/comparator.spice", "spice/parsa_analog.sp
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
+def signoff_environment(bench):
+    """The run folder, header, netlist and corner that signoff hands a command bench."""
+    try:
+        return {
+            "folder": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"{bench}: signoff environment incomplete: {error}")
+
+
 def header_at(header, vdd=None, temp=None):
     """The corner's header text, with supply or temperature replaced (trim is chosen at 1.2 V and 27 C)."""
     text = open(header).read()

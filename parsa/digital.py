@@ -1,10 +1,23 @@
-"""Readers of the logic benches' logs: failed checks and unknown outputs."""
+"""The logic benches' steps and the readers of their logs: failed checks and unknown outputs."""
 
 import re
+import subprocess
+import sys
 
 
 class ReportError(ValueError):
     pass
+
+
+def run_logged(command, log_path, bench, step):
+    """Run one step of a logic bench, keep its output in log_path, and stop the bench if it fails."""
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(log_path, "w") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
+        raise SystemExit(f"{bench}: {step} stopped with exit status {result.returncode}")
+    return result.stdout
 
 
 CHECK = re.compile(r"check (.+): (pass|FAIL)(?: (.*))?$")

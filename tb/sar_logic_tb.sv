@@ -172,6 +172,22 @@ module sar_logic_tb;
     #5;
   endtask
 
+  // pd raised 100 ns after the clock stops, held for 1 us, then released
+  task automatic sleep_with_clock_stopped(string phase);
+    clock_enable = 1'b0;
+    #100;
+    pd = 1'b1;
+    #10;
+    check_quiet({"power-down, clock stopped ", phase});
+    #1000;
+    check_quiet({"power-down, clock stopped ", phase, ", after 1 us"});
+    clock_enable = 1'b1;
+    wait_edges(4);
+    to_low_phase();
+    pd = 1'b0;
+    check_ready_after({"power-down, clock stopped ", phase});
+  endtask
+
   task automatic convert(real level);
     vin = level;
     wait_strobes(1);
@@ -215,35 +231,13 @@ module sar_logic_tb;
 
     // power-down with the clock stopped high, while comp_clk is high
     to_mid_conversion();
-    clock_enable = 1'b0;
-    #100;
-    pd = 1'b1;
-    #10;
-    check_quiet("power-down, clock stopped high");
-    #1000;
-    check_quiet("power-down, clock stopped high, after 1 us");
-    clock_enable = 1'b1;
-    wait_edges(4);
-    to_low_phase();
-    pd = 1'b0;
-    check_ready_after("power-down, clock stopped high");
+    sleep_with_clock_stopped("high");
     convert(0.55);
 
     // power-down with the clock stopped low
     to_mid_conversion();
     @(negedge clk);
-    clock_enable = 1'b0;
-    #100;
-    pd = 1'b1;
-    #10;
-    check_quiet("power-down, clock stopped low");
-    #1000;
-    check_quiet("power-down, clock stopped low, after 1 us");
-    clock_enable = 1'b1;
-    wait_edges(4);
-    to_low_phase();
-    pd = 1'b0;
-    check_ready_after("power-down, clock stopped low");
+    sleep_with_clock_stopped("low");
     convert(0.9);
 
     // reset in mid-conversion

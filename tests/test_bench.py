@@ -74,3 +74,26 @@ def test_levels_cover_both_ends_and_every_side_of_seven_rollovers():
     assert bench.LEVELS_LSB[:2] == [2.5, 252.5]
     for m in (1, 3, 5, 8, 11, 13, 15):
         assert 16 * m - 0.25 in bench.LEVELS_LSB and 16 * m + 0.25 in bench.LEVELS_LSB
+
+
+SIGNOFF_VARIABLES = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice",
+                     "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "1.0"}
+
+
+def test_signoff_environment_read(monkeypatch):
+    for name, value in SIGNOFF_VARIABLES.items():
+        monkeypatch.setenv(name, value)
+    env = bench.signoff_environment("model")
+    assert env["corner"] == "ss_cold" and env["vdd"] == 1.08 and env["temp"] == -40.0
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_NETLIST", None), ("SIGNOFF_VDD", "1.08V")])
+def test_incomplete_signoff_environment_fails(monkeypatch, name, value):
+    for variable, setting in SIGNOFF_VARIABLES.items():
+        monkeypatch.setenv(variable, setting)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit, match="model: signoff environment incomplete"):
+        bench.signoff_environment("model")

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from parsa import digital
@@ -110,3 +112,16 @@ def test_unfinished_reset_test_fails():
         digital.unknown_outputs(log)
     with pytest.raises(digital.ReportError):
         digital.unknown_outputs("")
+
+
+def test_step_output_is_logged(tmp_path):
+    log = tmp_path / "step.log"
+    output = digital.run_logged([sys.executable, "-c", "print('check codes: pass')"], str(log), "logic", "echo")
+    assert output == "check codes: pass\n"
+    assert log.read_text() == output
+
+
+def test_failing_step_stops_the_bench(tmp_path):
+    with pytest.raises(SystemExit, match="logic: the bench stopped with exit status 3"):
+        digital.run_logged([sys.executable, "-c", "raise SystemExit(3)"], str(tmp_path / "step.log"),
+                           "logic", "the bench")
