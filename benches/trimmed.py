@@ -47,8 +47,12 @@ def levels_sequence(env, code):
 # transitions as gear integration at 1e-4 throughout, for half the CPU.
 TRANSITION_OPTIONS = "reltol=1e-4"
 
-# six steps in +-0.5 LSB resolve 1/64 LSB; a transition outside the window widens it
-BISECTION = {"steps": 6, "window": 0.5}
+# Five steps resolve 1/64 LSB in +-0.25 LSB, where every rollover transition at the chosen trim
+# code has fallen (14.93 to 16.05 LSB on the extracted array), and 3/128 LSB in +-0.375 LSB for
+# the search, whose widths reach 0.83 to 1.27 LSB and carry 0.1 LSB of integration error anyway.
+# A transition outside its window widens the window.
+SEARCH_BISECTION = {"steps": 5, "window": 0.375}
+ROLLOVER_BISECTION = {"steps": 5, "window": 0.25}
 
 
 def width_sequence(env, trim_code, rollover, search=False):
@@ -70,8 +74,9 @@ def width_sequence(env, trim_code, rollover, search=False):
     def convert(level, code):
         return converter.convert(level * vref / 256, code)
 
-    lower, _ = trim.transition(convert, rollover - 1, trim_code, **BISECTION)
-    upper, _ = trim.transition(convert, rollover, trim_code, **BISECTION)
+    bisection = SEARCH_BISECTION if search else ROLLOVER_BISECTION
+    lower, _ = trim.transition(convert, rollover - 1, trim_code, **bisection)
+    upper, _ = trim.transition(convert, rollover, trim_code, **bisection)
     return {"trim": trim_code, "code": rollover - 1, "width": upper - lower, "conversions": converter.conversions,
             "record": converter.record}
 
