@@ -96,9 +96,10 @@ name their own runs.
      - ``dac_weights`` on the schematic array put a 1 LSB step at trim code
        3.6 at tt. On the extracted array the bridge is 6.26 um, and the first
        step is 0.96 LSB at code 3 and 1.07 LSB at code 4 at tt. ``trimmed``
-       picks codes 2, 4 and 3 at tt, ss_cold and ff_hot (commits 58add9e
-       and 6dd5ebd). The search reads its widths at the default tolerance,
-       so its pick can be one code off the static centre (design notes).
+       picks codes 2, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit
+       0e4a518), and 3 at ff_hot in earlier runs. The search reads its
+       widths at the default tolerance, so its pick can be one code off
+       the static centre (design notes).
    * - 9
      - The power and wake budgets did not add up.
      - minor
@@ -161,8 +162,9 @@ waveforms of a convert run at ss_cold, found the cases below.
        (0.320 and 0.688 LSB at tt and ss_cold with the first cut's
        comparator). ``trimmed`` reads the transitions of codes 15 and 47
        from conversions. They depart from the bit weights by at most
-       0.023 LSB, and the rollover figures are 0.091, 0.077 and 0.142 LSB
-       (0.360 LSB at ss_cold with the first cut's comparator).
+       0.023 LSB, and the rollover figures are 0.091, 0.077 and 0.104 LSB
+       (CI run of commit 0e4a518; 0.360 LSB at ss_cold with the first
+       cut's comparator).
    * - 12
      - The 14 attenuation units halve the signal at the comparator, so one
        LSB at vx is about 1.9 mV, and the comparator's offset and noise in
@@ -173,11 +175,11 @@ waveforms of a convert run at ss_cold, found the cases below.
        without the attenuation, is left to a later design.
      - ``trimmed`` prints one LSB at vx from the DAC's weight run: 1.916,
        1.925 and 1.905 mV at tt, ss_cold and ff_hot. ``offset`` gives a
-       sigma of 1.64 mV and a mean of +0.22 mV over 30 seeds at tt (commit
-       dfd2c19), so the input-referred offset sigma is 0.86 LSB. ``model``
-       estimates the input-referred noise from .noise of the preamplifier
-       and kT/C of vx, vl and vn at 0.088, 0.082 and 0.100 LSB rms at tt,
-       ss_cold and ff_hot (commit 41b7f97).
+       sigma of 1.62 mV and a mean of +0.21 mV over 30 seeds at tt, so the
+       input-referred offset sigma is 0.85 LSB. ``model`` estimates the
+       input-referred noise from .noise of the preamplifier and kT/C of
+       vx, vl and vn at 0.088, 0.082 and 0.100 LSB rms at tt, ss_cold and
+       ff_hot (CI run of commit 0e4a518).
    * - 13
      - The vcm driver recovers slowly. After a downward full-scale step at
        ss_cold, vx, vn and vcm fall to 0.25 V and take about 250 ns of the

@@ -28,16 +28,16 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,ff_hot` on the circuits of this tree, with gear integration (trimmed at tt and ss_cold at commit 58add9e and at ff_hot at 6dd5ebd, the model at 41b7f97 and again with the same figures at 87fc7fe, model against transistors at tt at 1060c06, the other benches at dfd2c19, with no circuit changed since other than the logic's new_code output), and the array's own row from `signoff run signoff/cap_array.toml`.
+The figures come from one `.ci/run` on a clean clone of commit 0e4a518 (`signoff run` on both configurations, gear integration, 26.8 min on 8 cores), and the array's own row from the same run's `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Code error, eight DC inputs at trim code 4 (convert) | at most 1 LSB | 0 | 0 | 0 |
 | Code error after trim, 16 DC inputs (trimmed) | at most 1 LSB | 0 | 0 | 0 |
-| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.091 | 0.077 | 0.142 |
+| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.091 | 0.077 | 0.104 |
 | Rollover step at trim code 4, from the weights, reported (trimmed) | none | 0.118 | 0.054 | 0.232 |
-| Trim code chosen (trimmed) | | 2 | 4 | 3 |
-| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.64 | | |
+| Trim code chosen (trimmed) | | 2 | 4 | 2 |
+| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.62 | | |
 | Wake-up to the first valid code (wakeup) | at most 5 us | 3.53 | 3.53 | 3.53 |
 | Power-down current (sleep) | at most 200 nA | | | 41.5 |
 | Active power at 1 MS/s, inputs over the range (power) | at most 100 uW | 24.0 | | |
@@ -51,7 +51,7 @@ The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,
 | SNDR near Nyquist, stretch (model) | at least 47 dB | 48.93 | 48.89 | 48.90 |
 | Input-referred noise, kT/C and preamplifier, estimate (model) | none | 0.088 LSB | 0.082 LSB | 0.100 LSB |
 | Preamplifier threshold sigma at DC, 40 seeds (model) | none | 1.04 LSB | 1.02 LSB | 1.08 LSB |
-| Model against transistors (trimmed) | at most 1 LSB | 0 | not run | not run |
+| Model against transistors, 16 levels (trimmed) | at most 1 LSB | 0 | 0 | 0 |
 | Logic bench, failed checks (logic) | none | 0 | | |
 | Reset test, outputs unknown after reset (reset) | none | 0 | | |
 | Routed logic, DRC and routing violations (flow) | none | 0 | | |
@@ -59,11 +59,11 @@ The figures come from `signoff sim signoff/parsa.toml BENCH --corner tt,ss_cold,
 | Routed logic, worst setup or hold slack at the fast corner (flow) | at least 0 ns | 0.099 | | |
 | Logic power at 1 MS/s, routed netlist (flow) | reported | 43.7 uW | | |
 
-The logic rows come from `signoff sim signoff/parsa.toml logic`, `reset` and `flow` at commit 7dd62aa. None of these benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C). The convert bench was run again at tt after new_code was added (commit a9c321a), and its eight inputs still convert with an error of 0 LSB.
+None of the logic's benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C).
 
-The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.009 LSB).
+The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.013 LSB).
 
-One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma is 0.86 LSB. The model's threshold sigma (1.04 LSB at tt) is the preamplifier's alone, read at DC under 40 other MOS mismatch seeds, and is larger than the offset bench's. The difference has not been looked into.
+One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a sigma of 1.62 mV and a mean of +0.21 mV, so the input-referred offset sigma is 0.85 LSB. The model's threshold sigma (1.04 LSB at tt) is the preamplifier's alone, read at DC under 40 other MOS mismatch seeds, and is larger than the offset bench's. The difference has not been looked into.
 
 The noise is an estimate, because ngspice has no periodic noise analysis. The preamplifier's output noise from .noise, with its bias and the latch as load, is integrated over its own bandwidth and divided by its gain (153, 146 and 175 uV rms at tt, ss_cold and ff_hot). The resets leave kT/C on vx, vl and vn (68, 57 and 78 uV rms of vx - vn). The two add to 0.088, 0.082 and 0.100 LSB rms at the input. The latch's own noise, divided by the preamplifier's gain of about 6, is left out. The kit's rppd strip of the bias makes the thermal noise of its resistance in .noise (ratio 1.00 at every corner), and KLU is not used because it breaks .noise.
 
@@ -77,7 +77,7 @@ parsa/model.py solves the charge equations of the array after sampling. vx, vl a
 
 Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
 
-The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. At tt (commit 1060c06) every level gives the same code on both. At ss_cold and ff_hot the bench was not run at this commit. The model fitted to the weight runs recorded by the trimmed runs of commits 58add9e and 6dd5ebd gives the transistors' codes on all 16 levels at those corners too, computed outside the bench.
+The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. Every level gives the same code on both at every corner.
 
 Each run of the model bench writes curves.json into its run folder:
 

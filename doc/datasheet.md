@@ -67,38 +67,38 @@ trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. The no
 
 ## Characteristics
 
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure comes from `signoff sim signoff/parsa.toml BENCH` with gear integration on the extracted array. The run column names the bench and the commit. The figures of the array alone come from `signoff run signoff/cap_array.toml`, and the commit of that run is not recorded.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure below comes from one `.ci/run` on a clean clone of commit 0e4a518, which ran `signoff run` on signoff/parsa.toml and signoff/cap_array.toml with gear integration. The converter's benches simulate the extracted array with schematic switches, comparator and bias. The model's rows come from the charge model with the corner's own block runs, and the logic's rows from digital simulation and the routed flow.
 
-| Characteristic | Limit | tt | ss_cold | ff_hot | Run |
+| Characteristic | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error, eight DC inputs at trim code 4 (LSB) | at most 1 | 0 | 0 | 0 | convert, dfd2c19 |
-| Code error after trim, 16 DC inputs (LSB) | at most 1 | 0 | 0 | 0 | trimmed, 58add9e (tt, ss_cold) and 6dd5ebd (ff_hot) |
-| Rollover step after trim, distance from 1 LSB (LSB) | at most 0.3 | 0.091 | 0.077 | 0.142 | trimmed, as above |
-| Rollover step at trim code 4, from the weights (LSB) | reported | 0.118 | 0.054 | 0.232 | trimmed, as above |
-| Trim code chosen | | 2 | 4 | 3 | trimmed, as above |
-| One LSB of input at vx (mV) | | 1.916 | 1.925 | 1.905 | trimmed, as above |
-| Comparator offset sigma, 30 seeds (mV) | at most 5 | 1.64 | | | offset, dfd2c19 |
-| Wake-up to the first valid code (us) | at most 5 | 3.53 | 3.53 | 3.53 | wakeup, dfd2c19 |
-| vcm within 5 mV after a release (us) | at most 2.5 | 0.28 | 0.76 | 0.25 | wakeup, dfd2c19 |
-| Power-down current (nA) | at most 200 | | | 41.5 | sleep, dfd2c19 |
-| Active power at 1 MS/s, inputs over the range (uW) | at most 100 | 24.0 | | | power, dfd2c19 |
-| Reference start-up (us) | at most 2 | 0.13 | 0.14 | 0.12 | bias, dfd2c19 |
-| Comparator threshold shift after residues of each sign (LSB) | at most 0.1 | 0.031 | 0.043 | 0.004 | memory, dfd2c19 |
-| Sampled input against the source at the sampling instant (LSB) | at most 0.25 | 0.003 | 0.031 | 0.013 | convert, dfd2c19 |
-| Array alone at trim code 4, worst rollover step from 1 LSB (LSB) | at most 0.3 | 0.054 | 0.058 | 0.123 | array_weights |
-| DNL after trim, worst of 40 mismatch draws (LSB) | at most 0.5 | 0.231 | 0.263 | 0.267 | model, 41b7f97 |
-| INL after trim, same draw (LSB) | reported | 0.117 | 0.183 | 0.137 | model, 41b7f97 |
-| SNDR near Nyquist, stretch (dB) | at least 47 | 48.93 | 48.89 | 48.90 | model, 41b7f97 |
-| Input-referred noise, kT/C and preamplifier, estimate (LSB rms) | | 0.088 | 0.082 | 0.100 | model, 41b7f97 |
-| Preamplifier threshold sigma at DC, 40 seeds (LSB) | | 1.04 | 1.02 | 1.08 | model, 41b7f97 |
-| Model against transistors, 16 levels (LSB) | at most 1 | 0 | | | trimmed, 1060c06 |
-| Logic bench, failed checks | none | 0 | | | logic, 7dd62aa |
-| Reset test, outputs unknown after reset | none | 0 | | | reset, 7dd62aa |
-| Routed logic, DRC and routing violations | none | 0 | | | flow, 7dd62aa |
-| Routed logic, worst slack at the slow and fast corners (ns) | at least 0 | 0.579 and 0.099 | | | flow, 7dd62aa |
-| Logic power at 1 MS/s, routed netlist (uW) | reported | 43.7 | | | flow, 7dd62aa |
+| Code error, eight DC inputs at trim code 4 (LSB) | at most 1 | 0 | 0 | 0 | convert |
+| Code error after trim, 16 DC inputs (LSB) | at most 1 | 0 | 0 | 0 | trimmed |
+| Rollover step after trim, distance from 1 LSB (LSB) | at most 0.3 | 0.091 | 0.077 | 0.104 | trimmed |
+| Rollover step at trim code 4, from the weights (LSB) | reported | 0.118 | 0.054 | 0.232 | trimmed |
+| Trim code chosen | | 2 | 4 | 2 | trimmed |
+| One LSB of input at vx (mV) | | 1.916 | 1.925 | 1.905 | trimmed |
+| Model against transistors, 16 levels (LSB) | at most 1 | 0 | 0 | 0 | trimmed |
+| Comparator offset sigma, 30 seeds (mV) | at most 5 | 1.62 | | | offset |
+| Comparator threshold shift after residues of each sign (LSB) | at most 0.1 | 0.031 | 0.043 | 0.004 | memory |
+| Sampled input against the source at the sampling instant (LSB) | at most 0.25 | 0.003 | 0.031 | 0.013 | convert |
+| Wake-up to the first valid code (us) | at most 5 | 3.53 | 3.53 | 3.53 | wakeup |
+| vcm within 5 mV after a release (us) | at most 2.5 | 0.28 | 0.76 | 0.25 | wakeup |
+| Reference start-up (us) | at most 2 | 0.13 | 0.14 | 0.12 | bias |
+| Power-down current (nA) | at most 200 | | | 41.5 | sleep |
+| Active power at 1 MS/s, inputs over the range (uW) | at most 100 | 24.0 | | | power |
+| DNL after trim, worst of 40 mismatch draws (LSB) | at most 0.5 | 0.231 | 0.263 | 0.267 | model |
+| INL after trim, same draw (LSB) | reported | 0.117 | 0.183 | 0.137 | model |
+| SNDR near Nyquist, stretch (dB) | at least 47 | 48.93 | 48.89 | 48.90 | model |
+| Input-referred noise, kT/C and preamplifier, estimate (LSB rms) | | 0.088 | 0.082 | 0.100 | model |
+| Preamplifier threshold sigma at DC, 40 seeds (LSB) | | 1.04 | 1.02 | 1.08 | model |
+| Array alone at trim code 4, worst rollover step from 1 LSB (LSB) | at most 0.3 | 0.054 | 0.058 | 0.123 | array_weights (cap_array) |
+| Logic bench, failed checks | none | 0 | | | logic |
+| Reset test, outputs unknown after reset | none | 0 | | | reset |
+| Routed logic, DRC and routing violations | none | 0 | | | flow |
+| Routed logic, worst slack at the slow and fast corners (ns) | at least 0 | 0.579 and 0.099 | | | flow |
+| Logic power at 1 MS/s, routed netlist (uW) | reported | 43.7 | | | flow |
 
-The 30 offset seeds at tt have a mean of +0.22 mV, so the input-referred offset sigma of the whole comparator is 0.86 LSB. The model bench reads the preamplifier's threshold alone at DC under 40 seeds of its own and finds 1.04 LSB at tt, so the offset seen by a user is about 1 LSB rms, or about 3 LSB at three sigma. ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of vx and vn plus the preamplifier's input-referred noise from .noise, without the latch. It is 0.09 to 0.10 LSB rms. The logic figures come from a digital simulation and the flow's own slow and fast libraries, so they carry no analog corner. The converter's linearity over all codes and its spectrum come from the model. The convert bench was run again at tt on commit 6dc9ba5, whose redrawn leaf schematics netlist to the same devices as before, and gave a code error of 0 LSB and a sampled-input error of 0.003 LSB.
+The 30 offset seeds at tt have a mean of +0.21 mV, so the input-referred offset sigma of the whole comparator is 0.85 LSB. The model bench reads the preamplifier's threshold alone at DC under 40 seeds of its own and finds 1.04 LSB at tt, so the offset seen by a user is about 1 LSB rms, or about 3 LSB at three sigma. ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of vx, vl and vn plus the preamplifier's input-referred noise from .noise, without the latch. It is 0.08 to 0.10 LSB rms. The logic's figures carry no analog corner, and the flow's slack is read with its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate.
 
 ## Linearity and spectrum
 
