@@ -11,7 +11,7 @@ PIN, TEXT = 2, 25
 
 # capacitor sizes, as in the schematic
 UNIT = 6.0
-BRIDGE = 6.28
+BRIDGE = 6.26
 TRIM = 2.2
 
 # unit cell. The bottom plate reaches 1.2 um past the MIM on its left, so that its

@@ -60,13 +60,13 @@ C {sg13g2_pr/cap_cmim.sym} 1560 -120 0 0 {name=CT0 model=cap_cmim w=2.2u l=2.2u 
 N 1560 -200 1560 -150 {lab=vl}
 N 1560 -90 1560 -20 {lab=tb0}
 N -80 -200 610 -200 {lab=vx}
-C {sg13g2_pr/cap_cmim.sym} 640 -200 1 0 {name=CB model=cap_cmim w=6.28u l=6.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -200 1 0 {name=CB model=cap_cmim w=6.26u l=6.26u m=1 spiceprefix=X}
 N 670 -200 1680 -200 {lab=vl}
 T {unit 6 x 6 um, about 55 fF, each its own instance} 0 -370 0 0 0.25 0.25 {}
 T {so that every unit draws its own mismatch} 0 -345 0 0 0.25 0.25 {}
 T {CI samples vin with the msb half: 16 units carry the input} 0 -310 0 0 0.25 0.25 {}
-T {6.28 um: C_L / 15, with the extracted vl wiring} 580 -300 0 0 0.25 0.25 {}
-T {and the switch junctions in C_L; nominal near trim code 3.5} 580 -275 0 0 0.25 0.25 {}
+T {6.26 um: C_L / 15, with the extracted vl wiring} 580 -300 0 0 0.25 0.25 {}
+T {in C_L and nominal between trim codes 3 and 4} 580 -275 0 0 0.25 0.25 {}
 T {Metal5 plate on vx, top plate on vl} 580 -250 0 0 0.25 0.25 {}
 T {trim units 2.2 x 2.2 um, about 0.14 units;} 1280 -370 0 0 0.25 0.25 {}
 T {one step moves the rollover step about 0.1 LSB} 1280 -345 0 0 0.25 0.25 {}
