@@ -92,14 +92,16 @@ name their own runs.
    * - 8
      - With nominal at trim code 4 the trim range was lopsided.
      - minor
-     - The bridge is sized for nominal between codes 3 and 4.
+     - The bridge is sized on the extracted array, 6.26 um.
      - ``dac_weights`` on the schematic array put a 1 LSB step at trim code
-       3.6 at tt. On the extracted array the bridge is 6.26 um, and the first
-       step is 0.96 LSB at code 3 and 1.07 LSB at code 4 at tt. ``trimmed``
-       picks codes 2, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit
-       0e4a518), and 3 at ff_hot in earlier runs. The search reads its
-       widths at the default tolerance, so its pick can be one code off
-       the static centre (design notes).
+       3.6 at tt. With the extracted array and the 4 um vl reset, the first
+       step reads 0.971 LSB at trim code 2 and 1.118 LSB at code 4 at tt,
+       and the worst of the fifteen steps crosses 1 LSB near code 2.85.
+       ``trimmed`` picks codes 2, 4 and 2 at tt, ss_cold and ff_hot (CI run
+       of commit 0e4a518). A 6.28 um bridge that put code 15 at mid-trim
+       made the rollover and DNL figures worse, so it was not kept (design
+       notes). The search reads its widths at the default tolerance, so its
+       pick can be one code off the static centre.
    * - 9
      - The power and wake budgets did not add up.
      - minor

@@ -66,7 +66,7 @@ T {unit 6 x 6 um, about 55 fF, each its own instance} 0 -370 0 0 0.25 0.25 {}
 T {so that every unit draws its own mismatch} 0 -345 0 0 0.25 0.25 {}
 T {CI samples vin with the msb half: 16 units carry the input} 0 -310 0 0 0.25 0.25 {}
 T {6.26 um: C_L / 15, with the extracted vl wiring} 580 -300 0 0 0.25 0.25 {}
-T {in C_L and nominal between trim codes 3 and 4} 580 -275 0 0 0.25 0.25 {}
+T {in C_L; code 15 centred near trim code 2.4 at tt} 580 -275 0 0 0.25 0.25 {}
 T {Metal5 plate on vx, top plate on vl} 580 -250 0 0 0.25 0.25 {}
 T {trim units 2.2 x 2.2 um, about 0.14 units;} 1280 -370 0 0 0.25 0.25 {}
 T {one step moves the rollover step about 0.1 LSB} 1280 -345 0 0 0.25 0.25 {}

@@ -63,7 +63,7 @@ pd clears every flop of the logic without a clock, so the clock may stop while p
 
 ### Trim
 
-trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. The nominal bridge sits between trim codes 3 and 4 at tt, and one trim code moves the rollover step by about 0.10 LSB. The trim search reads the width of code 15 at several trim codes and picks the code whose width is closest to 1 LSB. The codes chosen by the trimmed bench are given in the table below.
+trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. At tt the first rollover step is 1 LSB near trim code 2.4, and the worst of the fifteen steps near code 2.85. One trim code moves every step by about 0.07 LSB. The trim search reads the width of code 15 at several trim codes and picks the code whose width is closest to 1 LSB. The codes chosen by the trimmed bench are given in the table below.
 
 ## Characteristics
 
