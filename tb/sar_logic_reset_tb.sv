@@ -11,20 +11,7 @@ module sar_logic_reset_tb;
   logic       sample, top_rst, comp_clk, pd_a, ready, new_code;
   logic [7:0] dac, code;
 
-  sar_logic dut (
-      .clk     (clk),
-      .rst_n   (rst_n),
-      .pd      (pd),
-      .comp    (comp),
-      .sample  (sample),
-      .top_rst (top_rst),
-      .comp_clk(comp_clk),
-      .pd_a    (pd_a),
-      .dac     (dac),
-      .code    (code),
-      .ready   (ready),
-      .new_code(new_code)
-  );
+  sar_logic dut (.*);
 
   bit clock_enable = 1'b0;
 
