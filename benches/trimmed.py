@@ -47,12 +47,12 @@ def levels_sequence(env, code):
 # transitions as gear integration at 1e-4 throughout, for half the CPU.
 TRANSITION_OPTIONS = "reltol=1e-4"
 
-# Five steps resolve 1/64 LSB in +-0.25 LSB, where every rollover transition at the chosen trim
-# code has fallen (14.93 to 16.05 LSB on the extracted array), and 3/128 LSB in +-0.375 LSB for
-# the search, whose widths reach 0.83 to 1.27 LSB and carry 0.1 LSB of integration error anyway.
-# A transition outside its window widens the window.
+# At the chosen trim code every rollover transition has fallen within 0.08 LSB of its code
+# (14.92 to 16.05 LSB on the extracted array), so four steps in +-0.125 LSB resolve 1/64 LSB.
+# The search's widths reach 0.81 to 1.27 LSB and carry 0.1 LSB of integration error anyway, so
+# five steps in +-0.375 LSB resolve 3/128 LSB there. A transition outside its window widens it.
 SEARCH_BISECTION = {"steps": 5, "window": 0.375}
-ROLLOVER_BISECTION = {"steps": 5, "window": 0.25}
+ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
 
 
 def width_sequence(env, trim_code, rollover, search=False):

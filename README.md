@@ -183,7 +183,7 @@ One ngspice thread, user time, on the development machine while other runs share
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
-trimmed reads about 64 to 76 conversions a corner: 10 for each code-15 width of the search (three or four widths), 16 levels, and 20 for the widths of codes 15 and 47 at the corner. Each transition is read by five bisection steps, within +-0.375 LSB in the search and within +-0.25 LSB at the corner, which resolves 1/64 LSB there as six steps within +-0.5 LSB did. The widths of codes 15 and 47 are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each width, the levels and the weight runs are sequences in processes of their own, and the widths of one search round, like the sequences after the search, run side by side. With six steps on every transition, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, 26.6 min of it in the spec group and 210 min of CPU, which is why the steps were cut. trimmed alone at ss_cold with five steps then took 15.7 min and 37.6 min of CPU (`signoff sim signoff/parsa.toml trimmed --corner ss_cold`, on an idle machine).
+trimmed reads about 62 to 72 conversions a corner: 10 for each code-15 width of the search (three or four widths), 16 levels, and 16 for the widths of codes 15 and 47 at the corner. Each transition is read by five bisection steps within +-0.375 LSB in the search, and by four within +-0.125 LSB at the corner, which resolves 1/64 LSB there as six steps within +-0.5 LSB did. The widths of codes 15 and 47 are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each width, the levels and the weight runs are sequences in processes of their own, and the widths of one search round, like the sequences after the search, run side by side. With six steps on every transition, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, 26.6 min of it in the spec group and 210 min of CPU, which is why the steps were cut. With five steps in +-0.25 LSB at the corner, the CI runs of commits 0e4a518 and 71b89a3 gave the same figures in 26.8 and 30.3 min, so the corner's reading was cut to four steps.
 
 ## Pins
 
