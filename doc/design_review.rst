@@ -165,7 +165,7 @@ waveforms of a convert run at ss_cold, found the cases below.
        comparator). ``trimmed`` reads the transitions of codes 15 and 47
        from conversions. They depart from the bit weights by at most
        0.023 LSB, and the rollover figures are 0.091, 0.077 and 0.104 LSB
-       (CI run of commit 0e4a518; 0.360 LSB at ss_cold with the first
+       (CI runs of commits 0e4a518 and 79802a3; 0.360 LSB at ss_cold with the first
        cut's comparator).
    * - 12
      - The 14 attenuation units halve the signal at the comparator, so one
@@ -181,7 +181,7 @@ waveforms of a convert run at ss_cold, found the cases below.
        input-referred offset sigma is 0.85 LSB. ``model`` estimates the
        input-referred noise from .noise of the preamplifier and kT/C of
        vx, vl and vn at 0.088, 0.082 and 0.100 LSB rms at tt, ss_cold and
-       ff_hot (CI run of commit 0e4a518).
+       ff_hot (CI runs of commits 0e4a518 and 79802a3).
    * - 13
      - The vcm driver recovers slowly. After a downward full-scale step at
        ss_cold, vx, vn and vcm fall to 0.25 V and take about 250 ns of the

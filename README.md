@@ -28,7 +28,7 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-The figures come from one `.ci/run` on a clean clone of commit 0e4a518 (`signoff run` on both configurations, gear integration, 26.8 min on 8 cores), and the array's own row from the same run's `signoff run signoff/cap_array.toml`.
+The figures come from one `.ci/run` on a clean clone of commit 79802a3 (`signoff run` on both configurations, gear integration, 27.7 min on 8 cores), which repeated those of commit 0e4a518 exactly, and the array's own row from the same run's `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -183,7 +183,7 @@ One ngspice thread, user time, on the development machine while other runs share
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
-trimmed reads about 62 to 72 conversions a corner: 10 for each code-15 width of the search (three or four widths), 16 levels, and 16 for the widths of codes 15 and 47 at the corner. Each transition is read by five bisection steps within +-0.375 LSB in the search, and by four within +-0.125 LSB at the corner, which resolves 1/64 LSB there as six steps within +-0.5 LSB did. The widths of codes 15 and 47 are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each width, the levels and the weight runs are sequences in processes of their own, and the widths of one search round, like the sequences after the search, run side by side. With six steps on every transition, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, 26.6 min of it in the spec group and 210 min of CPU, which is why the steps were cut. With five steps in +-0.25 LSB at the corner, the CI runs of commits 0e4a518 and 71b89a3 gave the same figures in 26.8 and 30.3 min, so the corner's reading was cut to four steps.
+trimmed reads about 62 to 72 conversions a corner: 10 for each code-15 width of the search (three or four widths), 16 levels, and 16 for the widths of codes 15 and 47 at the corner. Each transition is read by five bisection steps within +-0.375 LSB in the search, and by four within +-0.125 LSB at the corner, which resolves 1/64 LSB there as six steps within +-0.5 LSB did. The widths of codes 15 and 47 are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each width, the levels and the weight runs are sequences in processes of their own, and the widths of one search round, like the sequences after the search, run side by side. With six steps on every transition, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, 26.6 min of it in the spec group and 210 min of CPU, which is why the steps were cut. With five steps in +-0.25 LSB at the corner, the CI runs of commits 0e4a518 and 71b89a3 gave the same figures in 26.8 and 30.3 min, so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
 ## Pins
 

@@ -67,7 +67,7 @@ trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. At tt 
 
 ## Characteristics
 
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure below comes from one `.ci/run` on a clean clone of commit 0e4a518, which ran `signoff run` on signoff/parsa.toml and signoff/cap_array.toml with gear integration. The converter's benches simulate the extracted array with schematic switches, comparator and bias. The model's rows come from the charge model with the corner's own block runs, and the logic's rows from digital simulation and the routed flow.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure below comes from one `.ci/run` on a clean clone of commit 79802a3, which ran `signoff run` on signoff/parsa.toml and signoff/cap_array.toml with gear integration. The converter's benches simulate the extracted array with schematic switches, comparator and bias. The model's rows come from the charge model with the corner's own block runs, and the logic's rows from digital simulation and the routed flow.
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

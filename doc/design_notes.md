@@ -52,7 +52,7 @@ In an earlier run under the trapezoidal rule (commit 9f234ac) the search picked 
 
 **Planted fault over the bm3 trunk.** A vx lead laid on Metal3 over the bm3 trunk adds 2.9 fF from vx to bm3. DRC and LVS still pass, and array_rollover rises to between 0.51 and 0.74 LSB over the three corners, against its limit of 0.3 LSB (faults of `signoff run signoff/cap_array.toml`).
 
-**CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps.
+**CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
 **Bridge grown for a mid-trim code 15, then put back.** The vl reset grew to 4 um after the bridge was sized, and its junction and the trim switches' junctions add to C_L. The first rollover step of the converter at tt then read 0.971 LSB at trim code 2 and 1.118 LSB at code 4 (weights of the CI run of commit 0e4a518), so code 15 was centred near trim code 2.4, not 3.5. A 6.28 um bridge moved the first step of the array alone at code 4 from 1.054 to 0.968 LSB at tt. The converter's first step then read 0.931 and 1.032 LSB at codes 3 and 4, a centre near 3.7, and the search picked codes 3, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit 6065150). The worst of the fifteen steps, though, sits about 0.06 LSB below code 15's, so the rollover figures became 0.138, 0.102 and 0.058 LSB, against 0.091, 0.077 and 0.104 LSB with the 6.26 um bridge. The model's worst DNL at ff_hot rose from 0.267 to 0.325 LSB. The same run also lost one of the 30 offset seeds at tt to "timestep too small" on node pd. The bridge is back at 6.26 um. With it the worst step crosses 1 LSB near trim code 2.85 at tt (-0.088 LSB at code 2, +0.118 LSB at code 4), which is 0.65 codes below mid-trim.
 
