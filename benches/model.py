@@ -28,7 +28,6 @@ SINE_CYCLES = 2039
 SINE_DBFS = -0.5
 
 
-
 def draw_name(index):
     return f"mismatch_{index:02d}"
 
@@ -82,20 +81,6 @@ def preamplifier(env):
     return figures, thresholds
 
 
-def weight_runs(env):
-    """Start the weight runs in a process of their own, beside the preamplifier runs."""
-    return subprocess.Popen([sys.executable, os.path.abspath(__file__), "weights", *map(str, WEIGHT_CODES)],
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-
-
-def collect(process):
-    stdout, stderr = process.communicate()
-    sys.stderr.write(stderr)
-    if process.returncode != 0:
-        raise SystemExit(f"model: the weight runs failed (exit {process.returncode})")
-    return json.loads(stdout.strip().splitlines()[-1])
-
-
 def trimmed_draw(array, vref, threshold):
     converter = model.Converter(array, vref, model.Comparator(threshold=threshold))
     search = trim.search(converter.convert)
@@ -117,13 +102,15 @@ def main():
         return
 
     spiceinit(env["folder"])
-    process = weight_runs(env)
+    # the weight runs in a process of their own, beside the preamplifier runs
+    weight_sequence = ["weights", *WEIGHT_CODES]
+    process = bench.start_sequence(__file__, weight_sequence)
     try:
         preamp, thresholds = preamplifier(env)
     except (SimulationError, OSError) as error:
         process.kill()
         raise SystemExit(f"model: {error}")
-    runs = collect(process)
+    runs = bench.sequence_result("model", process, weight_sequence)
 
     try:
         array = model.at_corner(env["header"], env["netlist"], env["temp"], runs["weights"], runs["lsb_vx_mv"],

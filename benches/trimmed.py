@@ -13,7 +13,6 @@ memory of the last decision in the comparator moves them apart.
 
 import json
 import os
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -25,7 +24,6 @@ from parsa.ngspice import Session, SimulationError  # noqa: E402
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 MID_TRIM = 4
-
 
 
 def converter_at(env, name, header_text, vdd, vin, code):
@@ -106,20 +104,11 @@ def model_difference(env, weights, code, record):
 
 def children(*sequences):
     """Run sequences, each in its own process and all at once, and return what each found."""
-    processes = [
-        subprocess.Popen([sys.executable, os.path.abspath(__file__), *map(str, sequence)],
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        for sequence in sequences
-    ]
-    outputs = [process.communicate() for process in processes]
+    processes = [bench.start_sequence(__file__, sequence) for sequence in sequences]
     results = []
-    for sequence, process, (stdout, stderr) in zip(sequences, processes, outputs):
-        sys.stderr.write(stderr)
-        name = " ".join(map(str, sequence))
-        if process.returncode != 0:
-            raise SystemExit(f"trimmed: the {name} sequence failed (exit {process.returncode})")
-        result = json.loads(stdout.strip().splitlines()[-1])
-        print(f"{name} sequence: {result}")
+    for sequence, process in zip(sequences, processes):
+        result = bench.sequence_result("trimmed", process, sequence)
+        print(f"{' '.join(map(str, sequence))} sequence: {result}")
         results.append(result)
     return results
 

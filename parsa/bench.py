@@ -1,7 +1,10 @@
 """Whole-converter runs in one transient: conversions of DC inputs that stop, alter vin and trim, and resume."""
 
+import json
 import os
 import re
+import subprocess
+import sys
 
 from parsa import measure
 from parsa.ngspice import Session, SimulationError
@@ -30,6 +33,26 @@ def signoff_environment(bench):
         }
     except (KeyError, ValueError) as error:
         raise SystemExit(f"{bench}: signoff environment incomplete: {error}")
+
+
+def start_sequence(script, sequence):
+    """Start one sequence of a command bench, the same script run with the sequence's arguments."""
+    return subprocess.Popen([sys.executable, os.path.abspath(script), *map(str, sequence)],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def sequence_result(bench, process, sequence):
+    """Wait for a sequence and return what it found, the JSON on its last line of output."""
+    stdout, stderr = process.communicate()
+    sys.stderr.write(stderr)
+    name = " ".join(map(str, sequence))
+    if process.returncode != 0:
+        raise SystemExit(f"{bench}: the {name} sequence failed (exit {process.returncode})")
+    lines = stdout.strip().splitlines()
+    try:
+        return json.loads(lines[-1])
+    except (IndexError, json.JSONDecodeError):
+        raise SystemExit(f"{bench}: the {name} sequence printed no result") from None
 
 
 def header_at(header, vdd=None, temp=None):

@@ -97,3 +97,26 @@ def test_incomplete_signoff_environment_fails(monkeypatch, name, value):
         monkeypatch.setenv(name, value)
     with pytest.raises(SystemExit, match="model: signoff environment incomplete"):
         bench.signoff_environment("model")
+
+
+def sequence_script(tmp_path, body):
+    script = tmp_path / "sequence.py"
+    script.write_text("import sys\n" + body)
+    return str(script)
+
+
+def test_sequence_result_is_its_last_json_line(tmp_path):
+    script = sequence_script(tmp_path, "print('reading')\nprint('{\"width\": %s}' % sys.argv[2])\n")
+    process = bench.start_sequence(script, ["search", 3])
+    assert bench.sequence_result("trimmed", process, ["search", 3]) == {"width": 3}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("sys.exit(4)\n", "the search 3 sequence failed \\(exit 4\\)"),
+    ("print('{\"width\": 1')\n", "the search 3 sequence printed no result"),
+    ("pass\n", "the search 3 sequence printed no result"),
+])
+def test_failed_or_silent_sequence_stops_the_bench(tmp_path, body, message):
+    process = bench.start_sequence(sequence_script(tmp_path, body), ["search", 3])
+    with pytest.raises(SystemExit, match=f"trimmed: {message}"):
+        bench.sequence_result("trimmed", process, ["search", 3])
