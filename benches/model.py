@@ -175,7 +175,12 @@ def main():
     print(f"preamp_bandwidth_mhz = {preamp['preamp_bandwidth_mhz']}")
     print(f"offset_nominal_lsb = {preamp['preamp_offset_uv'] * 1e-6 / lsb_vx}")
     print(f"offset_mean_lsb = {float(numpy.mean(offsets))}")
-    print(f"offset_sigma_lsb = {float(numpy.std(offsets, ddof=1))}")
+    sigma = float(numpy.std(offsets, ddof=1))
+    low, high = measure.sigma_interval(sigma, DRAWS)
+    print(f"offset_sigma_lsb = {sigma}")
+    print(f"offset_sigma_low_lsb = {low}")
+    print(f"offset_sigma_high_lsb = {high}")
+    print(f"offset_sigma_mv = {sigma * lsb_vx * 1e3}")
     print(f"rppd_noise_ratio = {preamp['rppd_noise_ratio']}")
     print(f"weight_misfit_lsb = {misfit}")
 

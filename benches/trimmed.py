@@ -33,10 +33,11 @@ def converter_at(env, name, header_text, vdd, vin, code):
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
 
-def levels_sequence(env, code):
-    first = bench.LEVELS_LSB[0] * env["vref"] / 256
-    converter = converter_at(env, "levels", bench.header_at(env["header"]), env["vdd"], first, code)
-    error, record = bench.levels_error(converter, code, env["vref"])
+def levels_sequence(env, code, part):
+    levels = bench.levels_part(part)
+    converter = converter_at(env, f"levels_{part}", bench.header_at(env["header"]), env["vdd"],
+                             levels[0] * env["vref"] / 256, code)
+    error, record = bench.levels_error(converter, code, env["vref"], levels)
     return {"error": error, "record": record, "conversions": converter.conversions}
 
 
@@ -120,7 +121,7 @@ def main():
             if sys.argv[1] == "search":
                 result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True)
             elif sys.argv[1] == "levels":
-                result = levels_sequence(env, int(sys.argv[2]))
+                result = levels_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "rollover":
                 result = width_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
@@ -141,9 +142,16 @@ def main():
     except trim.SearchError as error:
         raise SystemExit(f"trimmed: {error}")
     code = search.trim
-    levels, weights, *rollovers = children(
-        ["levels", code], ["weights", *sorted({code, MID_TRIM})],
-        *(["rollover", code, rollover] for rollover in (16, 48)))
+    # the 16 levels take four sequences, so that none outlasts the rollover widths
+    weights, *found = children(
+        ["weights", *sorted({code, MID_TRIM})],
+        *(["rollover", code, rollover] for rollover in (16, 48)),
+        *(["levels", code, part] for part in range(bench.LEVEL_PARTS)))
+    try:
+        levels = bench.levels_together(found[2:])
+    except measure.MeasurementError as error:
+        raise SystemExit(f"trimmed: {error}")
+    rollovers = found[:2]
     widths = {result["code"]: result["width"] for result in rollovers}
     trimmed = weights["weights"][str(code)]
     departures = measure.rollover_departures(trimmed, widths)

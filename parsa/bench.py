@@ -165,10 +165,31 @@ class Converter:
 LEVELS_LSB = [2.5, 252.5] + [16 * m + delta for m in (1, 3, 5, 8, 11, 13, 15) for delta in (-0.25, 0.25)]
 
 
-def levels_error(converter, trim, vref):
-    inputs = [level * vref / 256 for level in LEVELS_LSB]
+LEVEL_PARTS = 4
+
+
+def levels_part(part, parts=LEVEL_PARTS):
+    """The levels that one of `parts` sequences converts: every parts-th level, from index `part`."""
+    if not 0 <= part < parts:
+        raise ValueError(f"no part {part} of {parts}")
+    return LEVELS_LSB[part::parts]
+
+
+def levels_together(parts):
+    """One result for the 16 levels from the sequences that converted them, in the levels' own order."""
+    codes = dict((level, code) for part in parts for level, code in part["record"])
+    converted = sum(len(part["record"]) for part in parts)
+    if converted != len(LEVELS_LSB) or sorted(codes) != sorted(LEVELS_LSB):
+        raise measure.MeasurementError(f"the levels sequences converted {sorted(codes)} in {converted} conversions")
+    return {"error": max(part["error"] for part in parts),
+            "record": [(level, codes[level]) for level in LEVELS_LSB],
+            "conversions": sum(part["conversions"] for part in parts)}
+
+
+def levels_error(converter, trim, vref, levels=LEVELS_LSB):
+    inputs = [level * vref / 256 for level in levels]
     codes = [converter.convert(vin, trim) for vin in inputs]
-    return measure.code_error(inputs, codes, vref), list(zip(LEVELS_LSB, codes))
+    return measure.code_error(inputs, codes, vref), list(zip(levels, codes))
 
 
 WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")

@@ -1,6 +1,7 @@
-"""Converter measurements: code error, rollover steps from bit weights, DNL, INL and SNDR."""
+"""Converter measurements: code error, rollover steps from bit weights, DNL, INL, SNDR and the spread of a sigma."""
 
 import math
+import statistics
 
 import numpy
 
@@ -176,3 +177,24 @@ def sndr(codes, cycles):
     if not rest > 0:
         raise MeasurementError("the record holds no noise or distortion at all, so it is not a converter's")
     return 10 * math.log10(signal / rest)
+
+
+def chi_square_quantile(probability, freedom):
+    """Quantile of the chi-square distribution, by the Wilson-Hilferty cube (within 0.1% from 20 degrees up)."""
+    if not 0 < probability < 1 or not freedom >= 1:
+        raise MeasurementError(f"no chi-square quantile at {probability} with {freedom} degrees of freedom")
+    z = statistics.NormalDist().inv_cdf(probability)
+    spread = 2 / (9 * freedom)
+    return freedom * (1 - spread + z * math.sqrt(spread)) ** 3
+
+
+def sigma_interval(sigma, samples, confidence=0.95):
+    """Two-sided confidence interval of a normal population's sigma from a sample sigma (n - 1 in its divisor)."""
+    if not (math.isfinite(sigma) and sigma >= 0) or isinstance(samples, bool) or not isinstance(samples, int):
+        raise MeasurementError(f"no interval for a sigma of {sigma!r} over {samples!r} samples")
+    if samples < 2 or not 0 < confidence < 1:
+        raise MeasurementError(f"no interval over {samples} samples at {confidence} confidence")
+    freedom = samples - 1
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi_square_quantile(tail, freedom)))

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from parsa import bench
+from parsa.measure import MeasurementError
 from parsa.ngspice import SimulationError
 
 HEADER = """* tt
@@ -74,6 +75,37 @@ def test_levels_cover_both_ends_and_every_side_of_seven_rollovers():
     assert bench.LEVELS_LSB[:2] == [2.5, 252.5]
     for m in (1, 3, 5, 8, 11, 13, 15):
         assert 16 * m - 0.25 in bench.LEVELS_LSB and 16 * m + 0.25 in bench.LEVELS_LSB
+
+
+def test_level_parts_take_every_level_once():
+    parts = [bench.levels_part(part) for part in range(bench.LEVEL_PARTS)]
+    assert sorted(level for part in parts for level in part) == sorted(bench.LEVELS_LSB)
+    assert parts[1][0] == 252.5
+    with pytest.raises(ValueError):
+        bench.levels_part(bench.LEVEL_PARTS)
+
+
+def part_result(part, error, shift=0):
+    return {"error": error, "conversions": 4,
+            "record": [[level, int(level) + shift] for level in bench.levels_part(part)]}
+
+
+def test_levels_together_keep_the_levels_order_and_the_worst_error():
+    parts = [part_result(0, 0), part_result(1, 2, shift=2), part_result(2, 0), part_result(3, 1)]
+    together = bench.levels_together(parts)
+    assert together["error"] == 2
+    assert [level for level, _ in together["record"]] == bench.LEVELS_LSB
+    assert dict(together["record"])[252.5] == 254
+    assert together["conversions"] == 16
+    assert bench.levels_together(parts[::-1])["record"] == together["record"]
+
+
+def test_levels_together_refuse_a_missing_or_repeated_part():
+    parts = [part_result(part, 0) for part in range(bench.LEVEL_PARTS)]
+    with pytest.raises(MeasurementError):
+        bench.levels_together(parts[:3])
+    with pytest.raises(MeasurementError):
+        bench.levels_together(parts + parts[:1])
 
 
 SIGNOFF_VARIABLES = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice",

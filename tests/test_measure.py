@@ -182,3 +182,27 @@ def test_inl_follows_a_shifted_half():
     assert inl[127] == pytest.approx((128.5 - 1.0) / lsb - 127, abs=1e-9)
     assert inl[126] == pytest.approx((127.0 - 1.0) / lsb - 126, abs=1e-9)
     assert max(inl) == inl[127] > 0.2
+
+
+@pytest.mark.parametrize("probability, freedom, table", [(0.025, 29, 16.047), (0.975, 29, 45.722),
+                                                         (0.025, 39, 23.654), (0.975, 39, 58.120)])
+def test_chi_square_quantiles_match_the_table(probability, freedom, table):
+    assert measure.chi_square_quantile(probability, freedom) == pytest.approx(table, rel=2e-3)
+
+
+def test_sigma_interval_of_thirty_samples():
+    low, high = measure.sigma_interval(1.0, 30)
+    assert low == pytest.approx(0.7964, abs=2e-3)
+    assert high == pytest.approx(1.3443, abs=3e-3)
+    assert measure.sigma_interval(2.0, 30) == pytest.approx((2 * low, 2 * high))
+
+
+def test_sigma_interval_narrows_with_more_samples():
+    few, many = measure.sigma_interval(1.0, 30), measure.sigma_interval(1.0, 40)
+    assert few[0] < many[0] < 1 < many[1] < few[1]
+
+
+@pytest.mark.parametrize("sigma, samples", [(1.0, 1), (-1.0, 30), (float("nan"), 30), (1.0, 30.0), (1.0, True)])
+def test_sigma_interval_refuses_bad_input(sigma, samples):
+    with pytest.raises(measure.MeasurementError):
+        measure.sigma_interval(sigma, samples)
