@@ -74,6 +74,8 @@ In an earlier run under the trapezoidal rule (commit 9f234ac) the search picked 
 
 **A cut device that nothing misses.** Without the series PMOS above the vcm driver's current source, the converter draws 42.0 nA in power-down at ff_hot against 40.8 nA with it (`signoff sim signoff/parsa.toml sleep --corner ff_hot` on a copy with tests/faults/vcm_cut.patch applied, and without it, both on the schematic array at commit f28126c). In power-down vbp is pulled to vdda, so the 9/0.5 um current source is already off and leaks only about 1.2 nA. The cut device stays, because every static path has one, but power_down_current cannot catch its loss.
 
+**Planted fault: a start-up device that never lets go.** tests/faults/bias_startup_stuck.patch ties the gate of the injecting NMOS (M20) to pd_n in place of the detector's output su. The start-up branch then carries 2.31 uA at tt, 0.89 uA at ss_cold and 3.89 uA at ff_hot, and the reference settles at 1.80, 1.07 and 2.58 uA against 0.95, 0.68 and 1.25 uA for n UT ln(K)/R, so bias prints no start-up time at any corner and bias_startup fails (`signoff sim signoff/parsa.toml bias --corner tt,ss_cold,ff_hot` on a copy of commit eba9b43 with the patch applied).
+
 **Reference current over temperature.** With a weak-inversion PMOS mirror the current rose to 1.7 times n UT ln(K)/R when hot. A long PMOS mirror in strong inversion and a separate vbp branch keep it within 25% at every corner.
 
 **Decisions that lean towards the last one.** The preamplifier's cross-coupled load saturates once the residue at vx passes about 12 to 15 LSB, and its collapsed output takes longer to recover than the 31 ns between a trial and the next decision. In a convert run of the first cut at ss_cold with the comparator's nodes saved (the bench's own deck, run from build/), the preamplifier outputs still stood 400 to 515 mV apart 2 ns after every trial that followed a residue of 50 mV or more at vx. The decision at 5.375 us, on -10.6 mV at vx after +50 mV, saw -56.4 mV between the outputs where the settled gain gives -59.3 mV, so it leant by about 0.5 mV at vx towards the last decision. vcm stayed within 0.449 to 0.451 V.
