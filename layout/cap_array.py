@@ -11,8 +11,8 @@ PIN, TEXT = 2, 25
 
 # capacitor sizes, as in the schematic
 UNIT = 6.0
-BRIDGE = 6.26
-TRIM = 2.2
+BRIDGE = 7.24
+TRIM = 2.5
 
 # unit cell. The bottom plate reaches 1.2 um past the MIM on its left, so that its
 # via4 keeps the kit's 0.81 um from the MIM (MIM.i).
@@ -28,30 +28,36 @@ TRACK = 0.5
 TRACK_Y = (0.5, 2.1, 3.7, 5.3)
 
 # top plate and bottom plate of each kind of unit
-TOP = {"M": "vx", "A": "vx", "L": "vl", "N": "vn", "D": "vssa"}
+TOP = {"M": "vx", "A": "vx", "L": "vl", "V": "vl", "N": "vn", "D": "vssa"}
 BOTTOM = {"M3": "bm3", "M2": "bm2", "M1": "bm1", "M0": "bm0", "MI": "bi",
           "L3": "bl3", "L2": "bl2", "L1": "bl1", "L0": "bl0"}
 
-# rows from the top, dummy columns added at both ends. The two MSB rows and the two
+# rows from the top, end columns added at both ends. The two MSB rows and the two
 # LSB rows between them share one centre, the middle of the vl strap, and every bit
 # is point-symmetric about it; bm0 and bi make up one symmetric pair.
 VN_UNITS = 31
 vn_cells = ["N"] * VN_UNITS + ["D"] * (32 - VN_UNITS)
 ROWS = [
     ["D"] * 8,
-    ["A"] * 7 + ["D"],
+    ["A"] * 5 + ["D"] * 3,
     ["M3", "M2", "M3", "M1", "M0", "M3", "M2", "M3"],
     ["L3", "L2", "L3", "L1", "L0", "L3", "L2", "L3"],
-    ["L3", "L2", "L3", "D", "L1", "L3", "L2", "L3"],
+    ["L3", "L2", "L3", "V", "L1", "L3", "L2", "L3"],
     ["M3", "M2", "M3", "MI", "M1", "M3", "M2", "M3"],
-    ["D"] + ["A"] * 7,
+    ["D"] * 3 + ["A"] * 5,
     vn_cells[0:8],
     vn_cells[8:16],
     vn_cells[16:24],
     vn_cells[24:32],
     ["D"] * 8,
 ]
-ROWS = [["D"] + row + ["D"] for row in ROWS]
+
+# A unit's top plate fringes onto its neighbours' bottom plates, so every MSB and LSB
+# unit has a plate of its own top net on both sides: the MSB rows end in attenuation
+# units, and the LSB rows end in vl dummies (top plate on vl, bottom plate on vssa),
+# as does the LSB half's spare place.
+END = {"M": "A", "L": "V"}
+ROWS = [[END.get(row[0][0], "D")] + row + [END.get(row[-1][0], "D")] for row in ROWS]
 COLUMNS = len(ROWS[0])
 
 # one TopMetal1 line in every gap between rows: a strap of the rows' own top plate,
@@ -138,8 +144,10 @@ BRIDGE_Y = snap(CENTRE_Y - BRIDGE / 2)
 TRUNK_LEFT = BRIDGE_X - 4.0
 TRUNK_RIGHT = BRIDGE_X - 2.0
 
+# the trunks keep 4 um from the array, so that the top plates of its last column do
+# not reach them
 BUSES = ["bm3", "bm2", "bm1", "bm0", "bi", "bl3", "bl2", "bl1", "bl0"]
-TRUNK_X = {net: ARRAY_RIGHT + 1.3 + 1.5 * index for index, net in enumerate(BUSES)}
+TRUNK_X = {net: ARRAY_RIGHT + 4.3 + 1.5 * index for index, net in enumerate(BUSES)}
 TRIM_ROWS = [["T2", "T1", "T0", "T2"], ["T2", "T1", "T2"]]
 TRIM_PITCH = 6.0
 TRIM_LEFT = TRUNK_X["bl0"] + 2.0
@@ -192,6 +200,24 @@ frame = db.Region(db.Box(round(ARRAY_LEFT * 1000), round(ARRAY_BOTTOM * 1000),
                          round(ARRAY_RIGHT * 1000), round(ARRAY_TOP * 1000)))
 region(METAL5).insert(frame - holes + necks)
 
+# Metal4 on vssa under the slots round every unit of the bus rows, tied up to the mesh.
+# Through a bare slot a Metal3 track couples to the top plates by about 0.014 fF, and a
+# bus of few units crosses more slots for each unit, which spread the rollover steps.
+shield = db.Region()
+for row in tracks:
+    y = unit_y(row)
+    shield.insert(db.Box(round((unit_x(0) - PLATE_VIA_SIDE - SLOT) * 1000), round((y - PLATE_RIM - SLOT) * 1000),
+                         round(ARRAY_RIGHT * 1000), round((y + UNIT + PLATE_RIM + SLOT) * 1000)))
+    for column in range(COLUMNS):
+        x = unit_x(column)
+        shield -= db.Region(db.Box(round((x - PLATE_VIA_SIDE + 0.2) * 1000), round((y - PLATE_RIM + 0.2) * 1000),
+                                   round((x + UNIT + PLATE_RIM - 0.2) * 1000), round((y + UNIT + PLATE_RIM - 0.2) * 1000)))
+    for column in range(1, COLUMNS + 1):
+        middle = unit_x(column) - SLOT_CENTRE if column < COLUMNS else (ARRAY_RIGHT - BORDER / 2)
+        for step in range(5):
+            square(VIA4, middle, y + 0.3 + 1.5 * step, 0.19)
+region(METAL4).insert(shield - region(METAL4).sized(210))
+
 # shields on vssa, tied to the mesh below in every column slot
 for gap, net in enumerate(GAPS):
     if net != "vssa":
@@ -215,7 +241,7 @@ for gap, net in enumerate(GAPS):
     if net == "vl":
         left, right = BRIDGE_X + BRIDGE / 2, TRIM_RIGHT - 1.0
     else:
-        left, right = TRUNK_LEFT, unit_x(COLUMNS - 1)
+        left, right = TRUNK_LEFT, unit_x(COLUMNS - 1) + UNIT
     box(TOPMETAL1, left, y - STRAP / 2, right, y + STRAP / 2)
 for net in ("vx", "vn"):
     ends = [gap_y(gap) for gap, name in enumerate(GAPS) if name == net]

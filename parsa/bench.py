@@ -172,6 +172,30 @@ def levels_error(converter, trim, vref):
 
 
 WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "w_bl0")
+TRIM_CODES = tuple(range(8))
+
+
+def trim_weights(text):
+    """Bit weights at every trim code, MSB first, from the lines 'w_bm3_t4 = 1.279977e+02' of the array's weight deck."""
+    found = {}
+    for name, code, value in re.findall(r"^(w_b[ml][0-3])_t(\d+) = (\S+)\s*$", text, re.M):
+        key = (int(code), name)
+        if key in found:
+            raise measure.MeasurementError(f"{name}_t{code} printed twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{name}_t{code} is no number: {value}") from None
+    weights = {}
+    for code in TRIM_CODES:
+        missing = [name for name in WEIGHT_NAMES if (code, name) not in found]
+        if missing:
+            raise measure.MeasurementError(f"no {', '.join(missing)} at trim code {code}")
+        weights[code] = [found[(code, name)] for name in WEIGHT_NAMES]
+    strays = sorted({code for code, _ in found} - set(TRIM_CODES))
+    if strays:
+        raise measure.MeasurementError(f"weights at trim codes {strays}, which do not exist")
+    return weights
 
 
 def dac_weights(folder, root, header_path, netlist, codes, log_name="weights.log"):

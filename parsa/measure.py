@@ -66,6 +66,43 @@ def rollover_error(weights):
     return worst - 1.0
 
 
+def rollover_spread(weights):
+    """Widest less narrowest of the fifteen rollover steps, in LSB. Trim moves them all alike."""
+    steps = rollover_steps(weights)
+    return max(steps) - min(steps)
+
+
+def trim_spread(weights_by_trim):
+    """Largest spread of the rollover steps over the trim codes given."""
+    if not weights_by_trim:
+        raise MeasurementError("no weights at any trim code")
+    return max(rollover_spread(weights) for weights in weights_by_trim.values())
+
+
+def trim_centre(weights_by_trim):
+    """Trim code, interpolated, at which the worst rollover step crosses 1 LSB.
+
+    weights_by_trim maps trim codes to bit weights. The worst step's signed distance from 1 LSB is
+    interpolated linearly between the two neighbouring codes where it changes sign, which it must
+    do exactly once.
+    """
+    codes = sorted(weights_by_trim)
+    if len(codes) < 2:
+        raise MeasurementError(f"need weights at two trim codes or more, not {codes}")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise MeasurementError(f"not a trim code: {code!r}")
+    errors = [rollover_error(weights_by_trim[code]) for code in codes]
+    centres = {code for code, error in zip(codes, errors) if error == 0}
+    for low, high, at_low, at_high in zip(codes, codes[1:], errors, errors[1:]):
+        if at_low * at_high < 0:
+            centres.add(low + (high - low) * at_low / (at_low - at_high))
+    if len(centres) != 1:
+        table = ", ".join(f"{code}: {error:+.4f}" for code, error in zip(codes, errors))
+        raise MeasurementError(f"the worst rollover step crosses 1 LSB {len(centres)} times ({table})")
+    return centres.pop()
+
+
 def rollover_departures(weights, widths):
     """Width read from conversions less the width from bit weights, for each code 16m - 1 given.
 

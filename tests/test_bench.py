@@ -1,8 +1,11 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from parsa import bench
+from parsa import bench, measure
 from parsa.ngspice import SimulationError
 
 HEADER = """* tt
@@ -120,3 +123,59 @@ def test_failed_or_silent_sequence_stops_the_bench(tmp_path, body, message):
     process = bench.start_sequence(sequence_script(tmp_path, body), ["search", 3])
     with pytest.raises(SystemExit, match=f"trimmed: {message}"):
         bench.sequence_result("trimmed", process, ["search", 3])
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_trim_weights_read_every_code_msb_first():
+    weights = bench.trim_weights((CASES / "array_weights.log").read_text())
+    assert sorted(weights) == list(range(8))
+    assert weights[0][:4] == [128.0, 64.0, 32.0, 16.0]
+    assert weights[0][4] == pytest.approx(8 * (1 + 0.35 / 15), abs=1e-8)
+    assert weights[7][7] == pytest.approx(1 - 0.35 / 15, abs=1e-8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("w_bl0_t5 = ", "w_bl0_t5 : "),
+    lambda text: text.replace("w_bm2_t3 = 6.400000000e+01", "w_bm2_t3 = 6.4000.0e+01"),
+    lambda text: text + "w_bm3_t2 = 1.28e+02\n",
+    lambda text: text + "w_bm3_t8 = 1.28e+02\n",
+    lambda text: "",
+])
+def test_trim_weights_refuse_a_missing_garbled_or_doubled_line(change):
+    with pytest.raises(measure.MeasurementError):
+        bench.trim_weights(change((CASES / "array_weights.log").read_text()))
+
+
+def run_array_centre(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    script = Path(__file__).parents[1] / "benches" / "array_centre.py"
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(script)], cwd=Path(__file__).parents[1], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_array_centre_prints_centre_and_spread(tmp_path):
+    run = run_array_centre(tmp_path, (CASES / "array_weights.log").read_text())
+    assert run.returncode == 0, run.stderr
+    assert "trim_centre = 3.5000" in run.stdout.splitlines()
+    assert "rollover_spread_lsb = 0.00000" in run.stdout.splitlines()
+
+
+def test_array_centre_out_of_range_prints_no_centre(tmp_path):
+    # the MSB half 3.75% heavy puts every step 0.6 LSB higher, from 1.25 LSB up
+    text = (CASES / "array_weights.log").read_text()
+    for old, new in (("1.280", "1.328"), ("6.400", "6.640"), ("3.200", "3.320"), ("1.600", "1.660")):
+        text = text.replace(f"= {old}000000e", f"= {new}000000e")
+    run = run_array_centre(tmp_path, text)
+    assert run.returncode == 0, run.stderr
+    assert not any(line.startswith("trim_centre =") for line in run.stdout.splitlines())
+    assert "array_centre: no trim centre" in run.stdout
+    assert "rollover_spread_lsb = 0.00000" in run.stdout.splitlines()
+
+
+def test_array_centre_without_weights_fails(tmp_path):
+    run = run_array_centre(tmp_path, "array_weights: 3 measures did not fire\n")
+    assert run.returncode != 0
+    assert "array_centre: no w_bm3" in run.stderr

@@ -182,3 +182,59 @@ def test_inl_follows_a_shifted_half():
     assert inl[127] == pytest.approx((128.5 - 1.0) / lsb - 127, abs=1e-9)
     assert inl[126] == pytest.approx((127.0 - 1.0) / lsb - 126, abs=1e-9)
     assert max(inl) == inl[127] > 0.2
+
+
+def with_bm0(weights, extra):
+    """Weights with bm0 moved by extra LSB: odd rollover steps rise by it and the others fall by it."""
+    weights = list(weights)
+    weights[3] += extra
+    return weights
+
+
+@pytest.mark.parametrize("extra, spread", [(0.4, 0.8), (-0.2, 0.4), (0.0, 0.0)])
+def test_rollover_spread_is_widest_less_narrowest(extra, spread):
+    assert measure.rollover_spread(with_bm0(bridged(0.1), extra)) == pytest.approx(spread, abs=1e-12)
+
+
+def test_trim_spread_is_the_largest_over_the_codes_in_either_order():
+    wide, narrow = with_bm0(IDEAL, 0.05), with_bm0(IDEAL, 0.02)
+    assert measure.trim_spread({3: wide, 4: narrow}) == pytest.approx(0.1)
+    assert measure.trim_spread({3: narrow, 4: wide}) == pytest.approx(0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_spread({})
+
+
+def linear_trim(first, step, extra=0.0, codes=range(8)):
+    return {code: with_bm0(bridged(first + step * code), extra) for code in codes}
+
+
+@pytest.mark.parametrize("first, step, centre", [(-0.35, 0.1, 3.5), (-0.32, 0.1, 3.2), (0.35, -0.1, 3.5),
+                                                 (-0.02, 0.2, 0.1)])
+def test_trim_centre_of_a_known_trim(first, step, centre):
+    assert measure.trim_centre(linear_trim(first, step)) == pytest.approx(centre, abs=1e-9)
+
+
+def test_trim_centre_on_a_code_and_between_codes_read_apart():
+    assert measure.trim_centre(linear_trim(-0.3, 0.1)) == pytest.approx(3.0, abs=1e-9)
+    weights = {2: bridged(-0.02), 4: bridged(0.06)}
+    assert measure.trim_centre(weights) == pytest.approx(2.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("extra", [0.05, -0.05])
+def test_trim_centre_follows_the_worst_step_whichever_is_high(extra):
+    # steps of 1 + e +- 0.05: the worst is -0.07 at code 3 and +0.13 at code 4
+    weights = {4: with_bm0(bridged(0.08), extra), 3: with_bm0(bridged(-0.02), extra)}
+    assert measure.trim_centre(weights) == pytest.approx(3.0 + 0.07 / 0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("weights", [
+    {4: IDEAL},
+    {},
+    {code: bridged(0.1 + 0.1 * code) for code in range(8)},
+    {0: bridged(-0.1), 1: bridged(0.1), 2: bridged(-0.1)},
+    {"3": bridged(-0.1), "4": bridged(0.1)},
+    {3: bridged(-0.1), 4: IDEAL[:7]},
+])
+def test_trim_centre_refuses_what_crosses_nowhere_or_is_garbled(weights):
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_centre(weights)

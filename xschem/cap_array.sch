@@ -50,30 +50,31 @@ N 1040 -90 1040 -20 {lab=bl1}
 C {sg13g2_pr/cap_cmim.sym} 1160 -120 0 0 {name=CL0 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 N 1160 -200 1160 -150 {lab=vl}
 N 1160 -90 1160 -20 {lab=bl0}
-C {sg13g2_pr/cap_cmim.sym} 1320 -120 0 0 {name=CT2[3:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 -120 0 0 {name=CT2[3:0] model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 N 1320 -200 1320 -150 {lab=vl}
 N 1320 -90 1320 -20 {lab=tb2}
-C {sg13g2_pr/cap_cmim.sym} 1440 -120 0 0 {name=CT1[1:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 -120 0 0 {name=CT1[1:0] model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 N 1440 -200 1440 -150 {lab=vl}
 N 1440 -90 1440 -20 {lab=tb1}
-C {sg13g2_pr/cap_cmim.sym} 1560 -120 0 0 {name=CT0 model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 -120 0 0 {name=CT0 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 N 1560 -200 1560 -150 {lab=vl}
 N 1560 -90 1560 -20 {lab=tb0}
 N -80 -200 610 -200 {lab=vx}
-C {sg13g2_pr/cap_cmim.sym} 640 -200 1 0 {name=CB model=cap_cmim w=6.26u l=6.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -200 1 0 {name=CB model=cap_cmim w=7.24u l=7.24u m=1 spiceprefix=X}
 N 670 -200 1680 -200 {lab=vl}
 T {unit 6 x 6 um, about 55 fF, each its own instance} 0 -370 0 0 0.25 0.25 {}
 T {so that every unit draws its own mismatch} 0 -345 0 0 0.25 0.25 {}
 T {CI samples vin with the msb half: 16 units carry the input} 0 -310 0 0 0.25 0.25 {}
-T {6.26 um: C_L / 15, with the extracted vl wiring} 580 -300 0 0 0.25 0.25 {}
-T {in C_L; code 15 centred near trim code 2.4 at tt} 580 -275 0 0 0.25 0.25 {}
+T {7.24 um: C_L / 15, with the vl dummies, the extracted} 580 -300 0 0 0.25 0.25 {}
+T {wiring and the devices on vl; trim centre near 3.5 at tt} 580 -275 0 0 0.25 0.25 {}
 T {Metal5 plate on vx, top plate on vl} 580 -250 0 0 0.25 0.25 {}
-T {trim units 2.2 x 2.2 um, about 0.14 units;} 1280 -370 0 0 0.25 0.25 {}
+T {trim units 2.5 x 2.5 um, about 0.18 units;} 1280 -370 0 0 0.25 0.25 {}
 T {one step moves the rollover step about 0.1 LSB} 1280 -345 0 0 0.25 0.25 {}
 T {off plates float through their switches} 1280 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 160 120 0 0 {name=CA[13:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 120 0 0 {name=CN[30:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 120 0 0 {name=CD[43:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 120 0 0 {name=CD[38:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 120 0 0 {name=CV[4:0] model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 N -20 -200 -20 60 {lab=vx}
 N -20 60 160 60 {lab=vx}
 N 160 60 160 90 {lab=vx}
@@ -82,13 +83,18 @@ N 560 60 560 90 {lab=vn}
 N 960 90 960 60 {lab=vssa}
 N 960 60 1060 60 {lab=vssa}
 N 1060 60 1060 240 {lab=vssa}
-N -80 240 1060 240 {lab=vssa}
+N -80 240 1680 240 {lab=vssa}
+N 1680 -200 1680 90 {lab=vl}
+N 1680 150 1680 240 {lab=vssa}
 N 160 150 160 240 {lab=vssa}
 N 560 150 560 240 {lab=vssa}
 N 960 150 960 240 {lab=vssa}
 T {attenuation: halves the swing at vx,} 180 100 0 0 0.25 0.25 {}
-T {so the off resets stay off at ff_hot} 180 125 0 0 0.25 0.25 {}
+T {so the off resets stay off at ff_hot;} 180 125 0 0 0.25 0.25 {}
+T {four of them end the msb rows} 180 150 0 0 0.25 0.25 {}
 T {vn hold: vx total with the preamplifier} 580 100 0 0 0.25 0.25 {}
 T {input, within 5%, so reset injection cancels} 580 125 0 0 0.25 0.25 {}
 T {dummies: the ring round the drawn array} 1080 100 0 0 0.25 0.25 {}
 T {and its spare places, both plates on vssa} 1080 125 0 0 0.25 0.25 {}
+T {vl dummies: the lsb rows' ends and spare place,} 1700 100 0 0 0.25 0.25 {}
+T {so every lsb unit has vl plates beside it} 1700 125 0 0 0.25 0.25 {}
