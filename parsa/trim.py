@@ -25,10 +25,12 @@ class Search:
         return self.widths[self.trim]
 
 
-def transition(convert, code, trim, steps=7, window=1.0, widen=2):
+def transition(convert, code, trim, steps=7, window=1.0, widen=4):
     """Input in LSB at which the output first reaches `code`, by bisection.
 
-    The window's edges are read only when the bisection never left one of them.
+    The window's edges are read only when the bisection never left one of them. A transition
+    outside the window moves it by its own width, up to `widen` times, so that an array whose
+    bridge is far off (code 15 five LSB wide) is still read and judged rather than left unread.
     """
     low, high = code - window, code + window
     calls = 0

@@ -39,6 +39,13 @@ def test_transition_window_widens_once_when_offset():
     assert level == pytest.approx(16.6, abs=1 / 128)
 
 
+@pytest.mark.parametrize("offset, expected", [(-5.4, 9.6), (4.2, 19.2)])
+def test_transition_far_from_its_code_is_still_found(offset, expected):
+    convert, _ = converter(linear(1.0, 0.0), offset=offset)
+    level, _ = trim.transition(convert, 15, 0, steps=7)
+    assert level == pytest.approx(expected, abs=1 / 128)
+
+
 def test_transition_missing_fails():
     with pytest.raises(trim.SearchError):
         trim.transition(lambda vin, code: 0, 15, 0)
