@@ -63,7 +63,7 @@ pd clears every flop of the logic without a clock, so the clock may stop while p
 
 ### Trim
 
-trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. At tt the first rollover step is 1 LSB near trim code 2.4, and the worst of the fifteen steps near code 2.85. One trim code moves every step by about 0.07 LSB. The trim search reads the width of code 15 at several trim codes and picks the code whose width is closest to 1 LSB. The codes chosen by the trimmed bench are given in the table below.
+trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. At tt the worst of the fifteen rollover steps crosses 1 LSB at trim code 3.53 in the converter's weight runs and 3.57 on the array alone with the junctions of its switches, and the fifteen steps lie within 0.006 LSB of each other (model and array_weights at commit 0ad1fe2). One trim code moves every step by 0.05 to 0.14 LSB. The trim search reads the width of code 15 at several trim codes and picks the code whose width is closest to 1 LSB. The codes chosen by the trimmed bench are given in the table below.
 
 ## Characteristics
 
@@ -112,7 +112,7 @@ Every large step is a rollover of the LSB half (code 16m - 1), where the MSB uni
 
 ## Capacitor array
 
-The array is drawn by layout/cap_array.py and measures 158.6 um by 140.0 um. Its units sit in a grid of 10 columns and 12 rows, with vssa dummies around the edge. The two MSB rows and the two LSB rows between them are point-symmetric about the middle of the vl strap. Each of the rows above and below them contains seven attenuation units on vx, and the four rows at one end contain the 31 units of the vn hold capacitor. The bridge sits to the left of the array at the height of the vl strap, and the trim capacitors sit to the right of the array, beside the bus trunks. The bottom-plate buses run on Metal3 under their own row and leave by Metal2 trunks on the right.
+The array is drawn by layout/cap_array.py and measures 162.8 um by 140.0 um. Its units sit in a grid of 10 columns and 12 rows, with dummies around the edge. The two MSB rows and the two LSB rows between them are point-symmetric about the middle of the vl strap. Every MSB and LSB unit has a plate of its own top net on both sides, so the MSB rows end in attenuation units and the LSB rows in vl dummies, whose bottom plates are on vssa. Each of the rows above and below them contains five attenuation units on vx, and the four rows at one end contain the 31 units of the vn hold capacitor. The bridge sits to the left of the array at the height of the vl strap, and the trim capacitors sit to the right of the array, beside the bus trunks. The bottom-plate buses run on Metal3 under their own row, under Metal4 on vssa wherever they pass a slot between bottom plates, and leave by Metal2 trunks 4.3 um to the right of the array.
 
 ![Drawn capacitor array](plots/array.png)
 

@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Break-before-make by equal inverters.** Equal dac inverters closed the vssa switch and opened the vref switch at the same instant. Skewed sizes now give a gap of at least 0.18 ns at every corner.
 
-**Trim centre moved by the drawn array's wiring.** The 6.145 um bridge was sized on the schematic, which carried 10 fF of estimated load on vl. The extracted array has about 41 fF from vl to vssa and the substrate, most of it the vl strap over its vssa shield, and the first rollover step at trim code 4 rose to 1.66 LSB, beyond the trim range (benches/dac_weights.sp on the extracted array at tt, run as a bench of a copy of signoff/parsa.toml with `signoff sim`). The bridge is now 6.26 um. With it the first rollover step at tt is 0.96 LSB at trim code 3 and 1.07 LSB at code 4, so the nominal sits between codes 3 and 4, about a third of a code above 3, and one code moves the step by about 0.10 LSB. The array alone at code 4 (array_weights, `signoff run signoff/cap_array.toml`) is 0.054, 0.058 and 0.123 LSB from 1 LSB at tt, ss_cold and ff_hot.
+**Trim centre moved by the drawn array's wiring.** The 6.145 um bridge was sized on the schematic, which carried 10 fF of estimated load on vl. The extracted array has about 41 fF from vl to vssa and the substrate, most of it the vl strap over its vssa shield, and the first rollover step at trim code 4 rose to 1.66 LSB, beyond the trim range (benches/dac_weights.sp on the extracted array at tt, run as a bench of a copy of signoff/parsa.toml with `signoff sim`). The bridge became 6.26 um. With it the first rollover step at tt is 0.96 LSB at trim code 3 and 1.07 LSB at code 4, so the nominal sits between codes 3 and 4, about a third of a code above 3, and one code moves the step by about 0.10 LSB. The array alone at code 4 (array_weights, `signoff run signoff/cap_array.toml`) is 0.054, 0.058 and 0.123 LSB from 1 LSB at tt, ss_cold and ff_hot.
 
 The trimmed bench on the extracted array, with the comparator's equaliser, the 4 um vl reset and gear integration (`signoff sim signoff/parsa.toml trimmed --corner tt,ss_cold` at commit 58add9e and `--corner ff_hot` at 6dd5ebd), gives:
 
@@ -44,19 +44,39 @@ The trimmed bench on the extracted array, with the comparator's equaliser, the 4
 
 In an earlier run under the trapezoidal rule (commit 9f234ac) the search picked codes 2, 3 and 1, and the input at 127.75 LSB converted as 128 at tt and ss_cold, a code error of 1 LSB. The MSB transition lies close to 0.25 LSB low, from the MSB weight's fringe shortfall (w_bm3 reads 127.97 LSB) and the comparator's systematic offset, so that input has little margin. At ff_hot the search, which reads at 1.2 V and 27 C, picks code 3, where the static step at 1.32 V and 85 C is 0.13 LSB long.
 
-**Top plates coupled to the bottom-plate buses.** A TopMetal1 top plate couples to any Metal5 or Metal3 within a few micrometres, and a femtofarad between vx and a bottom-plate bus moves a rollover step by about 0.29 LSB. Every gap between rows therefore holds one TopMetal1 line, either the strap of both neighbouring rows' top plate or a vssa shield where the rows' top plates differ, and a vssa Metal5 mesh fills every space between bottom plates. The bottom-plate buses run on Metal3 under their own row of plates and leave by Metal2 trunks on the right, under that mesh. The extracted couplings from vx to the LSB buses and from vl to the MSB buses are then below 0.03 fF each. The bridge sits left of the array at the height of the vl strap, with its Metal5 plate tied to the vx trunk, so that no vx metal crosses the LSB rows.
+**Top plates coupled to the bottom-plate buses.** A TopMetal1 top plate couples to any Metal5 or Metal3 within a few micrometres, and a femtofarad between vx and a bottom-plate bus moves a rollover step by about 0.29 LSB. Every gap between rows therefore holds one TopMetal1 line, either the strap of both neighbouring rows' top plate or a vssa shield where the rows' top plates differ, and a vssa Metal5 mesh fills every space between bottom plates. The bottom-plate buses run on Metal3 under their own row of plates and leave by Metal2 trunks on the right, under that mesh. The extracted couplings from vx to the LSB buses and from vl to the MSB buses are then below 0.03 fF each, and they stay so with plates on vl at the ends of the LSB rows because the trunks keep 4 um from the array (see the next entry). The bridge sits left of the array at the height of the vl strap, with its Metal5 plate tied to the vx trunk, so that no vx metal crosses the LSB rows.
 
-**Rollover steps spread by the top plates' fringe.** Each top plate couples about 0.6 fF to bottom plates, its own rim and its neighbours' plates, and slightly less where a neighbour is a vssa dummy. The bm3 units have two of their eight places beside the dummy columns, so w_bm3 reads 127.97 LSB against 16.009 for w_bm0, and at one trim code the 15 rollover steps lie within about 0.07 LSB of each other (1.00 LSB at code 127 to 128 and 1.07 LSB at code 15 to 16 from the weight deck at trim code 4, tt, extracted). Trim cannot remove this part, so it is taken from the 0.3 LSB of the rollover row.
+**Rollover steps spread by the bus tracks and the row ends.** At one trim code the fifteen rollover steps of the array alone lay within 0.060 LSB of each other (1.054 LSB at code 15 to 16 and 0.994 LSB at code 127 to 128 at trim code 4, tt, extracted), and trim cannot remove that part. w_bm3 read 127.97 LSB against 16.009 for w_bm0. Divided by its units, the coupling from vx to each MSB bus was 0.577 fF for bm3, 0.595 fF for bm2, 0.601 fF for bm1 and 0.619 fF for bm0. Layout variants, each extracted with `signoff extract signoff/cap_array.toml cap_array` and read through parsa.model, found two causes. Four of the eight bm3 units end an MSB row beside a vssa dummy, whose top plate does not fringe onto their bottom plates, but plates of the row's own top net at the row ends brought the spread only to 0.056 LSB. Most of it came from the Metal3 tracks, which couple to the top plates by about 0.014 fF through each slot they cross between bottom plates. A track crosses every slot from its bus's first unit to the row's end, whatever the number of units, so a bus of few units reads heavy. In the upper MSB row the bm0 track crosses five slots for its one unit, and the bm3 track nine for four units. Tracks run the full width of their rows doubled the spread to 0.118 LSB, and attenuation units in every place above and below the MSB rows changed it by less than 0.001 LSB.
 
-**vn hold capacitance after extraction.** With the bottom plates held, vx has 1.789 pF and vn 1.783 pF in the extracted array (the capacitors of the netlist from `signoff extract signoff/cap_array.toml cap_array`, summed at the typical MIM density), 0.3% apart before the identical preamplifier inputs and resets are added. The 31 vn units stay.
+Three changes remove both causes. Metal4 on vssa covers the slots round every unit of the four bus rows and is tied to the Metal5 mesh by Via4 in every column slot. The MSB rows end in attenuation units, and the LSB rows end in vl dummies (top plate on vl, bottom plate on vssa), as does the LSB half's spare place. vx keeps its 30 units, so the rows above and below the MSB rows now hold five attenuation units each. The bus trunks moved from 1.3 to 4.3 um off the array's edge, because the vl dummies of the last column coupled up to 0.015 fF to the nearest MSB trunks there. Every MSB bus then couples 0.571 to 0.575 fF a unit to vx, and vl couples at most 0.026 fF to any MSB bus. The spread is 0.0055, 0.0051 and 0.0055 LSB at tt, ss_cold and ff_hot (array_weights in `signoff run signoff/cap_array.toml` at commit 0ad1fe2), and 0.0048 LSB in the converter's weight runs at tt.
 
-**Planted fault over the bm3 trunk.** A vx lead laid on Metal3 over the bm3 trunk adds 2.9 fF from vx to bm3. DRC and LVS still pass, and array_rollover rises to between 0.51 and 0.74 LSB over the three corners, against its limit of 0.3 LSB (faults of `signoff run signoff/cap_array.toml`).
+**vn hold capacitance after extraction.** With the bottom plates held, vx has 1.819 pF and vn 1.787 pF in the extracted array (the capacitors of the netlist that the model run of commit 0ad1fe2 simulated, summed at the typical MIM density), 1.8% apart before the identical preamplifier inputs and resets are added. Before the row ends and the Metal4 over the slots were drawn they were 1.789 and 1.783 pF. One more vn unit would put vn 1.3% above vx, so the 31 vn units stay.
+
+**Planted fault over the bm3 trunk.** A vx lead laid on Metal3 over the bm3 trunk adds 2.9 fF from vx to bm3. DRC and LVS still pass, and array_rollover rises to 0.67, 0.55 and 0.81 LSB at tt, ss_cold and ff_hot, against its limit of 0.3 LSB (faults of `signoff run signoff/cap_array.toml` at commit 0ad1fe2). At ff_hot the worst step then lies above 1 LSB at every trim code, and the bench prints no trim centre there.
 
 **CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
-**Bridge grown for a mid-trim code 15, then put back.** The vl reset grew to 4 um after the bridge was sized, and its junction and the trim switches' junctions add to C_L. The first rollover step of the converter at tt then read 0.971 LSB at trim code 2 and 1.118 LSB at code 4 (weights of the CI run of commit 0e4a518), so code 15 was centred near trim code 2.4, not 3.5. A 6.28 um bridge moved the first step of the array alone at code 4 from 1.054 to 0.968 LSB at tt. The converter's first step then read 0.931 and 1.032 LSB at codes 3 and 4, a centre near 3.7, and the search picked codes 3, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit 6065150). The worst of the fifteen steps, though, sits about 0.06 LSB below code 15's, so the rollover figures became 0.138, 0.102 and 0.058 LSB, against 0.091, 0.077 and 0.104 LSB with the 6.26 um bridge. The model's worst DNL at ff_hot rose from 0.267 to 0.325 LSB. The same run also lost one of the 30 offset seeds at tt to "timestep too small" on node pd. The bridge is back at 6.26 um. With it the worst step crosses 1 LSB near trim code 2.85 at tt (-0.088 LSB at code 2, +0.118 LSB at code 4), which is 0.65 codes below mid-trim.
+**Bridge grown for a mid-trim code 15, then put back.** The vl reset grew to 4 um after the bridge was sized, and its junction and the trim switches' junctions add to C_L. The first rollover step of the converter at tt then read 0.971 LSB at trim code 2 and 1.118 LSB at code 4 (weights of the CI run of commit 0e4a518), so code 15 was centred near trim code 2.4, not 3.5. A 6.28 um bridge moved the first step of the array alone at code 4 from 1.054 to 0.968 LSB at tt. The converter's first step then read 0.931 and 1.032 LSB at codes 3 and 4, a centre near 3.7, and the search picked codes 3, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit 6065150). The worst of the fifteen steps, though, sits about 0.06 LSB below code 15's, so the rollover figures became 0.138, 0.102 and 0.058 LSB, against 0.091, 0.077 and 0.104 LSB with the 6.26 um bridge. The model's worst DNL at ff_hot rose from 0.267 to 0.325 LSB. The same run also lost one of the 30 offset seeds at tt to "timestep too small" on node pd. The bridge went back to 6.26 um, where the worst step crossed 1 LSB near trim code 2.85 at tt (-0.088 LSB at code 2, +0.118 LSB at code 4), 0.65 codes below mid-trim, until the spread was removed (see Trim centre at mid-trim).
 
-**Planted fault: bridge as a plain unit.** tests/faults/bridge_unit.patch draws the bridge at 6 x 6 um, the size of a unit, in the layout and the schematic. The model's first rollover step at trim code 0 then rises to 1.97, 1.90 and 2.10 LSB at tt, ss_cold and ff_hot, beyond the trim range. Every draw is trimmed to code 0, and dnl_trimmed reads 1.16, 1.09 and 1.29 LSB against the specification's 0.5 LSB (faults of `signoff run signoff/parsa.toml --only faults -j 1` at commit 8ecb3d8). That run was stopped during its check of the clean copy, which reruns the whole spec group, so the clean figures are those of the model bench (0.231, 0.263 and 0.267 LSB at commit 41b7f97).
+**Trim centre at mid-trim.** With the spread removed, the bridge was sized so that the worst of the fifteen steps crosses 1 LSB at trim code 3.5 at tt. The five vl dummies put about 0.3 pF more on vl (1.31 pF with the bottom plates held, against 0.99 pF before), so the bridge grew to 7.24 um. The trim units grew from 2.2 to 2.5 um, so that one trim code stays about the same share of C_L and the trim range about the same in LSB. A step of 0.005 um, the layout grid, moves the centre by about 0.2 codes.
+
+The array's own bench reads the bit weights at all eight trim codes and prints the trim centre, the trim code interpolated where the worst step crosses 1 LSB, and the spread. The centre at tt is held by a row of the project's own (array_trim_centre, 3.5 +- 0.5). Without devices the array alone puts the centre at 4.05 at tt (its extracted netlist through parsa.model), half a code above the converter's, because the vl reset's and the trim switches' junctions add to C_L. The bench therefore loads vl with an off sg13_lv NMOS of the vl reset's size and the trim plates with three switches of trim_switch's size, their gates set by the trim code. The same corners through the converter come from the model bench, whose array is fitted to the converter's weight runs at trim codes 0 and 7 and reproduces them within 0.001, 0.0002 and 0.012 LSB.
+
+| Corner | Centre, array bench | Spread (LSB) | array_rollover at code 4 (LSB) | Centre, converter | Trim codes of the 40 draws | dnl_trimmed (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 3.57 | 0.0055 | 0.047 | 3.53 | 3, 4 | 0.380 |
+| ss_cold | 4.24 | 0.0051 | 0.022 | 4.23 | 4, 5 | 0.343 |
+| ff_hot | 2.55 | 0.0055 | 0.126 | 1.87 | 1, 2, 3 | 0.443 |
+
+The array bench's figures are from `signoff run signoff/cap_array.toml` and the others from `signoff sim signoff/parsa.toml model --corner tt` (and ss_cold, ff_hot), all at commit 0ad1fe2. The converter's weight runs at tt (the weights sequence of benches/trimmed.py at trim codes 2 to 5, on the header and netlist of that model run) give first rollover steps of 0.895, 0.947, 1.051 and 1.134 LSB, worst steps of -0.110, -0.058, +0.051 and +0.134 LSB, and a centre at 3.53. At ff_hot the converter's centre lies 0.7 codes below the array bench's. The off vl reset leaks about 7.6 nA there, and the weight deck reads each bit 65 ns after its step, so the charge lost meanwhile reads as more capacitance on vl (the model's fit puts 7.3 fF of devices on vl at ff_hot against 4.1 fF at tt). The array bench reads each step within 7 ns. A copy of it that steps the buses 100 ns apart and reads 65 ns after each step gave centres of 3.57 at tt and 1.97 at ff_hot (`signoff sim signoff/cap_array.toml array_weights` at commit 0ad1fe2, deck changed in the work tree only). The row is held at tt, where the centres agree within 0.05 code.
+
+dnl_trimmed was 0.231, 0.263 and 0.267 LSB before. The worst draw is now mismatch_16 at every corner, whose w_bm3 lies 0.37 LSB below twice w_bm2 at ff_hot (-0.443 LSB at code 127). The draws follow the order of the MIMs in the extracted netlist, which the new layout changed, so these are 40 new draws. Over 200 further draws at tt, computed with parsa.model from the fit of the tt run, the worst |DNL| of a draw has a median of 0.123 LSB and a 90th percentile of 0.203 LSB on the new array, against 0.112 and 0.197 LSB on the old one. Part of that rise is the nominal's place between codes 3 and 4, about half a trim step (0.05 LSB) from either.
+
+**Planted fault: bridge as a plain unit.** tests/faults/bridge_unit.patch draws the bridge at 6 x 6 um, the size of a unit, in the layout and the schematic. With the first array it put the model's first rollover step at trim code 0 at 1.97, 1.90 and 2.10 LSB at tt, ss_cold and ff_hot, beyond the trim range. Every draw was trimmed to code 0, and dnl_trimmed read 1.16, 1.09 and 1.29 LSB against the specification's 0.5 LSB (faults of `signoff run signoff/parsa.toml --only faults -j 1` at commit 8ecb3d8). With the larger C_L of the present array the steps at tt reach 5.19 LSB at code 0 and 5.61 LSB at code 7. The search's window then reached only 5 LSB from code 15, so the model bench stopped with no figure for some draws, which a fault check does not count as a failure. The window now moves up to four times, 9 LSB in the model. Every draw is again trimmed to code 0, and dnl_trimmed reads 4.46 LSB at tt (`signoff sim signoff/parsa.toml model --corner tt` on a copy of commit 0ad1fe2 under build/, with the patch and the search of commit bb8684f).
+
+**Array bench figures voided by its post.** The first post script of array_weights exited with an error when the worst step crossed 1 LSB at no trim code. Under the vx_route_over_bm3 fault that happens at ff_hot, and signoff then dropped every figure of that run, so array_rollover had no value there and the fault check counted no failure. The post now prints a line saying why there is no centre and exits normally. A missing centre still fails the row at tt.
+
+**Weights lost between transients.** A vector made by `let` inside the array bench's loop over trim codes belongs to the plot of that code's transient, and the next `tran` hides it, so the code-4 figures printed empty. Vectors that must outlast the loop are made before the first transient, in ngspice's constant plot.
 
 **Conversion time on the extracted array.** One conversion costs about 15 s of CPU at ss_cold on the extracted array, and about 13 s with the array's schematic, against the plan's 10 s. These are the differences in user time between convert and a copy stopped after its first code (132.9 s and 44.8 s extracted, 119.8 s and 43.5 s schematic, `signoff sim signoff/parsa.toml convert --corner ss_cold`), divided by the six conversions between them.
 
