@@ -10,7 +10,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -34,20 +33,8 @@ def draw_name(index):
 
 def batch(env, name, header_text, body_path, wanted):
     """Run one deck in a batch ngspice of its own and return the figures it printed."""
-    with open(os.path.join(ROOT, body_path)) as handle:
-        body = handle.read().split("\n", 1)[1]
-    deck = "\n".join([f"{name}", header_text.rstrip(), f".include {env['netlist']}", body])
-    with open(os.path.join(env["folder"], f"{name}.sp"), "w") as handle:
-        handle.write(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=env["folder"], capture_output=True, text=True)
-    with open(os.path.join(env["folder"], f"{name}.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {run.returncode}")
-    fatal = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if fatal:
-        raise SimulationError(f"{name}: {fatal[0].strip()}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    printed = bench.batch(env["folder"], ROOT, name, header_text, env["netlist"], body_path)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", printed, re.M))
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise SimulationError(f"{name} printed no {', '.join(missing)}")

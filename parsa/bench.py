@@ -202,3 +202,26 @@ def dac_weights(folder, root, header_path, netlist, codes, log_name="weights.log
         result["weights"][code] = [float(figures[weight]) for weight in WEIGHT_NAMES]
         result["lsb_vx_mv"][code] = float(figures["lsb_vx_mv"])
     return result
+
+
+def batch(folder, root, name, header_text, netlist, body_path):
+    """Run one deck in a batch ngspice of its own in the run folder and return what it printed.
+
+    The deck's title line is replaced by its name, and its includes of the SPICE levels are
+    taken from the project's root.
+    """
+    with open(os.path.join(root, body_path)) as handle:
+        body = handle.read().split("\n", 1)[1]
+    body = body.replace(".include spice/", f".include {root}/spice/")
+    deck = "\n".join([name, header_text.rstrip(), f".include {netlist}", body])
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {run.returncode}")
+    fatal = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if fatal:
+        raise SimulationError(f"{name}: {fatal[0].strip()}")
+    return run.stdout
