@@ -17,7 +17,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy
 
-from parsa import measure
+from parsa import measure, tracking
 
 BOLTZMANN = 1.380649e-23
 BITS = measure.BITS
@@ -374,11 +374,28 @@ def worst_draw(dnl_by_draw):
     return max(sorted(dnl_by_draw), key=lambda name: max(abs(value) for value in dnl_by_draw[name]))
 
 
-def sine_record(converter, trim, samples=4096, cycles=2039, amplitude_dbfs=-0.5, rng=None):
-    """Codes of a coherently sampled sine about mid-scale, with its amplitude in dB of full scale."""
+def sine_record(converter, trim, samples=4096, cycles=2039, amplitude_dbfs=-0.5, rng=None, path=None):
+    """Codes of a coherently sampled sine about mid-scale at 1 MS/s, with its amplitude in dB of full
+    scale. Without a sampling path the input is sampled exactly."""
     if math.gcd(samples, cycles) != 1 or not 0 < cycles < samples / 2:
         raise ModelError(f"{cycles} cycles in {samples} samples are not coherent")
     amplitude = CODES / 2 * 10 ** (amplitude_dbfs / 20)
-    phase = 2 * math.pi * cycles * numpy.arange(samples) / samples
-    vin_lsb = CODES / 2 + amplitude * numpy.sin(phase + 0.1)
-    return converter.codes(vin_lsb, trim, rng)
+    if path is None:
+        phase = 2 * math.pi * cycles * numpy.arange(samples) / samples
+        return converter.codes(CODES / 2 + amplitude * numpy.sin(phase + 0.1), trim, rng)
+    lsb = converter.vref / CODES
+    sine = tracking.Sine(cycles / (samples * tracking.PERIOD), amplitude * lsb, CODES / 2 * lsb, 0.1)
+    instants = numpy.arange(samples) * tracking.PERIOD
+    return tracking.codes(converter, path, trim, sine.voltage, instants, rng)
+
+
+def sine_agreement(transistor_codes, instants, header_path, netlist_path, temp, weight_runs, path, vref,
+                   sine=None, trim=tracking.BENCH_TRIM):
+    """Worst difference between the transistors' codes of the sine bench and the model's, with
+    the model's codes, from the corner's block runs: the weight runs as bench.dac_weights gives
+    them and the path of tracking.block_run. instants are the sampling instants on the sine's time.
+
+    The model runs without mismatch, noise or offset, as the transistors do.
+    """
+    array = at_corner(header_path, netlist_path, temp, weight_runs["weights"], weight_runs["lsb_vx_mv"], vref)
+    return tracking.sine_difference(transistor_codes, instants, Converter(array, vref), path, sine, trim)

@@ -1,0 +1,309 @@
+"""Sampling path: the sampled plates track the input through the sampling window.
+
+Each of the five sampled plates is taken as a first-order path from the source, with a time
+constant that follows vin, read from the block run of benches/tracking.sp as the plate's lag
+behind a slow ramp. While top_rst holds the top plates, the plates' current also leaves vx - vn
+proportional to its rate, and that difference is sampled with the charge.
+"""
+
+import copy
+import math
+import re
+from dataclasses import dataclass, replace
+
+import numpy
+
+from parsa import bench, measure
+
+PLATES = ("bm3", "bm2", "bm1", "bm0", "bi")
+UNITS = numpy.array([8.0, 4.0, 2.0, 1.0, 1.0])
+INPUT_UNITS = float(UNITS.sum())
+NODES = PLATES + ("vs", "source", "top")
+
+SOURCE_OHMS = 1e3
+PERIOD = 1e-6            # 1 MS/s
+WINDOW = 6 * 62.5e-9     # sample rises to top_rst falling
+STEP = 1e-9
+
+
+class TrackingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Path:
+    """Lags in seconds at each input level (volts): one row a plate, the source resistance's own,
+    and vx - vn per unit slope of the plates."""
+
+    levels: numpy.ndarray
+    plates: numpy.ndarray
+    source: numpy.ndarray
+    top: numpy.ndarray
+    source_ohms: float = SOURCE_OHMS
+
+    def __post_init__(self):
+        count = len(self.levels)
+        if self.plates.shape != (len(PLATES), count) or self.source.shape != (count,) or self.top.shape != (count,):
+            raise TrackingError("one lag a plate and level")
+        if count < 3 or numpy.any(numpy.diff(self.levels) <= 0):
+            raise TrackingError(f"levels must rise, at least three of them: {list(self.levels)}")
+        for name, values in (("plates", self.plates), ("source", self.source), ("top", self.top)):
+            if not numpy.all(numpy.isfinite(values)):
+                raise TrackingError(f"{name} lag is not a number")
+        if numpy.any(self.plates <= 0) or numpy.any(self.source < 0) or numpy.any(self.top < 0):
+            raise TrackingError("a lag is not positive")
+
+    def with_source(self, ohms):
+        """The path fed from another source resistance, whose lag scales with it."""
+        if not (math.isfinite(ohms) and ohms >= 0):
+            raise TrackingError(f"no source of {ohms} ohm")
+        ratio = ohms / self.source_ohms
+        return replace(self, plates=self.plates + (ratio - 1) * self.source, source=ratio * self.source,
+                       source_ohms=float(ohms))
+
+    def taus(self, vin):
+        """Time constant of each plate at inputs vin, one row a plate."""
+        vin = numpy.asarray(vin, dtype=float)
+        return numpy.stack([numpy.interp(vin, self.levels, lag) for lag in self.plates])
+
+    def top_lag(self, vin):
+        return numpy.interp(numpy.asarray(vin, dtype=float), self.levels, self.top)
+
+    def lag(self, vin, gain):
+        """Lag of the sampled input behind a slow ramp, in seconds, with gain = dvx / dvin."""
+        return UNITS @ self.taus(vin) / INPUT_UNITS + self.top_lag(vin) / gain
+
+
+def read(text):
+    """The path from the printed figures of benches/tracking.sp."""
+    found = {}
+    for name, node, level, value in re.findall(r"^((?:level_v)|lag_(\w+?)_ns)_(\d+) = (\S+)$", text, re.M):
+        key = ("level" if name == "level_v" else node, int(level))
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise TrackingError(f"unread figure {name}_{level} = {value}") from None
+    levels = sorted({level for _, level in found})
+    if not levels:
+        failed = re.search(r"^tracking: .*$", text, re.M)
+        raise TrackingError(failed.group(0) if failed else "the tracking run printed no lag")
+    if levels != list(range(len(levels))):
+        raise TrackingError(f"levels {levels} are not numbered from 0 without a gap")
+    missing = [f"{node} at level {level}" for level in levels for node in ("level",) + NODES
+               if (node, level) not in found]
+    if missing:
+        raise TrackingError(f"the tracking run printed no {', '.join(missing[:4])}")
+
+    def row(node):
+        return numpy.array([found[(node, level)] for level in levels])
+
+    path = Path(levels=row("level"), plates=numpy.stack([row(plate) for plate in PLATES]) * 1e-9,
+                source=row("source") * 1e-9, top=row("top") * 1e-9)
+    if path.levels[0] > 0 or path.levels[-1] < 1:
+        raise TrackingError(f"levels {path.levels[0]} to {path.levels[-1]} V do not cover 0 to 1 V")
+    return path
+
+
+def block_run(folder, root, header_text, netlist):
+    """Run benches/tracking.sp at the header's corner and read its path."""
+    text = bench.batch(folder, root, "tracking", header_text, netlist, "benches/tracking.sp")
+    return read(text)
+
+
+# tracking through the window
+
+def start_plates(previous, vref):
+    """Plate voltages when sample rises: the last code's MSB nibble, the input unit at vssa."""
+    previous = numpy.asarray(previous)
+    plates = numpy.zeros((len(PLATES),) + previous.shape)
+    for row, bit in enumerate((7, 6, 5, 4)):
+        plates[row] = vref * ((previous >> bit) & 1)
+    return plates
+
+
+@dataclass(frozen=True)
+class Windows:
+    """The path's response over each sampling window, split as plates = decay x start + driven.
+
+    The split is exact because the time constants follow the input alone, so each plate is a
+    linear system of its own start.
+    """
+
+    decay: numpy.ndarray
+    driven: numpy.ndarray
+    opening: numpy.ndarray
+    vin: numpy.ndarray
+    taus: numpy.ndarray
+    top: numpy.ndarray
+
+    def plates(self, previous, vref):
+        """Plate voltages at the instants. A negative previous code means that the plates were
+        already tracking when the window opened (after the wake count)."""
+        previous = numpy.asarray(previous)
+        if previous.shape != self.vin.shape:
+            raise TrackingError("one previous code a sampling instant")
+        start = numpy.where(previous < 0, self.opening, start_plates(previous, vref))
+        return self.decay * start + self.driven
+
+    def sampled(self, previous, vref, gain):
+        """Input in volts that each conversion starts from: the plates by their units, less vx - vn."""
+        plates = self.plates(previous, vref)
+        rates = (self.vin - plates) / self.taus
+        return UNITS @ plates / INPUT_UNITS - self.top * (UNITS @ rates / INPUT_UNITS) / gain
+
+
+def windows(path, voltage, instants, window=WINDOW, step=STEP):
+    """Integrate every plate through the window before each instant.
+
+    Each step is exact for a first-order path under an input that is linear over the step.
+    """
+    instants = numpy.asarray(instants, dtype=float)
+    count = max(1, int(math.ceil(window / step - 1e-9)))
+    step = window / count
+    time = instants - window
+    before = voltage(time)
+    opening = before
+    decay = numpy.ones((len(PLATES),) + instants.shape)
+    driven = numpy.zeros((len(PLATES),) + instants.shape)
+    for _ in range(count):
+        time = time + step
+        after = voltage(time)
+        taus = path.taus(0.5 * (before + after))
+        slope = (after - before) / step
+        factor = numpy.exp(-step / taus)
+        decay = decay * factor
+        driven = after - slope * taus + (driven - before + slope * taus) * factor
+        before = after
+    return Windows(decay, driven, opening, before, path.taus(before), path.top_lag(before))
+
+
+def codes(converter, path, trim, voltage, instants, rng=None):
+    """Codes of the converter for a source voltage(t) sampled at the instants, in order."""
+    return solve(converter, path, trim, voltage, instants, rng)[0]
+
+
+def solve(converter, path, trim, voltage, instants, rng=None):
+    """Codes and sampled inputs (volts) of a record.
+
+    Each conversion starts from the plates that the last code left, so the record is solved
+    again until the previous codes that it assumes are the ones it gives. The first code does
+    not depend on them, so pass k has the first k codes right and the passes are bounded by
+    the record's length.
+    """
+    instants = numpy.asarray(instants, dtype=float)
+    vref = converter.vref
+    gain = converter.array.input_gain(trim)
+    responses = windows(path, voltage, instants)
+    ideal = numpy.clip(numpy.floor(responses.vin * measure.CODES / vref), 0, measure.CODES - 1).astype(int)
+    previous = numpy.concatenate([[-1], ideal[:-1]])
+    for _ in range(len(instants) + 1):
+        vin = responses.sampled(previous, vref, gain)
+        result = converter.codes(vin * measure.CODES / vref, trim, copy.deepcopy(rng))
+        following = numpy.concatenate([[-1], result[:-1]])
+        if numpy.array_equal(following, previous):
+            return result, vin
+        previous = following
+    raise TrackingError("the record's previous codes never settled")
+
+
+# sine records
+
+@dataclass(frozen=True)
+class Sine:
+    frequency: float
+    amplitude: float
+    offset: float
+    phase: float = 0.0
+
+    def voltage(self, time):
+        return self.offset + self.amplitude * numpy.sin(2 * math.pi * self.frequency * numpy.asarray(time) + self.phase)
+
+
+# the transistors' sine bench: 16 conversions of 7 cycles at 1 MS/s, trim code 4
+BENCH_CONVERSIONS = 16
+BENCH_CYCLES = 7
+BENCH_TRIM = 4
+
+
+def bench_sine(vref):
+    return Sine(BENCH_CYCLES / (BENCH_CONVERSIONS * PERIOD), 0.49, vref / 2)
+
+
+def sine_residues(times, values, frequency):
+    """Residues of a least-squares sine at a known frequency, with free amplitude, phase and offset."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or len(times) < 4:
+        raise TrackingError(f"a sine fit needs at least four samples, one a time, not {values.shape}")
+    if not (numpy.all(numpy.isfinite(values)) and numpy.all(numpy.isfinite(times))):
+        raise TrackingError("the record holds a value that is not a number")
+    angle = 2 * math.pi * frequency * times
+    basis = numpy.column_stack([numpy.sin(angle), numpy.cos(angle), numpy.ones_like(angle)])
+    coefficients, _, rank, _ = numpy.linalg.lstsq(basis, values, rcond=None)
+    if rank < 3:
+        raise TrackingError("the samples do not determine a sine at this frequency")
+    return values - basis @ coefficients
+
+
+def code_difference(model_codes, transistor_codes):
+    """Worst |model - transistor| in codes over one record."""
+    model_codes, transistor_codes = list(model_codes), list(transistor_codes)
+    if not transistor_codes or len(model_codes) != len(transistor_codes):
+        raise TrackingError(f"{len(model_codes)} model codes against {len(transistor_codes)} from the transistors")
+    for code in model_codes + transistor_codes:
+        if isinstance(code, (bool, numpy.bool_)) or not isinstance(code, (int, numpy.integer)) \
+                or not 0 <= code < measure.CODES:
+            raise TrackingError(f"not an 8-bit code: {code!r}")
+    return max(abs(int(first) - int(second)) for first, second in zip(model_codes, transistor_codes))
+
+
+def sine_difference(transistor_codes, instants, converter, path, sine=None, trim=BENCH_TRIM):
+    """Worst difference between the transistors' codes of a sine and the model's at the same
+    sampling instants (seconds, on the sine's time), and the model's codes."""
+    sine = sine or bench_sine(converter.vref)
+    if len(instants) != len(transistor_codes):
+        raise TrackingError(f"{len(instants)} sampling instants for {len(transistor_codes)} codes")
+    model_codes = codes(converter, path, trim, sine.voltage, instants)
+    return code_difference(list(model_codes), list(transistor_codes)), model_codes
+
+
+def sine_error(converter, path, trim, samples, cycles, amplitude, source_ohms=None):
+    """Worst residue in LSB of the sampled input of a coherent sine about vref / 2, after the fit.
+
+    The plates start each window from the noiseless model's previous code, and the first from
+    tracking.
+    """
+    if source_ohms is not None:
+        path = path.with_source(source_ohms)
+    vref = converter.vref
+    sine = Sine(cycles / (samples * PERIOD), amplitude, vref / 2, 0.1)
+    instants = numpy.arange(samples) * PERIOD
+    _, vin = solve(converter, path, trim, sine.voltage, instants)
+    residues = sine_residues(instants, vin, sine.frequency)
+    return float(numpy.max(numpy.abs(residues))) * measure.CODES / vref
+
+
+def largest_source(error, limit=0.5, grid=(0, 250, 500, 1e3, 2e3, 4e3, 8e3, 16e3, 32e3, 64e3, 128e3, 256e3),
+                   steps=10):
+    """Largest source resistance (ohm) at which error(ohms) stays within the limit.
+
+    The grid finds the first resistance that fails, and bisection refines the one below it.
+    Returns 0 when even the grid's first fails, and the grid's last when none fails.
+    """
+    passing = None
+    for ohms in grid:
+        if error(ohms) > limit:
+            break
+        passing = ohms
+    else:
+        return grid[-1]
+    if passing is None:
+        return 0.0
+    failing = ohms
+    for _ in range(steps):
+        middle = 0.5 * (passing + failing)
+        if error(middle) > limit:
+            failing = middle
+        else:
+            passing = middle
+    return passing
