@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""model: DNL after trim over mismatch draws, SNDR near Nyquist, and noise and offset in LSB.
+"""model: DNL after trim over mismatch draws, SNDR near Nyquist through the sampling path, and noise
+and offset in LSB.
 
 ngspice has no periodic noise analysis, so the noise figures are estimates: .noise of the
 preamplifier with its bias and the latch as load, integrated over its own bandwidth, and kT/C of
@@ -17,7 +18,7 @@ sys.path.insert(0, ROOT)
 
 import numpy  # noqa: E402
 
-from parsa import bench, measure, model, trim  # noqa: E402
+from parsa import bench, measure, model, tracking, trim  # noqa: E402
 from parsa.ngspice import SimulationError, spiceinit  # noqa: E402
 
 DRAWS = 40
@@ -25,6 +26,21 @@ WEIGHT_CODES = (0, 7)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2039
 SINE_DBFS = -0.5
+
+# sine error of the sampled input at 0.49 V, and a shorter record for the source search
+ERROR_AMPLITUDE = 0.49
+ERROR_LIMIT_LSB = 0.5
+SEARCH_SAMPLES = 1024
+SEARCH_CYCLES = 509
+
+# 64 codes of 31 cycles as run on the whole converter, and codes near 150 on each slope from a
+# longer record at about the same frequency
+RECORD_SAMPLES = 64
+RECORD_CYCLES = 31
+SLOPE_SAMPLES = 1024
+SLOPE_CYCLES = 495
+SLOPE_CODE = 150
+SLOPE_BAND = 5
 
 
 def draw_name(index):
@@ -75,6 +91,56 @@ def trimmed_draw(array, vref, threshold):
     return converter, search, levels
 
 
+def record_figures(converter, path, trim_code, samples, cycles):
+    """Codes of a 0.49 V sine about vref / 2 through the path, with the residues of their fit."""
+    vref = converter.vref
+    sine = tracking.Sine(cycles / (samples * tracking.PERIOD), ERROR_AMPLITUDE, vref / 2, 0.1)
+    instants = numpy.arange(samples) * tracking.PERIOD
+    codes = tracking.codes(converter, path, trim_code, sine.voltage, instants)
+    residues = tracking.sine_residues(instants, codes, sine.frequency)
+    rising = numpy.cos(2 * math.pi * sine.frequency * instants + sine.phase) > 0
+    return codes - residues, residues, rising
+
+
+def sampling_path(array, vref, path):
+    """Figures of the sampling path on the nominal array at its own trim code, without noise."""
+    converter = model.Converter(array, vref)
+    code = trim.search(converter.convert).trim
+    levels = numpy.linspace(0, 1, 11) * vref
+    lags = path.lag(levels, array.input_gain(code)) * 1e9
+    print(f"sampling path at trim {code}, lag of the sampled input at 0 to 1 V: "
+          + " ".join(f"{lag:.2f}" for lag in lags) + " ns")
+
+    # the whole converter's record, and codes near 150 on each slope
+    record, residues, _ = record_figures(converter, path, code, RECORD_SAMPLES, RECORD_CYCLES)
+    rms = math.sqrt(float(numpy.mean(residues ** 2)))
+    signal = float(numpy.std(record))
+    fitted, slope_residues, rising = record_figures(converter, path, code, SLOPE_SAMPLES, SLOPE_CYCLES)
+    near = numpy.abs(fitted - SLOPE_CODE) <= SLOPE_BAND
+    if not numpy.any(near & rising) or not numpy.any(near & ~rising):
+        raise tracking.TrackingError(f"no code within {SLOPE_BAND} of {SLOPE_CODE} on one of the slopes")
+
+    # error of the sampled input at 1 kohm, and the largest source that keeps it within the limit
+    def search_error(ohms):
+        return tracking.sine_error(converter, path, code, SEARCH_SAMPLES, SEARCH_CYCLES, ERROR_AMPLITUDE, ohms)
+
+    error = tracking.sine_error(converter, path, code, SINE_SAMPLES, SINE_CYCLES, ERROR_AMPLITUDE)
+    largest = tracking.largest_source(search_error, ERROR_LIMIT_LSB)
+    if largest == 0:
+        print(f"sampling path: no source resistance keeps the sine's error within {ERROR_LIMIT_LSB} LSB")
+    return {
+        "path_lag_min_ns": float(numpy.min(lags)),
+        "path_lag_max_ns": float(numpy.max(lags)),
+        "record64_rms_lsb": rms,
+        "record64_worst_lsb": float(numpy.max(numpy.abs(residues))),
+        "record64_sinad_db": 20 * math.log10(signal / rms),
+        "slope150_rising_lsb": float(numpy.mean(slope_residues[near & rising])),
+        "slope150_falling_lsb": float(numpy.mean(slope_residues[near & ~rising])),
+        "sine_error_lsb": error,
+        "source_max_kohm": largest / 1e3,
+    }
+
+
 def main():
     env = bench.signoff_environment("model")
     if len(sys.argv) > 1:
@@ -94,7 +160,8 @@ def main():
     process = bench.start_sequence(__file__, weight_sequence)
     try:
         preamp, thresholds = preamplifier(env)
-    except (SimulationError, OSError) as error:
+        path = tracking.block_run(env["folder"], ROOT, bench.header_at(env["header"]), env["netlist"])
+    except (SimulationError, tracking.TrackingError, OSError) as error:
         process.kill()
         raise SystemExit(f"model: {error}")
     runs = bench.sequence_result("model", process, weight_sequence)
@@ -141,11 +208,12 @@ def main():
     converter = model.Converter(drawn, vref, model.Comparator(threshold=thresholds[worst], noise=comparator_noise),
                                 sample_noise=kt_c)
     rng = numpy.random.default_rng(model.CONVERSION_NOISE_SEED)
-    codes = model.sine_record(converter, code, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, rng)
     try:
+        codes = model.sine_record(converter, code, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, rng, path)
         sndr = measure.sndr(codes, SINE_CYCLES)
         bins = measure.spectrum(codes, SINE_CYCLES)
-    except measure.MeasurementError as error:
+        sampling = sampling_path(array, vref, path)
+    except (measure.MeasurementError, tracking.TrackingError) as error:
         raise SystemExit(f"model: {error}")
 
     offsets = numpy.array([thresholds[draw_name(index)] for index in range(1, DRAWS + 1)]) / lsb_vx
@@ -165,6 +233,8 @@ def main():
     print(f"offset_sigma_lsb = {float(numpy.std(offsets, ddof=1))}")
     print(f"rppd_noise_ratio = {preamp['rppd_noise_ratio']}")
     print(f"weight_misfit_lsb = {misfit}")
+    for name, value in sampling.items():
+        print(f"{name} = {value}")
 
     codes_axis = list(range(measure.CODES))
     curves = {
