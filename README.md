@@ -75,7 +75,19 @@ The rows of the specification that are not met yet, and the parts not built yet,
 
 parsa/model.py solves the charge equations of the array after sampling. vx, vl and every trim plate whose switch is off keep their charge, so a step of the bottom plates moves them by dv_f = -C_ff^-1 C_fd dv_d, where C is the nodal capacitance matrix. The capacitors are those of the extracted array at the corner's MIM density and temperature, and each MIM draws its own mismatch with a sigma of 1% over the square root of its area in um2. The capacitance that the devices add on vl and on the off trim plates is fitted to the DAC weight runs at trim codes 0 and 7, and the one on vx to one LSB at vx. The fitted model reproduces the weight runs within 0.0013, 0.0004 and 0.0125 LSB at tt, ss_cold and ff_hot.
 
-Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
+Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples at 1 MS/s through the sampling path, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
+
+The sampling path comes from benches/tracking.sp at the corner, which ramps the source through 1 kohm up and down over the input range with the analog macro held in the sampling phase, and prints each sampled plate's lag and vx - vn per unit slope at 0 to 1 V. Each plate is a first-order path whose time constant is its lag at the input's level, integrated through the 375 ns window from the plates that the last code left. The sampled input is the plates weighted by their units, less vx - vn over the gain at vx. The path is read on every run, so the model follows the leaves as drawn. parsa/tracking.py also gives the model's codes and their worst difference from the transistors' for the sine bench's stimulus (model.sine_agreement). The bench prints these figures of the path, which are not rows:
+
+| Figure | Contents |
+|---|---|
+| path_lag_min_ns, path_lag_max_ns | lag of the sampled input behind a slow ramp, lowest and highest over 0 to 1 V |
+| sine_error_lsb | worst residue of the sampled input before quantisation after a three-parameter fit at the known frequency, 0.49 V sine of 2039 cycles in 4096 samples, 1 kohm source |
+| source_max_kohm | largest source resistance that keeps sine_error_lsb within 1/2 LSB (0 where none does), from a record of 509 cycles in 1024 samples |
+| record64_rms_lsb, record64_worst_lsb, record64_sinad_db | fit residue of 64 codes of a 0.49 V sine of 31 cycles |
+| slope150_rising_lsb, slope150_falling_lsb | mean fit residue of the codes within 5 of 150 on each slope, 1024 codes of 495 cycles |
+
+The records are converted by the nominal array at its own trim code without noise. The figures of each corner are in the design notes, under Whole converter (Model that sampled the sine exactly).
 
 The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. Every level gives the same code on both at every corner.
 

@@ -24,6 +24,35 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the widths of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 170 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (under the trapezoidal rule at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
 
+**Model that sampled the sine exactly.** The model had no sampling bandwidth, so its SNDR read 48.9 dB at every corner (clean-clone CI run of commit 79802a3), while near-Nyquist sines on the whole converter left 0.80 LSB rms of fit residue at ss_cold against 0.29 LSB at tt (Design review, Review of the built specification, case 17). At ss_cold the sampling path's time constant depends on vin, because the transmission gate's NMOS has little drive near 0.6 V and every sampled plate has the same 3 um vs switch whatever its units.
+
+The model now reads the path from benches/tracking.sp at the corner. The deck holds the analog macro in the sampling phase (sample and top_rst high, trim code 4) and ramps the source from -0.05 to 1.05 V and back at 1 V/us through 1 kohm. At 0, 0.1, ... 1 V it reads the lag of each sampled plate and of the 1 kohm node behind the source, and vx - vn per unit slope, as half the difference between the two ramps, so that static errors cancel. It takes about 6 s of CPU (user time of its batch run from the model bench's run folder, ss_cold and tt). In the model each plate is a first-order path whose time constant is its lag at the input's level. It is integrated through the 375 ns window from the plates that the last code left, exactly for an input that is linear over each 1 ns step. The sampled input is the plates weighted by their units, less vx - vn divided by the gain at vx. vx - vn follows the plates' current through the resets and the equaliser, and at ss_cold it is the larger part of the lag. The DNL draws stay at DC.
+
+| Corner | bm3 at 0, 0.6 and 1 V (ns) | bm0 at 0, 0.6 and 1 V (ns) | vx - vn per slope (ns) | Sampled input over 0 to 1 V (ns) |
+|---|---|---|---|---|
+| tt | 1.76, 2.81, 1.99 | 1.53, 2.16, 1.62 | 0.39 | 2.47 to 3.42 |
+| ss_cold | 1.76, 8.17, 2.19 | 1.55, 5.11, 1.76 | 3.76 to 4.29 | 9.31 to 15.10 |
+| ff_hot | 1.73, 2.09, 1.77 | 1.49, 1.72, 1.49 | 0.20 | 2.04 to 2.35 |
+
+The model bench then gives the following (`signoff sim signoff/parsa.toml model --corner tt`, `ss_cold` and `ff_hot` at commit 8aa3050). The records of 64 and 1024 codes are converted by the nominal array at its own trim code without noise, and the transistors' figures are those of the design review's case 17.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR near Nyquist, worst draw with noise (sndr_db) | 48.58 dB | 44.21 dB | 48.70 dB |
+| 64 codes of 31 cycles, fit residue rms, model (transistors) | 0.30 (0.29) LSB | 0.42 (0.80) LSB | 0.30 (0.28) LSB |
+| same record, worst residue, model (transistors) | 0.65 LSB | 0.97 (1.92) LSB | 0.56 LSB |
+| same record, SINAD, model (transistors) | 49.5 dB | 46.5 (40.9) dB | 49.4 dB |
+| codes within 5 of 150, mean residue on the rising slope, model (transistors) | -0.15 LSB | -1.04 (-1.2) LSB | +0.03 LSB |
+| same on the falling slope, model (transistors) | +0.14 LSB | +1.17 (+0.5) LSB | +0.08 LSB |
+| sine error at 1 kohm (sine_error_lsb) | 0.149 LSB | 1.297 LSB | 0.040 LSB |
+| largest source within 1/2 LSB (source_max_kohm) | 28.3 kohm | none | 57.6 kohm |
+
+The model shows the slope-dependent error at ss_cold, about 1 LSB near code 150, and the small errors at tt and ff_hot. At ss_cold it gives about half the transistors' rms and worst residue, and equal errors on the two slopes where the transistors read -1.2 and +0.5 LSB. The remainder has not been traced.
+
+The sine error is the worst residue of the sampled input, before quantisation, after a three-parameter fit at the known frequency, for a 0.49 V sine of 2039 cycles in 4096 samples. A larger source scales the 1 kohm node's own lag, which falls by about 10% from 0 to 1 V with the junctions on vs. At tt the error therefore grows with the source. Beyond that, a full-scale step from the last code leaves 1/2 LSB after 375 ns at a time constant of 60 ns, about 50 kohm with the 1.2 pF that the source charges. At ss_cold the error exceeds 1/2 LSB already with no source resistance, the search's first point, so no source keeps it within 1/2 LSB on the present path and the bench prints 0.
+
+A whole-converter transient of the sine bench's stimulus (16 conversions at 1 MS/s of a 437.5 kHz sine of 0.49 V about 0.5 V from t = 0, trim code 4) was run by hand from build/ on the converter deck of parsa.bench, on the circuit of commit 8aa3050. model.sine_agreement, given its codes, its sampling instants (top_rst at vdd/2) and the model bench's block runs, found a worst difference of 1 code at ss_cold and at tt. At ss_cold the model read one code higher in 8 of the 16 conversions and never lower. Without the path the model's codes were up to 5 codes from the transistors' at ss_cold (143.5 LSB at the source converted as 138).
+
 ## Array and switches
 
 **Wrong bit weights from raw toggles.** Toggling each bit from a fixed base read w_bm2 as 64.165 LSB and a false -0.44 LSB rollover error, because vx's capacitance (preamplifier gate, junctions) is nonlinear. Reading vx before the top plates opened also left out the reset injection. The weight bench now nulls each bit against a sampled input equal to its ideal weight, so every weight is read near vcm after the plates open.
