@@ -69,8 +69,12 @@ def header_at(header, vdd=None, temp=None):
     return text
 
 
-def converter_deck(root, header_text, netlist, vref, vin, trim):
-    """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources."""
+def converter_deck(root, header_text, netlist, vref, vin, trim, source=None, saves=()):
+    """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources.
+
+    source replaces vin's DC value with a waveform of its own (an ngspice source specification),
+    and saves adds nodes to those saved.
+    """
     lines = ["parsa converter for stop-alter-resume runs", header_text.rstrip(), f".include {netlist}"]
     # signoff replaces $ROOT in the decks it runs; this deck runs outside it
     for path in HIERARCHY:
@@ -83,7 +87,7 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
         "vddd vddd 0 {vdd}",
         "vref vref_source 0 {vrefv}",
         "rref vref_source vref 10",
-        f"vin vin_source 0 dc {vin}",
+        f"vin vin_source 0 {source}" if source else f"vin vin_source 0 dc {vin}",
         "rin vin_source vin 1k",
         "vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 31.05n 62.5n)",
         "rclk clk_source clk 50",
@@ -97,7 +101,7 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
     lines += [
         "xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0 "
         + " ".join(CODE_BITS) + " ready new_code parsa",
-        ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready"]),
+        ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready", *saves]),
         ".tran 1n 1m 0 5n",
         ".end",
     ]

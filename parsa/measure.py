@@ -1,6 +1,7 @@
-"""Converter measurements: code error, rollover steps from bit weights, DNL, INL and SNDR."""
+"""Converter measurements: code error, rollover steps from bit weights, DNL, INL, SNDR and the sine fit."""
 
 import math
+from dataclasses import dataclass
 
 import numpy
 
@@ -176,3 +177,58 @@ def sndr(codes, cycles):
     if not rest > 0:
         raise MeasurementError("the record holds no noise or distortion at all, so it is not a converter's")
     return 10 * math.log10(signal / rest)
+
+
+@dataclass
+class SineFit:
+    amplitude: float
+    phase: float
+    offset: float
+    residues: list
+    rms: float
+
+    @property
+    def worst(self):
+        """The residue of largest magnitude, keeping its sign."""
+        return worst(self.residues)
+
+    @property
+    def sinad_db(self):
+        return 20 * math.log10(self.amplitude / math.sqrt(2) / self.rms)
+
+
+def sine_fit(times, values, frequency):
+    """Three-parameter least-squares fit of a sine of known frequency (IEEE Std 1241, 4.1.4.1).
+
+    Amplitude, phase and offset are free. Each residue is the value less the fitted sine, and the
+    SINAD is the fitted sine's rms over the residues' rms.
+    """
+    try:
+        times = [float(time) for time in times]
+        values = [float(value) for value in values]
+        frequency = float(frequency)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"garbled record: {error}") from None
+    if len(times) != len(values):
+        raise MeasurementError(f"{len(times)} instants against {len(values)} values")
+    if len(values) < 4:
+        raise MeasurementError(f"{len(values)} samples cannot show a residue of a three-parameter fit")
+    if not all(math.isfinite(number) for number in times + values) or not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError("the record holds a value that is not a number")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("sampling instants must rise")
+
+    angle = 2 * math.pi * frequency * (numpy.asarray(times) - times[0])
+    basis = numpy.column_stack([numpy.cos(angle), numpy.sin(angle), numpy.ones(len(times))])
+    solution, _, rank, _ = numpy.linalg.lstsq(basis, numpy.asarray(values), rcond=None)
+    if rank < 3:
+        raise MeasurementError("the instants do not spread over the sine's phase")
+    cosine, sine, offset = (float(value) for value in solution)
+    residues = [float(value) for value in numpy.asarray(values) - basis @ solution]
+    rms = math.sqrt(sum(value * value for value in residues) / len(residues))
+    amplitude = math.hypot(cosine, sine)
+    if not rms > 0:
+        raise MeasurementError("the record fits a sine exactly, so it is not a converter's")
+    if amplitude / math.sqrt(2) <= rms:
+        raise MeasurementError(f"no sine in the record: amplitude {amplitude:.3g} against {rms:.3g} rms residue")
+    return SineFit(amplitude, math.atan2(cosine, sine), offset, residues, rms)

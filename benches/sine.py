@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""sine: the whole converter on a near-Nyquist sine through the 1 kohm source, at trim code 4.
+
+A three-parameter sine fit at the known frequency leaves each code's residue. The codes and their
+sampling instants go to sine.json in the run folder, for comparison with other records of the same sine.
+"""
+
+import json
+import os
+import sys
+
+import numpy
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from parsa import bench, measure, sine  # noqa: E402
+from parsa.ngspice import Session, SimulationError  # noqa: E402
+
+MID_TRIM = 4
+TOP_RESET = "v(xparsa.top_rst)"
+
+# the sampling instant is top_rst's fall in cycle 6, and the code loads in cycle 15
+CODE_LOAD = 9 * bench.CLOCK_PERIOD
+INSTANT_TOLERANCE = 5e-9
+
+
+def falling_crossings(times, values, level):
+    """Times at which a waveform falls through a level, interpolated between points."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before >= level > after:
+            share = (before - level) / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def record(env):
+    """Sampling instants and codes of the sine's conversions, from one transient."""
+    folder, vdd, vref = env["folder"], env["vdd"], env["vref"]
+    session = Session(folder, open(os.path.join(folder, "sine.log"), "w", buffering=1))
+    deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, MID_TRIM,
+                                source=sine.spice_source(vref), saves=["xparsa.top_rst"])
+    with open(os.path.join(folder, "sine.sp"), "w") as handle:
+        handle.write(deck)
+    session.load("sine.sp")
+
+    nominal = sine.instants()
+    session.advance(nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9, first=True)
+    times = numpy.asarray(session.vectors("time"))
+    instants = falling_crossings(times, session.vectors(TOP_RESET), vdd / 2)
+    if len(instants) < sine.SAMPLES:
+        raise SimulationError(f"{len(instants)} sampling instants, not {sine.SAMPLES}")
+    instants = instants[:sine.SAMPLES]
+    if any(abs(instant - expected) > INSTANT_TOLERANCE for instant, expected in zip(instants, nominal)):
+        raise SimulationError(f"sampling instants {instants} are off the clock's {nominal}")
+
+    bits = [numpy.asarray(session.vectors(f"v({name})")) for name in bench.CODE_BITS]
+    ready = numpy.asarray(session.vectors("v(ready)"))
+    codes = []
+    for instant in instants:
+        read = instant + CODE_LOAD + bench.SETTLED
+        levels = [float(numpy.interp(read, times, bit)) for bit in bits]
+        if any(0.1 * vdd < level < 0.9 * vdd for level in levels) or numpy.interp(read, times, ready) < 0.9 * vdd:
+            raise SimulationError(f"no settled code with ready at {read:.4e} s: bits {levels}")
+        codes.append(sum(1 << (7 - index) for index, level in enumerate(levels) if level > 0.5 * vdd))
+    return instants, codes
+
+
+def main():
+    env = bench.signoff_environment("sine")
+    try:
+        instants, codes = record(env)
+        fit = sine.fit(instants, codes)
+    except (SimulationError, measure.MeasurementError) as error:
+        raise SystemExit(f"sine: {error}")
+
+    lsb = env["vref"] / 256
+    for instant, code, residue in zip(instants, codes, fit.residues):
+        source = sine.voltage(instant, env["vref"]) / lsb
+        print(f"instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {code}, residue {residue:+.3f} LSB")
+    with open(os.path.join(env["folder"], "sine.json"), "w") as handle:
+        json.dump({"corner": env["corner"], "vref": env["vref"], "trim": MID_TRIM, "frequency_hz": sine.FREQUENCY,
+                   "instants_s": instants, "codes": codes, "residues_lsb": fit.residues,
+                   "sinad_db": fit.sinad_db}, handle, indent=1)
+    print(f"fit: amplitude {fit.amplitude:.3f} LSB, offset {fit.offset:.3f} LSB")
+    print(f"residue_rms_lsb = {fit.rms}")
+    print(f"sinad_db = {fit.sinad_db}")
+    print(f"residue_lsb = {abs(fit.worst)}")
+
+
+if __name__ == "__main__":
+    main()
