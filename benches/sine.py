@@ -25,17 +25,6 @@ CODE_LOAD = 9 * bench.CLOCK_PERIOD
 INSTANT_TOLERANCE = 5e-9
 
 
-def falling_crossings(times, values, level):
-    """Times at which a waveform falls through a level, interpolated between points."""
-    found = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        if before >= level > after:
-            share = (before - level) / (before - after)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
 def record(env):
     """Sampling instants and codes of the sine's conversions, from one transient."""
     folder, vdd, vref = env["folder"], env["vdd"], env["vref"]
@@ -49,22 +38,21 @@ def record(env):
     nominal = sine.instants()
     session.advance(nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9, first=True)
     times = numpy.asarray(session.vectors("time"))
-    instants = falling_crossings(times, session.vectors(TOP_RESET), vdd / 2)
+    instants = bench.falling_crossings(times, session.vectors(TOP_RESET), vdd / 2)
     if len(instants) < sine.SAMPLES:
         raise SimulationError(f"{len(instants)} sampling instants, not {sine.SAMPLES}")
     instants = instants[:sine.SAMPLES]
     if any(abs(instant - expected) > INSTANT_TOLERANCE for instant, expected in zip(instants, nominal)):
         raise SimulationError(f"sampling instants {instants} are off the clock's {nominal}")
 
-    bits = [numpy.asarray(session.vectors(f"v({name})")) for name in bench.CODE_BITS]
-    ready = numpy.asarray(session.vectors("v(ready)"))
+    bits = [session.vectors(f"v({name})") for name in bench.CODE_BITS]
+    ready = session.vectors("v(ready)")
     codes = []
     for instant in instants:
         read = instant + CODE_LOAD + bench.SETTLED
-        levels = [float(numpy.interp(read, times, bit)) for bit in bits]
-        if any(0.1 * vdd < level < 0.9 * vdd for level in levels) or numpy.interp(read, times, ready) < 0.9 * vdd:
-            raise SimulationError(f"no settled code with ready at {read:.4e} s: bits {levels}")
-        codes.append(sum(1 << (7 - index) for index, level in enumerate(levels) if level > 0.5 * vdd))
+        if numpy.interp(read, times, ready) < 0.9 * vdd:
+            raise SimulationError(f"ready low at the code load {read:.4e} s")
+        codes.append(bench.code_at(read, times, bits, vdd))
     return instants, codes
 
 

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 from parsa import measure
 from parsa.ngspice import Session, SimulationError
 
@@ -106,6 +108,30 @@ def converter_deck(root, header_text, netlist, vref, vin, trim, source=None, sav
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def falling_crossings(times, values, level):
+    """Times at which a saved waveform falls through a level, interpolated between its points."""
+    times, values = list(times), list(values)
+    if len(times) != len(values) or len(times) < 2:
+        raise SimulationError(f"a waveform of {len(values)} values at {len(times)} times")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before >= level > after:
+            share = (before - level) / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def code_at(time, times, bits, vdd):
+    """The code on saved code bits (MSB first) at a time, which must find every bit at a level."""
+    levels = [float(numpy.interp(time, times, bit)) for bit in bits]
+    if len(levels) != len(CODE_BITS) or time < times[0] or time > times[-1]:
+        raise SimulationError(f"{len(levels)} code bits, or {time:.4e} s outside the run")
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+        raise SimulationError(f"code bits between levels at {time:.4e} s: {levels}")
+    return sum(1 << (7 - index) for index, level in enumerate(levels) if level > 0.5 * vdd)
 
 
 class Converter:

@@ -227,7 +227,7 @@ def sine_fit(times, values, frequency):
     residues = [float(value) for value in numpy.asarray(values) - basis @ solution]
     rms = math.sqrt(sum(value * value for value in residues) / len(residues))
     amplitude = math.hypot(cosine, sine)
-    if not rms > 0:
+    if not rms > 1e-9 * amplitude:
         raise MeasurementError("the record fits a sine exactly, so it is not a converter's")
     if amplitude / math.sqrt(2) <= rms:
         raise MeasurementError(f"no sine in the record: amplitude {amplitude:.3g} against {rms:.3g} rms residue")

@@ -120,3 +120,32 @@ def test_failed_or_silent_sequence_stops_the_bench(tmp_path, body, message):
     process = bench.start_sequence(sequence_script(tmp_path, body), ["search", 3])
     with pytest.raises(SystemExit, match=f"trimmed: {message}"):
         bench.sequence_result("trimmed", process, ["search", 3])
+
+
+def test_falling_crossings_interpolated_and_rising_ones_left_out():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [1.2, 1.2, 0.0, 0.0, 1.2, 0.3]
+    assert bench.falling_crossings(times, values, 0.6) == pytest.approx([1.5, 4 + 2 / 3])
+    assert bench.falling_crossings(times, [0.0] * 6, 0.6) == []
+
+
+@pytest.mark.parametrize("times, values", [([0.0, 1.0], [1.2]), ([0.0], [1.2])])
+def test_falling_crossings_of_a_garbled_waveform_fail(times, values):
+    with pytest.raises(SimulationError):
+        bench.falling_crossings(times, values, 0.6)
+
+
+def saved_bits(code, vdd=1.2):
+    return [[0.0, vdd * ((code >> (7 - index)) & 1)] for index in range(8)]
+
+
+def test_code_at_reads_saved_bits_msb_first():
+    assert bench.code_at(1.0, [0.0, 1.0], saved_bits(129), 1.2) == 129
+    assert bench.code_at(1.0, [0.0, 1.0], saved_bits(2), 1.2) == 2
+    assert bench.code_at(0.0, [0.0, 1.0], saved_bits(255), 1.2) == 0
+
+
+@pytest.mark.parametrize("time, bits", [(0.5, saved_bits(255)), (2.0, saved_bits(3)), (1.0, saved_bits(3)[:7])])
+def test_code_at_mid_edge_outside_the_run_or_short_fails(time, bits):
+    with pytest.raises(SimulationError):
+        bench.code_at(time, [0.0, 1.0], bits, 1.2)
