@@ -8,6 +8,8 @@ C {devices/iopin.sym} 760 -300 0 0 {name=p1 lab=plate}
 C {devices/ipin.sym} -440 -80 0 0 {name=p2 lab=dac}
 C {devices/ipin.sym} -1500 -320 0 0 {name=p3 lab=sample}
 C {devices/iopin.sym} 760 0 0 0 {name=p4 lab=vs}
+C {devices/param.sym} 300 620 0 0 {name=s1 value="units=1"}
+T {units is the plate's size in unit capacitors} 300 660 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 150 -480 2 0 {name=p5 lab=vref}
 C {devices/iopin.sym} -1500 -600 2 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -1500 500 2 0 {name=p7 lab=vssa}
@@ -139,14 +141,16 @@ N 470 -300 470 -100 {}
 N 470 -100 470 100 {}
 N 470 -100 520 -100 {}
 N 470 100 520 100 {}
-C {nfet.sym} 550 -120 3 1 {name=M15 model=sg13_lv_nmos w=3u l=0.5u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-T {long channel, lower threshold near 0.6 V} 600 -260 0 0 0.2 0.2 {}
+C {nfet.sym} 550 -120 3 1 {name=M15 model=sg13_lv_nmos w=\{units*5u\} l=0.5u ng=\{units\} m=1 as=\{units*1.7p\} ad=\{units*1.7p\} ps=\{units*10u+0.68u\} pd=\{units*10u+0.68u\}}
+T {5 um a unit of its plate, long channel,
+lower threshold near 0.6 V} 600 -260 0 0 0.2 0.2 {}
 N 550 -140 550 -200 {}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l11 lab=pass_gate}
 N 550 -100 550 -20 {}
 C {devices/lab_pin.sym} 550 -20 0 0 {name=l12 lab=vssa}
-C {pfet.sym} 550 120 1 1 {name=M16 model=sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-T {carries the path above 0.65 V} 600 230 0 0 0.2 0.2 {}
+C {pfet.sym} 550 120 1 1 {name=M16 model=sg13_lv_pmos w=\{units*5u\} l=0.2u ng=\{units\} m=1 as=\{units*1.7p\} ad=\{units*1.7p\} ps=\{units*10u+0.68u\} pd=\{units*10u+0.68u\}}
+T {5 um a unit, carries the path above 0.65 V,
+0.2 um for a lower threshold} 600 230 0 0 0.2 0.2 {}
 N 550 140 550 200 {}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l13 lab=pass_gate_n}
 N 550 100 550 20 {}

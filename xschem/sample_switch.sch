@@ -40,10 +40,13 @@ N 200 -280 200 -180 {}
 N -470 -280 -470 260 {}
 N -470 260 200 260 {}
 N 200 260 200 180 {}
-C {nfet.sym} 200 -160 1 0 {name=M5 model=sg13_lv_nmos w=6u l=0.5u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {long channel, lower threshold near 0.6 V} 230 -260 0 0 0.2 0.2 {}
-C {pfet.sym} 200 160 3 0 {name=M6 model=sg13_lv_pmos w=6u l=0.13u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-T {carries the path above 0.65 V} 230 200 0 0 0.2 0.2 {}
+C {nfet.sym} 200 -160 1 0 {name=M5 model=sg13_lv_nmos w=60u l=0.5u ng=12 m=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u}
+T {long channel, lower threshold near 0.6 V,
+wide so that 1 kohm of source dominates
+the path at every vin} 230 -280 0 0 0.2 0.2 {}
+C {pfet.sym} 200 160 3 0 {name=M6 model=sg13_lv_pmos w=60u l=0.2u ng=12 m=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u}
+T {carries the path above 0.65 V,
+0.2 um for a lower threshold than 0.13 um} 230 200 0 0 0.2 0.2 {}
 N 0 0 120 0 {}
 N 120 -140 120 140 {}
 N 120 -140 170 -140 {}
