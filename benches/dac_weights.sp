@@ -42,7 +42,7 @@ vdac2 dac2 0 pwl(0 0 1680n 0 1680.2n {vdd} 1750n {vdd} 1750.2n 0)
 vdac1 dac1 0 pwl(0 0 1930n 0 1930.2n {vdd} 2000n {vdd} 2000.2n 0)
 vdac0 dac0 0 pwl(0 0 2180n 0 2180.2n {vdd} 2250n {vdd} 2250.2n 0)
 
-xdut vx vn vl vs vref vcm sample top_rst dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
+xdut vx vn vl vs vref vcm sample top_rst 0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim2 trim1 trim0 vdda 0 dac
 
 * preamplifier input pair as the load on vx and vn

@@ -32,15 +32,15 @@ vdd_bias vdd_bias 0 {vdd}
 xsample vin vs low vdd_sample 0 sample_switch
 xarray vx vl vn bm3 bm2 bm1 bm0 bi bl3 bl2 bl1 bl0 tb2 tb1 tb0 0 cap_array
 * one driver is measured on bm3, the other eight share vdda with it below
-xdrive_bm3 bm3 low low vs vref vdd_driver 0 bp_driver units=8
-xdrive_bm2 bm2 low low vs vref vdd_others 0 bp_driver units=4
-xdrive_bm1 bm1 low low vs vref vdd_others 0 bp_driver units=2
-xdrive_bm0 bm0 low low vs vref vdd_others 0 bp_driver units=1
-xdrive_bi bi 0 low vs vref vdd_others 0 bp_driver units=1
-xdrive_bl3 bl3 low 0 0 vref vdd_others 0 bp_driver units=1
-xdrive_bl2 bl2 low 0 0 vref vdd_others 0 bp_driver units=1
-xdrive_bl1 bl1 low 0 0 vref vdd_others 0 bp_driver units=1
-xdrive_bl0 bl0 low 0 0 vref vdd_others 0 bp_driver units=1
+xdrive_bm3 bm3 low low vs vref vdd_driver 0 pd bp_driver units=8
+xdrive_bm2 bm2 low low vs vref vdd_others 0 pd bp_driver units=4
+xdrive_bm1 bm1 low low vs vref vdd_others 0 pd bp_driver units=2
+xdrive_bm0 bm0 low low vs vref vdd_others 0 pd bp_driver units=1
+xdrive_bi bi 0 low vs vref vdd_others 0 pd bp_driver units=1
+xdrive_bl3 bl3 low 0 0 vref vdd_others 0 0 bp_driver units=1
+xdrive_bl2 bl2 low 0 0 vref vdd_others 0 0 bp_driver units=1
+xdrive_bl1 bl1 low 0 0 vref vdd_others 0 0 bp_driver units=1
+xdrive_bl0 bl0 low 0 0 vref vdd_others 0 0 bp_driver units=1
 vdd_others vdd_others 0 {vdd}
 xreset vx vn vl vcm top_rst vdd_reset 0 top_reset
 xtrim tb2 tb1 tb0 trim2 trim1 trim0 0 trim_switch

@@ -17,11 +17,11 @@ xgate vin vs_gate sample vdda 0 sample_switch
 
 * the vs switch of each sampled driver, dac low, sized to its plate
 vdrive vs_drive vin 1m
-xdrive_bm3 bm3 0 sample vin vref vdda 0 bp_driver units=8
-xdrive_bm2 bm2 0 sample vin vref vdda 0 bp_driver units=4
-xdrive_bm1 bm1 0 sample vin vref vdda 0 bp_driver units=2
-xdrive_bm0 bm0 0 sample vin vref vdda 0 bp_driver units=1
-xdrive_bi bi 0 sample vin vref vdda 0 bp_driver units=1
+xdrive_bm3 bm3 0 sample vin vref vdda 0 0 bp_driver units=8
+xdrive_bm2 bm2 0 sample vin vref vdda 0 0 bp_driver units=4
+xdrive_bm1 bm1 0 sample vin vref vdda 0 0 bp_driver units=2
+xdrive_bm0 bm0 0 sample vin vref vdda 0 0 bp_driver units=1
+xdrive_bi bi 0 sample vin vref vdda 0 0 bp_driver units=1
 vbm3 bm3 vs_drive 0
 vbm2 bm2 vs_drive 0
 vbm1 bm1 vs_drive 0

@@ -48,7 +48,7 @@ vdac1 dac1 0 pwl(0 {vdd*previous} {start} {vdd*previous} {start+0.2n} 0)
 vdac0 dac0 0 pwl(0 {vdd*previous} {start} {vdd*previous} {start+0.2n} 0)
 
 xswitch vin vs sample vdda 0 sample_switch
-xdut vx vn vl vs vref vcm sample top_rst dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
+xdut vx vn vl vs vref vcm sample top_rst 0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim2 trim1 trim0 vdda 0 dac
 
 * preamplifier input pair as the load on vx and vn

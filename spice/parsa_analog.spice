@@ -5,7 +5,7 @@
 
 xsample vin vs sample vdda vssa sample_switch
 
-xdac vx vn vl vs vref vcm sample top_rst dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
+xdac vx vn vl vs vref vcm sample top_rst pd_a dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim2 trim1 trim0 vdda vssa dac
 
 xcomparator vx vn comp comp_clk vbp pd_a vdda vssa comparator

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} 760 -300 0 0 {name=p1 lab=plate}
+C {devices/ipin.sym} -440 140 0 0 {name=p8 lab=pd}
 C {devices/ipin.sym} -440 -80 0 0 {name=p2 lab=dac}
 C {devices/ipin.sym} -1500 -320 0 0 {name=p3 lab=sample}
 C {devices/iopin.sym} 760 0 0 0 {name=p4 lab=vs}
@@ -95,9 +96,17 @@ C {devices/lab_wire.sym} 0 -320 0 0 {name=l6 lab=ref_gate}
 T {vssa gate} -540 -50 0 0 0.3 0.3 {}
 C {pfet.sym} -300 100 0 0 {name=M10 model=sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {long, vssa closes
-after vref opens} -530 80 0 0 0.2 0.2 {}
+after vref opens} -530 180 0 0 0.2 0.2 {}
 N -560 -320 -560 20 {}
-N -560 20 -280 20 {}
+N -560 20 -450 20 {}
+C {pfet.sym} -420 40 3 0 {name=M17 model=sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+T {0.3 um long, off
+in power-down} -400 70 0 0 0.2 0.2 {}
+N -420 20 -420 -20 {}
+C {devices/lab_pin.sym} -420 -20 3 0 {name=l15 lab=vdda}
+N -390 20 -280 20 {}
+N -440 140 -420 140 {}
+N -420 140 -420 60 {}
 N -280 20 -280 70 {}
 N -280 100 -180 100 {}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l8 lab=vdda}
@@ -107,6 +116,15 @@ T {wide thick oxide,
 vssa opens first} -430 330 0 0 0.2 0.2 {}
 N -280 260 -280 290 {}
 N -280 290 -280 500 {}
+C {nfet.sym} 140 260 0 0 {name=M18 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {thick oxide, holds the
+sampled plate afloat in
+power-down} 170 330 0 0 0.2 0.2 {}
+N 160 230 160 180 {}
+N 160 260 160 290 {}
+N 160 290 160 500 {}
+N 120 260 100 260 {}
+C {devices/lab_pin.sym} 100 260 0 0 {name=l16 lab=pd}
 C {nfet.sym} 0 260 0 0 {name=M12 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {thick oxide,
 off in power-down} 30 330 0 0 0.2 0.2 {}

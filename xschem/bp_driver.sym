@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 150 80 150 {}
-L 4 -80 -10 -80 150 {}
-L 4 80 -10 80 150 {}
+L 4 -80 170 80 170 {}
+L 4 -80 -10 -80 170 {}
+L 4 80 -10 80 170 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=plate dir=inout}
 L 4 -100 10 -80 10 {}
 T {plate} -75 4 0 0 0.15 0.15 {}
@@ -32,5 +32,8 @@ T {vdda} -75 104 0 0 0.15 0.15 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=vssa dir=inout}
 L 4 -100 130 -80 130 {}
 T {vssa} -75 124 0 0 0.15 0.15 {}
-T {@symname} -60 160 0 0 0.25 0.25 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=pd dir=in}
+L 4 -100 150 -80 150 {}
+T {pd} -75 144 0 0 0.15 0.15 {}
+T {@symname} -60 180 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
