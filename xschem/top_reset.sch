@@ -14,8 +14,9 @@ C {devices/iopin.sym} -1000 400 2 0 {name=p7 lab=vssa}
 N -1000 -700 1520 -700 {}
 N -1000 400 1520 400 {}
 N -1000 -320 -820 -320 {}
-C {pfet.sym} -800 -400 0 0 {name=M1 model=sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-T {long pmos, off in power-down} -770 -480 0 0 0.2 0.2 {}
+C {pfet.sym} -800 -400 0 0 {name=M1 model=sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {long pmos, off in power-down,
+1 um for a sharp sampling edge} -770 -490 0 0 0.2 0.2 {}
 N -780 -400 -780 -430 {}
 C {nfet.sym} -800 -240 0 0 {name=M2 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 N -780 -240 -780 -210 {}
@@ -27,8 +28,9 @@ N -780 -320 -520 -320 {}
 C {devices/lab_wire.sym} -680 -320 0 0 {name=l1 lab=reset_n}
 C {pfet.sym} -500 -400 0 0 {name=M3 model=sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 N -480 -400 -480 -430 {}
-C {nfet.sym} -500 -240 0 0 {name=M4 model=sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-T {thick-oxide nmos, off in power-down} -470 -160 0 0 0.2 0.2 {}
+C {nfet.sym} -500 -240 0 0 {name=M4 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {thick-oxide nmos, off in power-down,
+wide for a sharp sampling edge} -470 -160 0 0 0.2 0.2 {}
 N -480 -240 -480 -210 {}
 N -480 -430 -480 -700 {}
 N -480 -210 -480 400 {}
@@ -80,9 +82,11 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l7 lab=vssa}
 N 1320 -410 1320 -30 {}
 N 1320 -470 1320 -520 {}
 N 1320 30 1320 40 {}
-C {nfet.sym} 930 -240 0 0 {name=M7 model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {equaliser, shorts vx to vn during reset
-half width, leaks when vx nears vssa} 1010 -200 0 0 0.2 0.2 {}
+C {nfet.sym} 930 -240 0 0 {name=M7 model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {equaliser, shorts vx to vn during reset.
+the input current flows through vx while
+sampling, so vx parts from vn by its drop.
+minimum length, leaks when vx nears vssa} 1010 -200 0 0 0.2 0.2 {}
 N 910 -240 910 0 {}
 N 950 -240 1010 -240 {}
 C {devices/lab_pin.sym} 1010 -240 0 1 {name=l8 lab=vssa}
