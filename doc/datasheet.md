@@ -59,7 +59,7 @@ In the waves run, pd falls 40 ns into a clock period and ready rises 3.523 us la
 
 ### Power-down
 
-pd clears every flop of the logic without a clock, so the clock may stop while pd is high. In power-down sample is low, top_rst is high and pd_a is high. The bias cuts its branches, vbp is pulled to vdda and vcm to vssa, and each bottom-plate driver holds its plate at vssa. The converter then draws 41.5 nA from vdda and vref at ff_hot.
+pd clears every flop of the logic without a clock, so the clock may stop while pd is high. In power-down sample is low, top_rst is high and pd_a is high. The bias cuts its branches, and vbp is pulled to vdda and vcm to vssa. The drivers of the MSB half and the input unit let their plates float, so that no path runs from vin to vssa, and the LSB drivers hold theirs at vssa. With vin at 1.0 V the converter then draws 44.5 nA from vdda, vref and vin at ff_hot, 0.07 nA of it from vin (`signoff sim signoff/parsa.toml sleep --corner ff_hot` at commit 38b71c1).
 
 ### Trim
 

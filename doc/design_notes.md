@@ -24,6 +24,28 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **Conversion widths against bit weights.** At ss with 1.2 V and 27 C, the trim search read code 15 as 0.875, 1.141 and 1.219 LSB wide at trim codes 2, 3 and 5, while the bit weights at ss_cold give 0.81, 0.92 and 1.15 LSB. Two causes were found. The comparator leaned towards its last decision (see "Decisions that lean towards the last one"), and code 15 follows a +16 LSB residue where code 47 follows a -16 LSB one. With the first-cut comparator, trimmed at ss_cold read code 15 within 0.005 LSB of its weights and code 47 0.167 LSB narrower, a rollover figure of 0.360 LSB (`signoff sim signoff/parsa.toml trimmed --corner ss_cold` at commit 099c773, schematic array). Second, at ngspice's default reltol of 1e-3 a transition moves with the time steps. On the extracted array at ff_hot and trim code 1, the 47 to 48 transition read 47.988 LSB at the default, and 48.035 LSB both with gear integration at reltol 1e-4 throughout and with reltol tightened to 1e-4 after the wake (parsa.bench's converter deck run by hand from build/, 7 bisection steps each). The trimmed bench therefore reads the widths of codes 15 and 47 at the corner, each in a process of its own with reltol 1e-4 once the converter is awake, and its rollover figure is the worst step from the bit weights widened by the larger departure of those two widths from their weights. Reading all fifteen rollovers from conversions would take about 170 more conversions a corner, beyond CI's 30 minutes. The search itself still runs at the default tolerance, so the widths it reads carry up to about 0.1 LSB of integration error (under the trapezoidal rule at tt it read code 15 as 0.969 LSB at trim code 2 and 0.859 LSB at code 3), which can cost it one trim code. The trim search changes trim inside a top_rst pulse, with vl held at vssa, so that no off trim capacitor keeps a charge from the last code.
 
+**Near-Nyquist sine distorted at ss_cold.** Every converter bench held a DC input, so nothing judged the sampling path at speed. The sine bench converts 16 consecutive codes of a 437.5 kHz sine (7 cycles in 16 conversions) of 0.49 V about vref/2 through the 1 kohm source at trim code 4, and fits a sine of the known frequency with free amplitude, phase and offset (IEEE Std 1241). On the first-cut path it left a worst residue of 1.03 LSB and a SINAD of 42.9 dB at ss_cold, against the row's 1 LSB (`signoff sim signoff/parsa.toml sine --corner ss_cold` at commit fd86791). Only four of its 16 levels fall where the path is weakest, so it misses by little, where the 64-code transistor records of the design review (Review of the built specification) had left 1.92 LSB.
+
+Two causes were found. The first is the on resistance of the gate and the vs switches (see Sampling path resistance against vin), which gave the path an estimated lag of 1.3 ns near 0 V and 6.3 ns at 0.6 V. Widening them alone left 1.02 LSB and 44.3 dB (same command at commit 25f852b). The second is the top plates. While sampling, the input current through the 16 units (1.2 uA at the sine's steepest) flows into vx and through the vx reset to vcm, and the 1 um equaliser let vx part from vn by most of that drop. In the same deck at ss_cold, run by hand from build/ with vx, vn and vcm saved, vx stood 7.4 mV above vn just before the sampling instant on the rising slope and 3.8 mV below it on the falling one, which reads as 12.5 and 7.7 ns of delay. The switches sit near threshold with vcm at 0.46 V and 1.08 V of gate drive, and vcm moves by about 12 mV with the same current, so the drop is far from proportional to the slope and the fit cannot take it as a delay. A 4 um equaliser cuts the drops to 2.1 and -1.1 mV and the delays to 4.6 and 3.5 ns. A 10/0.3 um equaliser in two fingers brought the sine to 0.62 LSB at ss_cold, but convert at ff_hot then read five of its eight inputs one code low (both runs on an uncommitted netlist over commit 25f852b). Its channel charge is six times the 4 um device's and its leakage at ff_hot five times as high per um, which were not told apart, so the equaliser keeps minimum length. The reset_n pull-up (1/1 um) and the reset pull-down (2/0.45 um) were widened so that the reset edge stays as fast under the equaliser's gate.
+
+With both changes (commit 38b71c1, `signoff sim signoff/parsa.toml BENCH --corner CORNER` for each bench and corner) the converter gives:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sine, worst residue (LSB) | 0.531 | 0.593 | 0.560 |
+| Sine, rms residue (LSB) | 0.278 | 0.343 | 0.281 |
+| Sine, SINAD (dB) | 50.07 | 48.26 | 49.96 |
+| Code error, eight DC inputs (convert, LSB) | 0 | 0 | 0 |
+| Sampled input against the source (convert, LSB) | 0.008 | 0.021 | 0.076 |
+| Wake-up to the first valid code (wakeup, us) | 3.53 | 3.53 | 3.53 |
+| vcm within 5 mV after a release (wakeup, us) | 0.42 | 0.98 | 0.24 |
+| Active power (power, uW) | 24.87 | | |
+| Power-down current from vdda, vref and vin (sleep, nA) | | | 44.5 |
+
+The sine bench runs through at ss_cold at the default tolerance in about 6.5 min of one core. After a release at ss_cold vcm settles in 0.98 us, against 0.76 us in the CI run of commit 79802a3. A copy of commit 25f852b, with the wider path and floating plates but the first-cut equaliser, gives the same 0.98 us, so the change comes from the path or its power-down state. It was not looked into further, and the row allows 2.5 us.
+
+**Input current in power-down.** sleep summed the currents of vdda and vref. With vin at 1.0 V through the 1 kohm source and a sense source at the pin, the first-cut converter drew 45.6 nA from vin at ff_hot besides 41.6 nA from vdda, 87.1 nA in all (the present sleep deck on a copy of commit fd86791 under build/). The path ran from vin through the off gate's NMOS, whose length raises its leakage, to vs, through the off vs switches of the five sampled drivers, and down their plates' on vssa switches. With the widened path the same deck read 340 nA from vin (on a copy of commit f6ff4fc), 385 nA in all, beyond the specification's 200 nA. The five sampled drivers now let their plates float while pd is high. A pd input holds the vssa switch's gate low through a thick-oxide NMOS and cuts its pull-up with a 0.6/0.3 um PMOS, and the vref and vs switches are already open because dac and sample are low. The LSB drivers take their pd from vssa and keep their plates at vssa. Every path from vin now crosses an off switch into a floating node, so vin draws 0.07 nA and vref returns 0.05 nA, and the converter draws 44.5 nA in all (sleep at commit 38b71c1). sleep counts vin's current in pd_current_na. With vin at 0 V instead, vdda supplies 47.3 nA and 4.8 nA of it leaves through vin (the same deck with vin at 0 V at commit 38b71c1, through a copy of the configuration under build/). On the copy of commit f6ff4fc, whose plates stay at vssa in power-down, wakeup also stopped at ss_cold with "timestep too small" 36 ns after the first pd edge.
+
 ## Array and switches
 
 **Wrong bit weights from raw toggles.** Toggling each bit from a fixed base read w_bm2 as 64.165 LSB and a false -0.44 LSB rollover error, because vx's capacitance (preamplifier gate, junctions) is nonlinear. Reading vx before the top plates opened also left out the reset injection. The weight bench now nulls each bit against a sampled input equal to its ideal weight, so every weight is read near vcm after the plates open.
@@ -59,6 +81,32 @@ In an earlier run under the trapezoidal rule (commit 9f234ac) the search picked 
 **Planted fault: bridge as a plain unit.** tests/faults/bridge_unit.patch draws the bridge at 6 x 6 um, the size of a unit, in the layout and the schematic. The model's first rollover step at trim code 0 then rises to 1.97, 1.90 and 2.10 LSB at tt, ss_cold and ff_hot, beyond the trim range. Every draw is trimmed to code 0, and dnl_trimmed reads 1.16, 1.09 and 1.29 LSB against the specification's 0.5 LSB (faults of `signoff run signoff/parsa.toml --only faults -j 1` at commit 8ecb3d8). That run was stopped during its check of the clean copy, which reruns the whole spec group, so the clean figures are those of the model bench (0.231, 0.263 and 0.267 LSB at commit 41b7f97).
 
 **Conversion time on the extracted array.** One conversion costs about 15 s of CPU at ss_cold on the extracted array, and about 13 s with the array's schematic, against the plan's 10 s. These are the differences in user time between convert and a copy stopped after its first code (132.9 s and 44.8 s extracted, 119.8 s and 43.5 s schematic, `signoff sim signoff/parsa.toml convert --corner ss_cold`), divided by the six conversions between them.
+
+**Sampling path resistance against vin.** The first-cut gate was a 6/0.5 um NMOS beside a 6/0.13 um PMOS, and every driver's vs switch a 3 um pair, so bm3 (8 units) settled eight times slower than bm0. At ss_cold the NMOS has little drive from 0.5 to 0.8 V and the PMOS about 0.3 V of overdrive there. The gate is now 60 um NMOS at 0.5 um and 60 um PMOS at 0.2 um, each in 12 fingers, since 0.2 um gives the PMOS a lower threshold than 0.13 um. Each driver's vs switch is 5 um of each a unit of its plate, through the driver's units parameter (8, 4, 2, 1 and 1 on the sampled drivers, 1 on the LSB drivers, which never sample). The resistance of each switch with 1 mV across it, held on as while sampling, is below in kohm (`signoff sim signoff/parsa.toml path_resistance --corner CORNER`, commit 5285c33 before and 38b71c1 after).
+
+| Corner, switch | 0 V | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, gate before | 0.267 | 0.295 | 0.333 | 0.390 | 0.478 | 0.608 | 0.723 | 0.764 | 0.714 | 0.581 | 0.461 |
+| tt, vs switch before, every plate | 0.546 | 0.605 | 0.688 | 0.811 | 1.002 | 1.289 | 1.538 | 1.605 | 1.456 | 1.149 | 0.909 |
+| tt, gate after | 0.027 | 0.030 | 0.034 | 0.039 | 0.048 | 0.062 | 0.078 | 0.095 | 0.104 | 0.091 | 0.073 |
+| tt, bm3 after | 0.040 | 0.045 | 0.050 | 0.059 | 0.073 | 0.093 | 0.117 | 0.142 | 0.156 | 0.136 | 0.109 |
+| tt, bm0 and bi after | 0.322 | 0.356 | 0.404 | 0.473 | 0.582 | 0.745 | 0.938 | 1.139 | 1.246 | 1.086 | 0.872 |
+| ss_cold, gate before | 0.229 | 0.266 | 0.324 | 0.425 | 0.627 | 1.148 | 2.754 | 2.181 | 1.052 | 0.671 | 0.499 |
+| ss_cold, vs switch before, every plate | 0.474 | 0.555 | 0.683 | 0.910 | 1.375 | 2.645 | 6.818 | 4.413 | 2.085 | 1.326 | 0.984 |
+| ss_cold, gate after | 0.023 | 0.027 | 0.033 | 0.043 | 0.064 | 0.119 | 0.259 | 0.236 | 0.133 | 0.091 | 0.070 |
+| ss_cold, bm3 after | 0.035 | 0.040 | 0.049 | 0.065 | 0.096 | 0.178 | 0.389 | 0.354 | 0.200 | 0.136 | 0.104 |
+| ss_cold, bm0 and bi after | 0.277 | 0.323 | 0.394 | 0.519 | 0.772 | 1.425 | 3.112 | 2.834 | 1.599 | 1.090 | 0.834 |
+| ff_hot, gate before | 0.309 | 0.332 | 0.362 | 0.401 | 0.449 | 0.479 | 0.479 | 0.460 | 0.435 | 0.408 | 0.376 |
+| ff_hot, vs switch before, every plate | 0.628 | 0.676 | 0.739 | 0.822 | 0.922 | 0.985 | 0.982 | 0.939 | 0.882 | 0.820 | 0.747 |
+| ff_hot, gate after | 0.031 | 0.033 | 0.036 | 0.040 | 0.046 | 0.051 | 0.055 | 0.058 | 0.062 | 0.065 | 0.064 |
+| ff_hot, bm3 after | 0.047 | 0.050 | 0.055 | 0.061 | 0.068 | 0.076 | 0.082 | 0.087 | 0.093 | 0.097 | 0.097 |
+| ff_hot, bm0 and bi after | 0.373 | 0.400 | 0.437 | 0.485 | 0.547 | 0.606 | 0.654 | 0.698 | 0.740 | 0.774 | 0.773 |
+
+bm2 and bm1 read a half and a quarter of bm0 after the change. With 55 fF a unit, the path's lag to bm3, (1 kohm + gate) 16 units + bm3 8 units, spans 1.36 to 2.26 ns at tt, 1.29 to 6.30 ns at ss_cold and 1.43 to 1.73 ns at ff_hot before, and 0.92 to 1.04, 0.92 to 1.28 and 0.93 to 0.98 ns after, so the 1 kohm source now sets most of it. Every plate sees the same lag, since each switch scales with its plate. The top plates open first, so the injection of the wider switches lands on plates that are driven afterwards.
+
+**Wide devices read as one finger.** A 60 um sg13_lv PMOS drawn as one finger read 2.2 kohm at 0.8 V at ss_cold, against 133 ohm for the same width in 12 fingers of 5 um, and 1.6 kohm for one finger of 5 um (an operating point of the kit's models, build/). Up to about 15 um the model scales with a single finger's width. The gate's devices are 12 fingers of 5 um, and each vs switch has one finger of 5 um a unit.
+
+**Input current of the wider gate while sampling.** With sample high at ff_hot, the gate's 60 um NMOS draws 138 nA through its oxide at 1.31 V between gate and channel (13.7 nA for the first-cut 6 um), and the vs switches' NMOS add to it. At a vin of 10 mV, 321 nA flows out of the macro into the source and the plates sit 0.33 mV above it, 19 nA at 0.5 V and -10 nA at 0.9 V (operating points of the gate and the five drivers, build/). This is why convert's sampled input at ff_hot is 0.076 LSB off at its 2.5 LSB input, against 0.013 LSB on the first-cut path, within the row's 0.25 LSB. In power-down the gate's NMOS has its gate at vssa and draws none of it.
 
 ## Comparator and bias
 
