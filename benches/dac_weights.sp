@@ -23,9 +23,10 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * nine phases of 250 ns. each samples vs, opens the top plates at 150 ns, then at 180 ns
 * drops the input plates and raises one dac bit, as the msb trial does. the sampled vs
-* equals the bit's ideal weight, so vx returns to its sampled value within the bit's
+* is near the bit's ideal weight, so vx returns to its sampled value within the bit's
 * error and every weight is read near vcm, where the comparator decides. phase 0 raises
-* no bit and only scales the lsb.
+* no bit and only scales the lsb. the sampled level is read from the plates as the top
+* plates open, because the gate current of the sampling switches moves vs off its source.
 vs_source vs_in 0 pwl(0 {vref*128/256} 500n {vref*128/256} 500.2n {vref*64/256}
 + 750n {vref*64/256} 750.2n {vref*32/256} 1000n {vref*32/256} 1000.2n {vref*16/256}
 + 1250n {vref*16/256} 1250.2n {vref*8/256} 1500n {vref*8/256} 1500.2n {vref*4/256}
@@ -51,15 +52,16 @@ xload_x 0 vx tail vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68
 xload_n 0 vn tail vdda sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-save v(vx) v(vs) xdut.bm3
+save v(vx) v(vs) xdut.bm3 xdut.bm2 xdut.bm1 xdut.bm0 xdut.bi
 tran 1n 2250n 0 5n
+let sampled_plates = (8 * v(xdut.bm3) + 4 * v(xdut.bm2) + 2 * v(xdut.bm1) + v(xdut.bm0) + v(xdut.bi)) / 16
 
 * a failed measure keeps its old value, so each starts far out of range
 let missing = 0
 let plate = -10
 let held = -10
 let dropped = -10
-meas tran plate find v(xdut.bm3) at=145n
+meas tran plate find sampled_plates at=150n
 meas tran held find v(vx) at=175n
 meas tran dropped find v(vx) at=245n
 if plate < -5 or held < -5 or dropped < -5
@@ -67,26 +69,27 @@ if plate < -5 or held < -5 or dropped < -5
 end
 let lsb = (held - dropped) / (256 * plate / vref)
 
-let ideal = vector(8)
 let weight = vector(8)
 let settle = vector(8)
 let index = 0
 while index < 8
-  let ideal[index] = 2 ^ (7 - index)
   let start = 250n * (index + 1)
+  let t_open = start + 150n
   let t_held = start + 175n
   let t_check = start + 211n
   let t_final = start + 245n
+  let sampled = -10
   let held = -10
   let check = -10
   let final = -10
+  meas tran sampled find sampled_plates at=$&t_open
   meas tran held find v(vx) at=$&t_held
   meas tran check find v(vx) at=$&t_check
   meas tran final find v(vx) at=$&t_final
-  if held < -5 or check < -5 or final < -5
+  if sampled < -5 or held < -5 or check < -5 or final < -5
     let missing = missing + 1
   end
-  let weight[index] = ideal[index] + (final - held) / lsb
+  let weight[index] = 256 * sampled / vref + (final - held) / lsb
   let settle[index] = abs(check - final) / lsb
   let index = index + 1
 end
