@@ -108,6 +108,8 @@ bm2 and bm1 read a half and a quarter of bm0 after the change. With 55 fF a unit
 
 **Input current of the wider gate while sampling.** With sample high at ff_hot, the gate's 60 um NMOS draws 138 nA through its oxide at 1.31 V between gate and channel (13.7 nA for the first-cut 6 um), and the vs switches' NMOS add to it. At a vin of 10 mV, 321 nA flows out of the macro into the source and the plates sit 0.33 mV above it, 19 nA at 0.5 V and -10 nA at 0.9 V (operating points of the gate and the five drivers, build/). This is why convert's sampled input at ff_hot is 0.076 LSB off at its 2.5 LSB input, against 0.013 LSB on the first-cut path, within the row's 0.25 LSB. In power-down the gate's NMOS has its gate at vssa and draws none of it.
 
+**Bit weights misread from the sampling switches' gate current.** dac_weights samples vs from its source through 1 kohm and took each phase's sampled level as the bit's ideal weight. With the wider vs switches, their NMOS gate current at ff_hot (about 90 nA at 10 mV, see Input current of the wider gate while sampling) holds vs above its source, most of all at the small levels of the LSB phases. The deck then read w_bl0 as 0.942 LSB against 0.978 LSB on the first-cut path, and the rollover step at trim code 4 as 0.353 LSB against 0.232 LSB. The model's fit to the weight runs at trim codes 0 and 7 found no off-trim capacitance that matched, and the model bench stopped at ff_hot. The deck now reads each phase's sampled level from the plates, weighted by their units, as the top plates open. On the first-cut circuit this moves w_bl0 to 0.988 LSB and the step to 0.202 LSB, and the present circuit reads 0.991 LSB and 0.192 LSB (the deck at ff_hot through a copy of the configuration under build/, on a copy of commit fd86791 and at commit 80d1c81). The model bench then gives a worst DNL of 0.235, 0.263 and 0.260 LSB and an SNDR of 48.94, 48.89 and 48.79 dB at tt, ss_cold and ff_hot (`signoff sim signoff/parsa.toml model` at commit 80d1c81). trimmed reads its weights from the same deck and was not rerun.
+
 ## Comparator and bias
 
 **Slow decision at ss_cold.** The StrongARM input pair at L = 0.2 um met the preamplifier's low output common mode with a high threshold, and a 1 mV decision took 23 ns. Inputs of 4/0.5 um and longer preamplifier loads bring it to 3.1 ns.
