@@ -92,6 +92,21 @@ Each run of the model bench writes curves.json into its run folder:
 | sndr_db | SNDR of the sine record |
 | corner | corner of the run |
 
+## Sine bench
+
+The sine bench converts 16 consecutive codes of a sine of 0.49 V about vref/2 at 437.5 kHz (7 cycles in 16 conversions at 1 MS/s) through the 1 kohm source at trim code 4, on the transistors with the extracted array. parsa/sine.py holds the stimulus, its nominal sampling instants and its ngspice source, and fits a sine of the known frequency with free amplitude, phase and offset (IEEE Std 1241) to a record of its codes. The row is the worst residue from that fit, and SINAD is printed beside it. Each run writes sine.json into its run folder:
+
+| Key | Contents |
+|---|---|
+| corner | corner of the run |
+| vref | reference in volts |
+| trim | trim code |
+| frequency_hz | frequency of the sine |
+| instants_s | sampling instants, where top_rst falls through vdd/2 |
+| codes | the 16 codes, one for each instant |
+| residues_lsb | each code less the fitted sine |
+| sinad_db | SINAD of the record |
+
 ## Set-up and use
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem, ngspice 45 with its shared library and XSPICE code models, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3.11, a Python with KLayout's module named by `PYTHON_EXE` (for the array's layout script), and `signoff`, the sign-off command that judges the figures against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
