@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 from parsa import measure
 from parsa.ngspice import Session, SimulationError
 
@@ -69,8 +71,12 @@ def header_at(header, vdd=None, temp=None):
     return text
 
 
-def converter_deck(root, header_text, netlist, vref, vin, trim):
-    """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources."""
+def converter_deck(root, header_text, netlist, vref, vin, trim, source=None, saves=()):
+    """The deck of the whole converter on its bench sources, with vin and trim as alterable DC sources.
+
+    source replaces vin's DC value with a waveform of its own (an ngspice source specification),
+    and saves adds nodes to those saved.
+    """
     lines = ["parsa converter for stop-alter-resume runs", header_text.rstrip(), f".include {netlist}"]
     # signoff replaces $ROOT in the decks it runs; this deck runs outside it
     for path in HIERARCHY:
@@ -83,7 +89,7 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
         "vddd vddd 0 {vdd}",
         "vref vref_source 0 {vrefv}",
         "rref vref_source vref 10",
-        f"vin vin_source 0 dc {vin}",
+        f"vin vin_source 0 {source}" if source else f"vin vin_source 0 dc {vin}",
         "rin vin_source vin 1k",
         "vclk clk_source 0 pulse(0 {vdd} 0 200p 200p 31.05n 62.5n)",
         "rclk clk_source clk 50",
@@ -97,11 +103,35 @@ def converter_deck(root, header_text, netlist, vref, vin, trim):
     lines += [
         "xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0 "
         + " ".join(CODE_BITS) + " ready new_code parsa",
-        ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready"]),
+        ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready", *saves]),
         ".tran 1n 1m 0 5n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def falling_crossings(times, values, level):
+    """Times at which a saved waveform falls through a level, interpolated between its points."""
+    times, values = list(times), list(values)
+    if len(times) != len(values) or len(times) < 2:
+        raise SimulationError(f"a waveform of {len(values)} values at {len(times)} times")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before >= level > after:
+            share = (before - level) / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def code_at(time, times, bits, vdd):
+    """The code on saved code bits (MSB first) at a time, which must find every bit at a level."""
+    levels = [float(numpy.interp(time, times, bit)) for bit in bits]
+    if len(levels) != len(CODE_BITS) or time < times[0] or time > times[-1]:
+        raise SimulationError(f"{len(levels)} code bits, or {time:.4e} s outside the run")
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+        raise SimulationError(f"code bits between levels at {time:.4e} s: {levels}")
+    return sum(1 << (7 - index) for index, level in enumerate(levels) if level > 0.5 * vdd)
 
 
 class Converter:

@@ -5,9 +5,12 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} 760 -300 0 0 {name=p1 lab=plate}
+C {devices/ipin.sym} -440 140 0 0 {name=p8 lab=pd}
 C {devices/ipin.sym} -440 -80 0 0 {name=p2 lab=dac}
 C {devices/ipin.sym} -1500 -320 0 0 {name=p3 lab=sample}
 C {devices/iopin.sym} 760 0 0 0 {name=p4 lab=vs}
+C {devices/param.sym} 300 620 0 0 {name=s1 value="units=1"}
+T {units is the plate's size in unit capacitors} 300 660 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 150 -480 2 0 {name=p5 lab=vref}
 C {devices/iopin.sym} -1500 -600 2 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -1500 500 2 0 {name=p7 lab=vssa}
@@ -93,9 +96,17 @@ C {devices/lab_wire.sym} 0 -320 0 0 {name=l6 lab=ref_gate}
 T {vssa gate} -540 -50 0 0 0.3 0.3 {}
 C {pfet.sym} -300 100 0 0 {name=M10 model=sg13_lv_pmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {long, vssa closes
-after vref opens} -530 80 0 0 0.2 0.2 {}
+after vref opens} -530 180 0 0 0.2 0.2 {}
 N -560 -320 -560 20 {}
-N -560 20 -280 20 {}
+N -560 20 -450 20 {}
+C {pfet.sym} -420 40 3 0 {name=M17 model=sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+T {0.3 um long, off
+in power-down} -400 70 0 0 0.2 0.2 {}
+N -420 20 -420 -20 {}
+C {devices/lab_pin.sym} -420 -20 3 0 {name=l15 lab=vdda}
+N -390 20 -280 20 {}
+N -440 140 -420 140 {}
+N -420 140 -420 60 {}
 N -280 20 -280 70 {}
 N -280 100 -180 100 {}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l8 lab=vdda}
@@ -105,6 +116,15 @@ T {wide thick oxide,
 vssa opens first} -430 330 0 0 0.2 0.2 {}
 N -280 260 -280 290 {}
 N -280 290 -280 500 {}
+C {nfet.sym} 140 260 0 0 {name=M18 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+T {thick oxide, holds the
+sampled plate afloat in
+power-down} 170 330 0 0 0.2 0.2 {}
+N 160 230 160 180 {}
+N 160 260 160 290 {}
+N 160 290 160 500 {}
+N 120 260 100 260 {}
+C {devices/lab_pin.sym} 100 260 0 0 {name=l16 lab=pd}
 C {nfet.sym} 0 260 0 0 {name=M12 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 T {thick oxide,
 off in power-down} 30 330 0 0 0.2 0.2 {}
@@ -139,14 +159,16 @@ N 470 -300 470 -100 {}
 N 470 -100 470 100 {}
 N 470 -100 520 -100 {}
 N 470 100 520 100 {}
-C {nfet.sym} 550 -120 3 1 {name=M15 model=sg13_lv_nmos w=3u l=0.5u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-T {long channel, lower threshold near 0.6 V} 600 -260 0 0 0.2 0.2 {}
+C {nfet.sym} 550 -120 3 1 {name=M15 model=sg13_lv_nmos w=\{units*5u\} l=0.5u ng=\{units\} m=1 as=\{units*1.7p\} ad=\{units*1.7p\} ps=\{units*10u+0.68u\} pd=\{units*10u+0.68u\}}
+T {5 um a unit of its plate, long channel,
+lower threshold near 0.6 V} 600 -260 0 0 0.2 0.2 {}
 N 550 -140 550 -200 {}
 C {devices/lab_pin.sym} 550 -200 0 1 {name=l11 lab=pass_gate}
 N 550 -100 550 -20 {}
 C {devices/lab_pin.sym} 550 -20 0 0 {name=l12 lab=vssa}
-C {pfet.sym} 550 120 1 1 {name=M16 model=sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-T {carries the path above 0.65 V} 600 230 0 0 0.2 0.2 {}
+C {pfet.sym} 550 120 1 1 {name=M16 model=sg13_lv_pmos w=\{units*5u\} l=0.2u ng=\{units\} m=1 as=\{units*1.7p\} ad=\{units*1.7p\} ps=\{units*10u+0.68u\} pd=\{units*10u+0.68u\}}
+T {5 um a unit, carries the path above 0.65 V,
+0.2 um for a lower threshold} 600 230 0 0 0.2 0.2 {}
 N 550 140 550 200 {}
 C {devices/lab_pin.sym} 550 200 0 1 {name=l13 lab=pass_gate_n}
 N 550 100 550 20 {}
