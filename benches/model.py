@@ -97,7 +97,7 @@ def record_figures(converter, path, trim_code, samples, cycles):
     sine = tracking.Sine(cycles / (samples * tracking.PERIOD), ERROR_AMPLITUDE, vref / 2, 0.1)
     instants = numpy.arange(samples) * tracking.PERIOD
     codes = tracking.codes(converter, path, trim_code, sine.voltage, instants)
-    residues = tracking.sine_residues(instants, codes, sine.frequency)
+    residues = numpy.asarray(measure.sine_least_squares(instants, codes, sine.frequency)[1])
     rising = numpy.cos(2 * math.pi * sine.frequency * instants + sine.phase) > 0
     return codes - residues, residues, rising
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """sine: the whole converter on a near-Nyquist sine through the 1 kohm source, at trim code 4.
 
-A three-parameter sine fit at the known frequency leaves each code's residue. The codes and their
-sampling instants go to sine.json in the run folder, for comparison with other records of the same sine.
+A three-parameter sine fit at the known frequency leaves each code's residue. The charge model,
+set up from the corner's weight run and the sampling path's deck, converts the same sine at the same
+instants beside it. The codes and their sampling instants go to sine.json in the run folder.
 """
 
 import json
@@ -14,10 +15,9 @@ import numpy
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from parsa import bench, measure, sine  # noqa: E402
-from parsa.ngspice import Session, SimulationError  # noqa: E402
+from parsa import bench, measure, model, sine, tracking  # noqa: E402
+from parsa.ngspice import Session, SimulationError, spiceinit  # noqa: E402
 
-MID_TRIM = 4
 TOP_RESET = "v(xparsa.top_rst)"
 
 # the sampling instant is top_rst's fall in cycle 6, and the code loads in cycle 15
@@ -29,7 +29,7 @@ def record(env):
     """Sampling instants and codes of the sine's conversions, from one transient."""
     folder, vdd, vref = env["folder"], env["vdd"], env["vref"]
     session = Session(folder, open(os.path.join(folder, "sine.log"), "w", buffering=1))
-    deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, MID_TRIM,
+    deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, sine.TRIM,
                                 source=sine.spice_source(vref), saves=["xparsa.top_rst"])
     with open(os.path.join(folder, "sine.sp"), "w") as handle:
         handle.write(deck)
@@ -56,26 +56,61 @@ def record(env):
     return instants, codes
 
 
+def block_runs(env):
+    """The corner's weight run at the bench's trim code and the sampling path's deck, for the model."""
+    weights = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], [sine.TRIM])
+    path = bench.batch(env["folder"], ROOT, "tracking", bench.header_at(env["header"]), env["netlist"],
+                       "benches/tracking.sp")
+    return {"weights": weights, "tracking": path}
+
+
+def model_codes(env, blocks, instants, codes):
+    """The charge model's codes of the same sine at the same instants, through the corner's path."""
+    path = tracking.read(blocks["tracking"])
+    return model.sine_agreement(codes, instants, env["header"], env["netlist"], env["temp"], blocks["weights"],
+                                path, env["vref"])
+
+
 def main():
     env = bench.signoff_environment("sine")
+    if len(sys.argv) > 1:
+        if sys.argv[1] != "blocks":
+            raise SystemExit(f"sine: unknown sequence {sys.argv[1]}")
+        try:
+            print(json.dumps(block_runs(env)))
+        except SimulationError as error:
+            raise SystemExit(f"sine: {error}")
+        return
+
+    # the model's block runs in a process of their own, beside the converter's transient
+    spiceinit(env["folder"])
+    process = bench.start_sequence(__file__, ["blocks"])
     try:
         instants, codes = record(env)
         fit = sine.fit(instants, codes)
     except (SimulationError, measure.MeasurementError) as error:
+        process.kill()
         raise SystemExit(f"sine: {error}")
+    blocks = bench.sequence_result("sine", process, ["blocks"])
+    try:
+        difference, modelled = model_codes(env, blocks, instants, codes)
+    except (OSError, model.ModelError, tracking.TrackingError) as error:
+        raise SystemExit(f"sine: the model's codes: {error}")
 
     lsb = env["vref"] / 256
-    for instant, code, residue in zip(instants, codes, fit.residues):
+    for instant, code, residue, modelled_code in zip(instants, codes, fit.residues, modelled):
         source = sine.voltage(instant, env["vref"]) / lsb
-        print(f"instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {code}, residue {residue:+.3f} LSB")
+        print(f"instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {code}, residue {residue:+.3f} LSB, "
+              f"model {modelled_code}")
     with open(os.path.join(env["folder"], "sine.json"), "w") as handle:
-        json.dump({"corner": env["corner"], "vref": env["vref"], "trim": MID_TRIM, "frequency_hz": sine.FREQUENCY,
+        json.dump({"corner": env["corner"], "vref": env["vref"], "trim": sine.TRIM, "frequency_hz": sine.FREQUENCY,
                    "instants_s": instants, "codes": codes, "residues_lsb": fit.residues,
-                   "sinad_db": fit.sinad_db}, handle, indent=1)
+                   "sinad_db": fit.sinad_db, "model_codes": [int(code) for code in modelled]}, handle, indent=1)
     print(f"fit: amplitude {fit.amplitude:.3f} LSB, offset {fit.offset:.3f} LSB")
     print(f"residue_rms_lsb = {fit.rms}")
     print(f"sinad_db = {fit.sinad_db}")
     print(f"residue_lsb = {abs(fit.worst)}")
+    print(f"model_difference_lsb = {difference}")
 
 
 if __name__ == "__main__":

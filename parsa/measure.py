@@ -256,12 +256,9 @@ class SineFit:
         return 20 * math.log10(self.amplitude / math.sqrt(2) / self.rms)
 
 
-def sine_fit(times, values, frequency):
-    """Three-parameter least-squares fit of a sine of known frequency (IEEE Std 1241, 4.1.4.1).
-
-    Amplitude, phase and offset are free. Each residue is the value less the fitted sine, and the
-    SINAD is the fitted sine's rms over the residues' rms.
-    """
+def sine_least_squares(times, values, frequency):
+    """Least-squares sine of known frequency (IEEE Std 1241, 4.1.4.1): its cosine, sine and offset
+    terms with time taken from the first instant, and each value less the fitted sine."""
     try:
         times = [float(time) for time in times]
         values = [float(value) for value in values]
@@ -282,8 +279,17 @@ def sine_fit(times, values, frequency):
     solution, _, rank, _ = numpy.linalg.lstsq(basis, numpy.asarray(values), rcond=None)
     if rank < 3:
         raise MeasurementError("the instants do not spread over the sine's phase")
-    cosine, sine, offset = (float(value) for value in solution)
-    residues = [float(value) for value in numpy.asarray(values) - basis @ solution]
+    terms = tuple(float(value) for value in solution)
+    return terms, [float(value) for value in numpy.asarray(values) - basis @ solution]
+
+
+def sine_fit(times, values, frequency):
+    """Three-parameter sine fit of a converter's record (IEEE Std 1241, 4.1.4.1).
+
+    Amplitude, phase and offset are free. Each residue is the value less the fitted sine, and the
+    SINAD is the fitted sine's rms over the residues' rms.
+    """
+    (cosine, sine, offset), residues = sine_least_squares(times, values, frequency)
     rms = math.sqrt(sum(value * value for value in residues) / len(residues))
     amplitude = math.hypot(cosine, sine)
     if not rms > 1e-9 * amplitude:

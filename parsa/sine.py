@@ -2,6 +2,8 @@
 
 import math
 
+import numpy
+
 from parsa import measure
 
 RATE = 1e6
@@ -9,6 +11,7 @@ SAMPLES = 16
 CYCLES = 7
 FREQUENCY = CYCLES * RATE / SAMPLES
 AMPLITUDE = 0.49
+TRIM = 4
 
 # the first sampling instant of the converter benches: reset released at 200 ns, two clock
 # cycles of synchronisation, 40 of wake count, then cycle 6 of the first conversion
@@ -29,8 +32,8 @@ def instants():
 
 
 def voltage(time, vref):
-    """The source's voltage at a time in seconds."""
-    return offset(vref) + AMPLITUDE * math.sin(2 * math.pi * FREQUENCY * (time - FIRST_INSTANT) + PHASE)
+    """The source's voltage at times in seconds."""
+    return offset(vref) + AMPLITUDE * numpy.sin(2 * math.pi * FREQUENCY * (numpy.asarray(time) - FIRST_INSTANT) + PHASE)
 
 
 def spice_source(vref):

@@ -13,7 +13,7 @@ from dataclasses import dataclass, replace
 
 import numpy
 
-from parsa import bench, measure
+from parsa import bench, measure, sine
 
 PLATES = ("bm3", "bm2", "bm1", "bm0", "bi")
 UNITS = numpy.array([8.0, 4.0, 2.0, 1.0, 1.0])
@@ -219,32 +219,6 @@ class Sine:
         return self.offset + self.amplitude * numpy.sin(2 * math.pi * self.frequency * numpy.asarray(time) + self.phase)
 
 
-# the transistors' sine bench: 16 conversions of 7 cycles at 1 MS/s, trim code 4
-BENCH_CONVERSIONS = 16
-BENCH_CYCLES = 7
-BENCH_TRIM = 4
-
-
-def bench_sine(vref):
-    return Sine(BENCH_CYCLES / (BENCH_CONVERSIONS * PERIOD), 0.49, vref / 2)
-
-
-def sine_residues(times, values, frequency):
-    """Residues of a least-squares sine at a known frequency, with free amplitude, phase and offset."""
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if times.shape != values.shape or times.ndim != 1 or len(times) < 4:
-        raise TrackingError(f"a sine fit needs at least four samples, one a time, not {values.shape}")
-    if not (numpy.all(numpy.isfinite(values)) and numpy.all(numpy.isfinite(times))):
-        raise TrackingError("the record holds a value that is not a number")
-    angle = 2 * math.pi * frequency * times
-    basis = numpy.column_stack([numpy.sin(angle), numpy.cos(angle), numpy.ones_like(angle)])
-    coefficients, _, rank, _ = numpy.linalg.lstsq(basis, values, rcond=None)
-    if rank < 3:
-        raise TrackingError("the samples do not determine a sine at this frequency")
-    return values - basis @ coefficients
-
-
 def code_difference(model_codes, transistor_codes):
     """Worst |model - transistor| in codes over one record."""
     model_codes, transistor_codes = list(model_codes), list(transistor_codes)
@@ -257,13 +231,12 @@ def code_difference(model_codes, transistor_codes):
     return max(abs(int(first) - int(second)) for first, second in zip(model_codes, transistor_codes))
 
 
-def sine_difference(transistor_codes, instants, converter, path, sine=None, trim=BENCH_TRIM):
-    """Worst difference between the transistors' codes of a sine and the model's at the same
-    sampling instants (seconds, on the sine's time), and the model's codes."""
-    sine = sine or bench_sine(converter.vref)
+def sine_difference(transistor_codes, instants, converter, path, trim=sine.TRIM):
+    """Worst difference between the transistors' codes of the sine bench's stimulus and the
+    model's at the same sampling instants (seconds), and the model's codes."""
     if len(instants) != len(transistor_codes):
         raise TrackingError(f"{len(instants)} sampling instants for {len(transistor_codes)} codes")
-    model_codes = codes(converter, path, trim, sine.voltage, instants)
+    model_codes = codes(converter, path, trim, lambda time: sine.voltage(time, converter.vref), instants)
     return code_difference(list(model_codes), list(transistor_codes)), model_codes
 
 
@@ -276,10 +249,10 @@ def sine_error(converter, path, trim, samples, cycles, amplitude, source_ohms=No
     if source_ohms is not None:
         path = path.with_source(source_ohms)
     vref = converter.vref
-    sine = Sine(cycles / (samples * PERIOD), amplitude, vref / 2, 0.1)
+    record = Sine(cycles / (samples * PERIOD), amplitude, vref / 2, 0.1)
     instants = numpy.arange(samples) * PERIOD
-    _, vin = solve(converter, path, trim, sine.voltage, instants)
-    residues = sine_residues(instants, vin, sine.frequency)
+    _, vin = solve(converter, path, trim, record.voltage, instants)
+    _, residues = measure.sine_least_squares(instants, vin, record.frequency)
     return float(numpy.max(numpy.abs(residues))) * measure.CODES / vref
 
 

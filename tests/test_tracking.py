@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from parsa import measure, model, tracking
+from parsa import measure, model, sine, tracking
 
 CASES = Path(__file__).parent / "cases"
 RUN = (CASES / "tracking_ss_cold.txt").read_text()
@@ -112,7 +112,7 @@ def test_tau_that_grows_with_vin_gives_the_second_harmonic():
     sine = tracking.Sine(97e3, amplitude, offset, 0.3)
     instants = numpy.arange(1000) * 1e-6
     vin = tracking.windows(path, sine.voltage, instants).sampled(numpy.full(1000, -1), 1.0, 0.5)
-    residues = tracking.sine_residues(instants, vin, sine.frequency)
+    residues = numpy.asarray(measure.sine_least_squares(instants, vin, sine.frequency)[1])
     omega = 2 * math.pi * sine.frequency
     size = rise * amplitude ** 2 * omega / 2
     expected = -size * numpy.sin(2 * (omega * instants + sine.phase))
@@ -168,8 +168,8 @@ def test_sine_fit_leaves_only_what_is_not_the_sine():
     frequency = 61 / 200e-6
     sine = 0.3 + 0.4 * numpy.sin(2 * math.pi * frequency * times + 1.1)
     harmonic = 0.01 * numpy.sin(4 * math.pi * frequency * times)
-    assert numpy.max(numpy.abs(tracking.sine_residues(times, sine, frequency))) < 1e-12
-    assert tracking.sine_residues(times, sine + harmonic, frequency) == pytest.approx(harmonic, abs=1e-12)
+    assert numpy.max(numpy.abs(measure.sine_least_squares(times, sine, frequency)[1])) < 1e-12
+    assert measure.sine_least_squares(times, sine + harmonic, frequency)[1] == pytest.approx(harmonic, abs=1e-12)
 
 
 @pytest.mark.parametrize("times, values", [
@@ -178,8 +178,8 @@ def test_sine_fit_leaves_only_what_is_not_the_sine():
     (numpy.arange(10), numpy.array([0.0] * 9 + [numpy.nan])),
 ])
 def test_garbled_sine_record_fails(times, values):
-    with pytest.raises(tracking.TrackingError):
-        tracking.sine_residues(times, values, 1e5)
+    with pytest.raises(measure.MeasurementError):
+        measure.sine_least_squares(times, values, 1e5)
 
 
 def test_sine_error_of_a_constant_lag_is_the_quantizer_free_zero():
@@ -231,14 +231,15 @@ def test_garbled_codes_fail(model_codes, transistor_codes):
         tracking.code_difference(model_codes, transistor_codes)
 
 
+def bench_voltage(time):
+    return sine.voltage(time, 1.0)
+
+
 def test_bench_sine_and_its_agreement():
     converter = ideal_converter()
-    sine = tracking.bench_sine(1.0)
-    assert sine.frequency == pytest.approx(437.5e3)
-    assert (sine.amplitude, sine.offset) == (0.49, 0.5)
     path = tracking.read(RUN)
-    instants = 4e-6 + numpy.arange(16) * 1e-6
-    codes = list(tracking.codes(converter, path, 4, sine.voltage, instants))
+    instants = numpy.array(sine.instants())
+    codes = list(tracking.codes(converter, path, sine.TRIM, bench_voltage, instants))
     assert tracking.sine_difference(codes, instants, converter, path)[0] == 0
     moved = codes[:5] + [codes[5] + 2] + codes[6:]
     assert tracking.sine_difference(moved, instants, converter, path)[0] == 2
@@ -254,9 +255,8 @@ def test_sine_agreement_from_the_block_runs(tmp_path):
     ideal = ideal_converter().array
     runs = {"weights": {"4": ideal.weights(4)}, "lsb_vx_mv": {"4": ideal.lsb_vx(1.0, 4) * 1e3}}
     path = tracking.read(RUN)
-    instants = 4e-6 + numpy.arange(16) * 1e-6
-    sine = tracking.bench_sine(1.0)
-    codes = list(tracking.codes(ideal_converter(), path, 4, sine.voltage, instants))
+    instants = numpy.array(sine.instants())
+    codes = list(tracking.codes(ideal_converter(), path, sine.TRIM, bench_voltage, instants))
     netlist = CASES / "ideal_array.spice"
     worst, model_codes = model.sine_agreement(codes, instants, header, netlist, 27.0, runs, path, 1.0)
     assert worst == 0 and list(model_codes) == codes
