@@ -73,6 +73,8 @@ With both changes (commit 38b71c1, `signoff sim signoff/parsa.toml BENCH --corne
 
 The sine bench runs through at ss_cold at the default tolerance in about 6.5 min of one core. After a release at ss_cold vcm settles in 0.98 us, against 0.76 us in the CI run of commit 79802a3. A copy of commit 25f852b, with the wider path and floating plates but the first-cut equaliser, gives the same 0.98 us, so the change comes from the path or its power-down state. It was not looked into further, and the row allows 2.5 us.
 
+**Largest source impedance.** With the path in the model, the largest source that keeps the sampled input of a 0.49 V near-Nyquist sine within 1/2 LSB of its fitted sine is 4.93, 4.81 and 15.66 kohm at tt, ss_cold and ff_hot, against 0.095, 0.201 and 0.041 LSB at 1 kohm (source_max_kohm and sine_error_lsb of `signoff sim signoff/parsa.toml model --corner tt,ss_cold,ff_hot` at commit 64abc5f). The error grows with the source because the input current, which the junctions of the wide gate make depend on vin, flows through it. The sine bench on a copy of the same commit with a 4.7 kohm source left a worst residue of 0.90 and 0.72 LSB at tt and ss_cold (SINAD 46.5 and 48.2 dB), against 0.38 and 0.53 LSB with 1 kohm (`signoff sim signoff/parsa.toml sine --corner tt,ss_cold`). The model there still assumed 1 kohm and differed from the transistors by 3 codes, which is the phase of the larger source.
+
 **Input current in power-down.** sleep summed the currents of vdda and vref. With vin at 1.0 V through the 1 kohm source and a sense source at the pin, the first-cut converter drew 45.6 nA from vin at ff_hot besides 41.6 nA from vdda, 87.1 nA in all (the present sleep deck on a copy of commit fd86791 under build/). The path ran from vin through the off gate's NMOS, whose length raises its leakage, to vs, through the off vs switches of the five sampled drivers, and down their plates' on vssa switches. With the widened path the same deck read 340 nA from vin (on a copy of commit f6ff4fc), 385 nA in all, beyond the specification's 200 nA. The five sampled drivers now let their plates float while pd is high. A pd input holds the vssa switch's gate low through a thick-oxide NMOS and cuts its pull-up with a 0.6/0.3 um PMOS, and the vref and vs switches are already open because dac and sample are low. The LSB drivers take their pd from vssa and keep their plates at vssa. Every path from vin now crosses an off switch into a floating node, so vin draws 0.07 nA and vref returns 0.05 nA, and the converter draws 44.5 nA in all (sleep at commit 38b71c1). sleep counts vin's current in pd_current_na. With vin at 0 V instead, vdda supplies 47.3 nA and 4.8 nA of it leaves through vin (the same deck with vin at 0 V at commit 38b71c1, through a copy of the configuration under build/). On the copy of commit f6ff4fc, whose plates stay at vssa in power-down, wakeup also stopped at ss_cold with "timestep too small" 36 ns after the first pd edge.
 
 ## Array and switches
