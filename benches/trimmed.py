@@ -3,8 +3,8 @@
 
 The search runs at the corner's process with 1.2 V and 27 C, because trim is chosen there once and
 then held. Each sequence is one transient in a process of its own, since the logic's co-simulation
-library keeps its state in statics. The transitions of one search round, and the sequences after
-the search, run side by side.
+library keeps its state in statics. The widths of one search round, and the sequences after the
+search, run side by side.
 
 The rollover figure is the worst step from the DAC's bit weights, widened by the largest departure
 of codes 15 and 47 read from conversions. Those two codes follow residues of opposite sign, so any
@@ -54,8 +54,8 @@ SEARCH_BISECTION = {"steps": 5, "window": 0.375}
 ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
 
 
-def transition_sequence(env, trim_code, code, search=False):
-    """Input in LSB at which the output first reaches `code`, read by bisection in one transient.
+def width_sequence(env, trim_code, rollover, search=False):
+    """Width of the code below a rollover, from its two transitions read in one transient.
 
     The search reads at 1.2 V and 27 C and the default tolerance. The rollovers are read at the
     corner with the tolerance tightened once the converter is awake.
@@ -65,16 +65,18 @@ def transition_sequence(env, trim_code, code, search=False):
         header, vdd, name = bench.header_at(env["header"], vdd=TRIM_VDD, temp=TRIM_TEMP), TRIM_VDD, "search"
     else:
         header, vdd, name = bench.header_at(env["header"]), env["vdd"], "rollover"
-    converter = converter_at(env, f"{name}_{trim_code}_{code}", header, vdd, (code - 0.5) * vref / 256, trim_code)
+    converter = converter_at(env, f"{name}_{trim_code}_{rollover}", header, vdd, (rollover - 0.5) * vref / 256,
+                             trim_code)
     if not search:
         converter.session.command(f"option {TRANSITION_OPTIONS}")
 
-    def convert(level, trim_now):
-        return converter.convert(level * vref / 256, trim_now)
+    def convert(level, code):
+        return converter.convert(level * vref / 256, code)
 
     bisection = SEARCH_BISECTION if search else ROLLOVER_BISECTION
-    level, _ = trim.transition(convert, code, trim_code, **bisection)
-    return {"trim": trim_code, "code": code, "level": level, "conversions": converter.conversions,
+    lower, _ = trim.transition(convert, rollover - 1, trim_code, **bisection)
+    upper, _ = trim.transition(convert, rollover, trim_code, **bisection)
+    return {"trim": trim_code, "code": rollover - 1, "width": upper - lower, "conversions": converter.conversions,
             "record": converter.record}
 
 
@@ -117,11 +119,11 @@ def main():
     if len(sys.argv) > 1:
         try:
             if sys.argv[1] == "search":
-                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]), search=True)
+                result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True)
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "rollover":
-                result = transition_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
+                result = width_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             else:
@@ -131,11 +133,9 @@ def main():
         print(json.dumps(result))
         return
 
-    # each transition in a sequence of its own, so that a round takes the time of one transition
     def read(wanted):
-        found = children(*(["search", code, level] for code in wanted
-                           for level in (trim.ROLLOVER - 1, trim.ROLLOVER)))
-        return {code: width for (code, _), width in trim.widths_of(found).items()}
+        return {result["trim"]: (result["width"], result["conversions"])
+                for result in children(*(["search", code] for code in wanted))}
 
     try:
         search = trim.search_rounds(read)
@@ -143,21 +143,16 @@ def main():
         raise SystemExit(f"trimmed: {error}")
     code = search.trim
     # the 16 levels take four sequences, so that none outlasts the rollover widths
-    # the 16 levels take four sequences and each rollover transition one, so that none outlasts the rest
-    transitions = (15, 16, 47, 48)
     weights, *found = children(
         ["weights", *sorted({code, MID_TRIM})],
-        *(["rollover", code, level] for level in transitions),
+        *(["rollover", code, rollover] for rollover in (16, 48)),
         *(["levels", code, part] for part in range(bench.LEVEL_PARTS)))
     try:
-        levels = bench.levels_together(found[len(transitions):])
+        levels = bench.levels_together(found[2:])
     except measure.MeasurementError as error:
         raise SystemExit(f"trimmed: {error}")
-    try:
-        rollovers = trim.widths_of(found[:len(transitions)])
-    except trim.SearchError as error:
-        raise SystemExit(f"trimmed: {error}")
-    widths = {width_code: width for (_, width_code), (width, _) in rollovers.items()}
+    rollovers = found[:2]
+    widths = {result["code"]: result["width"] for result in rollovers}
     trimmed = weights["weights"][str(code)]
     departures = measure.rollover_departures(trimmed, widths)
     print(f"trim_code = {code}")
@@ -170,7 +165,7 @@ def main():
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
     print(f"model_diff_lsb = {model_difference(env, weights, code, levels['record'])}")
-    conversions = search.conversions + levels["conversions"] + sum(count for _, count in rollovers.values())
+    conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in rollovers)
     print(f"conversions = {conversions}")
 
 

@@ -64,30 +64,6 @@ def rollover_width(convert, trim, steps=7):
     return upper - lower, calls_lower + calls_upper
 
 
-def widths_of(transitions):
-    """Width and conversions of the code below each rollover, keyed by (trim code, code).
-
-    Each transition is {"trim", "code", "level", "conversions"}, the input in LSB at which the output
-    first reaches its code. A rollover's width needs the transitions to 16m - 1 and to 16m.
-    """
-    levels = {}
-    for result in transitions:
-        key = (result["trim"], result["code"])
-        if key in levels or result["code"] % 16 not in (0, 15):
-            raise SearchError(f"transition {key} repeated or beside no rollover")
-        levels[key] = result
-    widths = {}
-    for (trim, code), upper in levels.items():
-        if code % 16 == 0:
-            lower = levels.get((trim, code - 1))
-            if lower is None:
-                raise SearchError(f"no transition to code {code - 1} at trim {trim}")
-            widths[trim, code - 1] = (upper["level"] - lower["level"], upper["conversions"] + lower["conversions"])
-    if 2 * len(widths) != len(levels):
-        raise SearchError(f"transitions {sorted(levels)} do not pair up either side of their rollovers")
-    return widths
-
-
 def next_codes(widths, codes=TRIM_CODES, start=(2, 5)):
     """Trim codes whose code-15 widths the search reads next, given the widths read so far.
 

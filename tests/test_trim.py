@@ -114,33 +114,3 @@ def test_search_gives_the_same_code_whatever_order_a_round_is_read_in():
 def test_search_rounds_refuse_a_round_that_misses_a_code():
     with pytest.raises(trim.SearchError):
         trim.search_rounds(lambda wanted: {wanted[0]: (1.0, 14)})
-
-
-def transition_at(trim_code, code, level, conversions=5):
-    return {"trim": trim_code, "code": code, "level": level, "conversions": conversions}
-
-
-def test_widths_pair_the_transitions_either_side_of_each_rollover():
-    found = [transition_at(2, 15, 14.95), transition_at(2, 16, 16.05, 6), transition_at(5, 16, 16.2),
-             transition_at(5, 15, 15.0)]
-    widths = trim.widths_of(found)
-    assert widths[2, 15] == pytest.approx((1.10, 11))
-    assert widths[5, 15][0] == pytest.approx(1.20)
-    assert trim.widths_of(found[::-1]) == widths
-
-
-def test_widths_of_code_47_from_its_own_transitions():
-    widths = trim.widths_of([transition_at(3, 48, 47.9), transition_at(3, 47, 47.0)])
-    assert widths == {(3, 47): pytest.approx((0.9, 10))}
-
-
-@pytest.mark.parametrize("found", [
-    [transition_at(2, 16, 16.0)],
-    [transition_at(2, 15, 15.0)],
-    [transition_at(2, 15, 15.0), transition_at(2, 16, 16.0), transition_at(2, 16, 16.1)],
-    [transition_at(2, 15, 15.0), transition_at(3, 16, 16.0)],
-    [transition_at(2, 20, 20.0), transition_at(2, 16, 16.0)],
-])
-def test_widths_refuse_unpaired_or_repeated_transitions(found):
-    with pytest.raises(trim.SearchError):
-        trim.widths_of(found)
