@@ -36,9 +36,9 @@ xload comp 0 cparasitic c=5f
 .include spice/comparator.spice
 .csparam supply={vdd}
 
-* one seed in 30 stalled at the clock edge under the trapezoidal rule at reltol 1e-3,
-* and a threshold read to a few microvolts needs the tighter tolerance anyway
-.options method=gear reltol=1e-4
+* seeds stalled at the clock edge under the trapezoidal rule at reltol 1e-3 and under gear
+* at 1e-4, and a threshold read to a few microvolts needs the tighter tolerance anyway
+.options method=gear reltol=1e-5
 
 .control
 save v(vx) v(vn) v(comp)

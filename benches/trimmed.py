@@ -142,7 +142,7 @@ def main():
     except trim.SearchError as error:
         raise SystemExit(f"trimmed: {error}")
     code = search.trim
-    # the 16 levels take four sequences, so that none outlasts the rollover widths
+    # the 16 levels take two sequences of eight conversions, as many as a rollover width reads
     weights, *found = children(
         ["weights", *sorted({code, MID_TRIM})],
         *(["rollover", code, rollover] for rollover in (16, 48)),

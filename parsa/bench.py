@@ -19,6 +19,7 @@ WAKE_EXPECTED = 4.0e-6   # reset release at 0.2 us, synchroniser, 40 wake cycles
 WAKE_LIMIT = 8e-6
 HIERARCHY = ("spice/dac.spice", "spice/comparator.spice", "spice/parsa_analog.spice", "spice/parsa.spice")
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+TOP_PLATES = ("vx", "vn", "vl")
 
 
 def signoff_environment(bench):
@@ -103,6 +104,10 @@ def converter_deck(root, header_text, netlist, vref, vin, trim, source=None, sav
     lines += [
         "xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0 "
         + " ".join(CODE_BITS) + " ready new_code parsa",
+        # The logic's outputs are all low at the operating point, before its reset acts, so the
+        # top plates float there on leakage alone. At ss with 1.2 V and 27 C that operating point
+        # did not converge. They start where power-down holds them, at vssa.
+        ".ic " + " ".join(f"v(xparsa.xanalog.{node})=0" for node in TOP_PLATES),
         ".save " + " ".join(f"v({name})" for name in CODE_BITS + ["ready", *saves]),
         ".tran 1n 1m 0 5n",
         ".end",
@@ -195,7 +200,7 @@ class Converter:
 LEVELS_LSB = [2.5, 252.5] + [16 * m + delta for m in (1, 3, 5, 8, 11, 13, 15) for delta in (-0.25, 0.25)]
 
 
-LEVEL_PARTS = 4
+LEVEL_PARTS = 2
 
 
 def levels_part(part, parts=LEVEL_PARTS):

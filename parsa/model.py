@@ -239,6 +239,9 @@ def _solve(function, target, low, high, steps=80):
     return 0.5 * (low + high)
 
 
+VL_EXTRA_LOW = -20e-15
+
+
 def fit(array, weights, lsb_vx_mv, vref):
     """Fit vl_extra (and trim_off with two or more trim codes) to the LSB half's weight sums, and
     vx_extra to one LSB at vx. weights maps trim code to 8 weights, lsb_vx_mv trim code to mV.
@@ -255,10 +258,12 @@ def fit(array, weights, lsb_vx_mv, vref):
     def lsb_sum(candidate, code):
         return sum(candidate.weights(code)[4:])
 
+    # At ff_hot the off vl reset leaks while each weight is read, which reads as slightly less
+    # capacitance on vl, so the fitted vl_extra may fall a little below zero there.
     fitted = array
     if len(codes) == 1:
         code = codes[0]
-        extra = _solve(lambda value: lsb_sum(array.with_(vl_extra=value), code), sums[code], 0.0, 2e-12)
+        extra = _solve(lambda value: lsb_sum(array.with_(vl_extra=value), code), sums[code], VL_EXTRA_LOW, 2e-12)
         fitted = array.with_(vl_extra=extra)
     else:
         # the lowest code has the most plates off and the highest the fewest, so alternate the two fits
@@ -267,7 +272,7 @@ def fit(array, weights, lsb_vx_mv, vref):
         extra = 0.0
         for _ in range(30):
             extra = _solve(lambda value: lsb_sum(array.with_(vl_extra=value, trim_off=trim_off), high), sums[high],
-                           0.0, 2e-12)
+                           VL_EXTRA_LOW, 2e-12)
             trim_off = _solve(lambda value: lsb_sum(array.with_(vl_extra=extra, trim_off=value), low), sums[low],
                               1e-18, 1e-12)
         fitted = array.with_(vl_extra=extra, trim_off=trim_off)

@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 
 ROLLOVER = 16
 TRIM_CODES = tuple(range(8))
+# the nominal sits between codes 3 and 4, so the first round usually brackets the crossing
+START_CODES = (3, 4)
 
 
 class SearchError(RuntimeError):
@@ -64,7 +66,7 @@ def rollover_width(convert, trim, steps=7):
     return upper - lower, calls_lower + calls_upper
 
 
-def next_codes(widths, codes=TRIM_CODES, start=(2, 5)):
+def next_codes(widths, codes=TRIM_CODES, start=START_CODES):
     """Trim codes whose code-15 widths the search reads next, given the widths read so far.
 
     The step moves almost linearly with the trim code, in a direction that depends on the array.
@@ -87,7 +89,7 @@ def next_codes(widths, codes=TRIM_CODES, start=(2, 5)):
     return [code for code in pair if code not in widths]
 
 
-def search_rounds(read, codes=TRIM_CODES, start=(2, 5), rounds=3):
+def search_rounds(read, codes=TRIM_CODES, start=START_CODES, rounds=3):
     """Pick the trim code whose rollover step lies nearest 1 LSB.
 
     read(codes) gives {code: (width, conversions)} for one round of codes.
@@ -108,6 +110,6 @@ def search_rounds(read, codes=TRIM_CODES, start=(2, 5), rounds=3):
     raise SearchError(f"no trim code settled in {rounds} rounds: {result.widths}")
 
 
-def search(convert, codes=TRIM_CODES, steps=7, start=(2, 5)):
+def search(convert, codes=TRIM_CODES, steps=7, start=START_CODES):
     """The trim search, reading one width after another from convert."""
     return search_rounds(lambda wanted: {code: rollover_width(convert, code, steps) for code in wanted}, codes, start)

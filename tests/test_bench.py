@@ -93,19 +93,21 @@ def part_result(part, error, shift=0):
 
 
 def test_levels_together_keep_the_levels_order_and_the_worst_error():
-    parts = [part_result(0, 0), part_result(1, 2, shift=2), part_result(2, 0), part_result(3, 1)]
+    parts = [part_result(0, 1), part_result(1, 2, shift=2)]
     together = bench.levels_together(parts)
     assert together["error"] == 2
+    assert bench.levels_together(parts[::-1])["error"] == 2
     assert [level for level, _ in together["record"]] == bench.LEVELS_LSB
     assert dict(together["record"])[252.5] == 254
-    assert together["conversions"] == 16
+    assert dict(together["record"])[2.5] == 2
+    assert together["conversions"] == 8
     assert bench.levels_together(parts[::-1])["record"] == together["record"]
 
 
 def test_levels_together_refuse_a_missing_or_repeated_part():
     parts = [part_result(part, 0) for part in range(bench.LEVEL_PARTS)]
     with pytest.raises(measure.MeasurementError):
-        bench.levels_together(parts[:3])
+        bench.levels_together(parts[:-1])
     with pytest.raises(measure.MeasurementError):
         bench.levels_together(parts + parts[:1])
 

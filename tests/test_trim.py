@@ -87,13 +87,30 @@ def test_search_refuses_bad_codes():
 
 
 def test_next_codes_start_then_bracket_the_crossing():
-    assert trim.next_codes({}) == [2, 5]
-    assert trim.next_codes({5: 0.9}) == [2]
-    assert trim.next_codes({2: 1.21, 5: 0.85}) == [3, 4]
-    assert trim.next_codes({2: 1.21, 5: 0.85, 3: 1.09, 4: 0.97}) == []
-    assert trim.next_codes({2: 1.71, 5: 1.35}) == [6, 7]
-    assert trim.next_codes({2: 0.29, 5: 0.65}) == [6, 7]
-    assert trim.next_codes({2: 1.2, 5: 1.2}) == [3]
+    start = (2, 5)
+    assert trim.next_codes({}, start=start) == [2, 5]
+    assert trim.next_codes({5: 0.9}, start=start) == [2]
+    assert trim.next_codes({2: 1.21, 5: 0.85}, start=start) == [3, 4]
+    assert trim.next_codes({2: 1.21, 5: 0.85, 3: 1.09, 4: 0.97}, start=start) == []
+    assert trim.next_codes({2: 1.71, 5: 1.35}, start=start) == [6, 7]
+    assert trim.next_codes({2: 0.29, 5: 0.65}, start=start) == [6, 7]
+    assert trim.next_codes({2: 1.2, 5: 1.2}, start=start) == [3]
+
+
+def test_next_codes_start_either_side_of_mid_trim():
+    assert trim.next_codes({}) == [3, 4]
+    assert trim.next_codes({3: 0.95, 4: 1.05}) == []
+    assert trim.next_codes({4: 1.05, 3: 0.95}) == []
+    assert trim.next_codes({3: 1.12, 4: 1.22}) == [1, 2]
+    assert trim.next_codes({3: 0.78, 4: 0.88}) == [5, 6]
+
+
+def test_search_from_mid_trim_reads_two_widths_when_they_bracket_one_lsb():
+    convert, calls = converter(linear(0.62, 0.11))   # 0.95 at code 3, 1.06 at code 4
+    result = trim.search(convert)
+    assert sorted(result.widths) == [3, 4] and result.trim == 3
+    convert, calls = converter(linear(1.38, -0.11))  # 1.05 at code 3, 0.94 at code 4
+    assert trim.search(convert).trim == 4
 
 
 def test_search_gives_the_same_code_whatever_order_a_round_is_read_in():
@@ -105,7 +122,7 @@ def test_search_gives_the_same_code_whatever_order_a_round_is_read_in():
     def backwards(wanted):
         return {code: (widths[code], 14) for code in reversed(wanted)}
 
-    first, second = trim.search_rounds(forwards), trim.search_rounds(backwards)
+    first, second = trim.search_rounds(forwards, start=(2, 5)), trim.search_rounds(backwards, start=(2, 5))
     assert first.trim == second.trim == 4
     assert first.widths == second.widths and list(first.widths) != list(second.widths)
     assert first.conversions == second.conversions == 4 * 14
