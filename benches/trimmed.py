@@ -48,17 +48,18 @@ TRANSITION_OPTIONS = "reltol=1e-4"
 
 # At the chosen trim code every rollover transition has fallen within 0.08 LSB of its code
 # (14.92 to 16.05 LSB on the extracted array), so four steps in +-0.125 LSB resolve 1/64 LSB.
-# The search's widths reach 0.81 to 1.27 LSB and carry 0.1 LSB of integration error anyway, so
-# five steps in +-0.375 LSB resolve 3/128 LSB there. A transition outside its window widens it.
-SEARCH_BISECTION = {"steps": 5, "window": 0.375}
+# The search starts either side of the nominal, where the transitions lie within about 0.15 LSB
+# of their codes, so five steps in +-0.25 LSB resolve 1/64 LSB there. A transition outside its
+# window widens it.
+SEARCH_BISECTION = {"steps": 5, "window": 0.25}
 ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
 
 
-def width_sequence(env, trim_code, rollover, search=False):
-    """Width of the code below a rollover, from its two transitions read in one transient.
+def width_sequence(env, trim_code, rollover, search=False, upper=True):
+    """Transitions either side of the code below a rollover, read in one transient, and its width.
 
-    The search reads at 1.2 V and 27 C and the default tolerance. The rollovers are read at the
-    corner with the tolerance tightened once the converter is awake.
+    The search reads at 1.2 V and 27 C, the rollovers at the corner, both with the tolerance
+    tightened once the converter is awake. Without upper only the lower transition is read.
     """
     vref = env["vref"]
     if search:
@@ -67,17 +68,20 @@ def width_sequence(env, trim_code, rollover, search=False):
         header, vdd, name = bench.header_at(env["header"]), env["vdd"], "rollover"
     converter = converter_at(env, f"{name}_{trim_code}_{rollover}", header, vdd, (rollover - 0.5) * vref / 256,
                              trim_code)
-    if not search:
-        converter.session.command(f"option {TRANSITION_OPTIONS}")
+    converter.session.command(f"option {TRANSITION_OPTIONS}")
 
     def convert(level, code):
         return converter.convert(level * vref / 256, code)
 
     bisection = SEARCH_BISECTION if search else ROLLOVER_BISECTION
     lower, _ = trim.transition(convert, rollover - 1, trim_code, **bisection)
-    upper, _ = trim.transition(convert, rollover, trim_code, **bisection)
-    return {"trim": trim_code, "code": rollover - 1, "width": upper - lower, "conversions": converter.conversions,
-            "record": converter.record}
+    result = {"trim": trim_code, "code": rollover - 1, "lower": lower, "conversions": converter.conversions}
+    if upper:
+        result["upper"], _ = trim.transition(convert, rollover, trim_code, **bisection)
+        result["width"] = result["upper"] - lower
+    result["conversions"] = converter.conversions
+    result["record"] = converter.record
+    return result
 
 
 def weights_sequence(env, codes):
@@ -119,7 +123,8 @@ def main():
     if len(sys.argv) > 1:
         try:
             if sys.argv[1] == "search":
-                result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True)
+                result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True,
+                                        upper=sys.argv[3:] == ["upper"])
             elif sys.argv[1] == "levels":
                 result = levels_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "rollover":
@@ -133,9 +138,16 @@ def main():
         print(json.dumps(result))
         return
 
+    # Code 16 has no LSB plate on, so trim cannot move the transition to it, and the search reads
+    # that transition once, in its first sequence.
+    upper = []
+
     def read(wanted):
-        return {result["trim"]: (result["width"], result["conversions"])
-                for result in children(*(["search", code] for code in wanted))}
+        found = children(*(["search", code, *([] if upper or index else ["upper"])]
+                           for index, code in enumerate(wanted)))
+        if not upper:
+            upper.append(found[0]["upper"])
+        return {result["trim"]: (upper[0] - result["lower"], result["conversions"]) for result in found}
 
     try:
         search = trim.search_rounds(read)
