@@ -219,3 +219,84 @@ waveforms of a convert run at ss_cold, found the cases below.
        sample falls is the sampling instant itself, and the comment and the
        design notes now say a full cycle.
      - ``power``: 24.0 uW at tt (limit 100 uW).
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification met, a review of the built design
+converted inputs that no bench used (random DC levels, a comparator probe and
+near-Nyquist sines) and worked cases through the leaf netlists by hand and by
+short runs of single leaves. Unless a row says otherwise, its figures come
+from the clean-clone CI run of commit 62c23d2 (``.ci/run``, gear
+integration, extracted array with schematic leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Every converter bench held a DC input. Near-Nyquist sines through
+       1 kohm left a sine-fit residue of 0.80 LSB rms, worst 1.92 LSB, at
+       ss_cold, because the transmission gate's NMOS had little drive near
+       0.6 to 0.8 V and every driver had the same 3 um vs switch whatever
+       its plate.
+     - critical
+     - The transmission gate is 60 um wide in 12 fingers (NMOS 0.5 um,
+       PMOS 0.2 um long), each driver's vs switch is 5 um a unit of its
+       plate, and the equaliser in top_reset is 4 um, because the input
+       current through the vx reset parted vx from vn while sampling. The
+       gate's worst on resistance over 0 to 1 V at ss_cold fell from 2.75 to
+       0.26 kohm and the bm3 switch's from 6.82 to 0.39 kohm
+       (``path_resistance``, design notes). The model reads the path's lag
+       against vin from ``benches/tracking.sp`` at the corner.
+     - ``sine``, the project's row sine_residue (at most 1 LSB): 16 codes of
+       a 437.5 kHz sine of 0.49 V, worst residue 0.378, 0.531 and 0.622 LSB
+       and SINAD 50.6, 48.9 and 50.1 dB at tt, ss_cold and ff_hot. On the
+       first-cut path it read 1.03 LSB at ss_cold (commit fd86791). The
+       model converts the same sine within 0, 1 and 1 code of the
+       transistors, and its SNDR is 48.66, 48.62 and 48.67 dB.
+   * - 18
+     - The worst of the fifteen rollover steps crossed 1 LSB near trim code
+       2.85 at tt, not mid-trim, and the fifteen steps spread over about
+       0.07 LSB at one trim code.
+     - major
+     - Metal4 on vssa covers the slots of the bus rows, which had coupled
+       the top plates unequally to the buses, and every MSB and LSB unit has
+       a plate of its own top net on both sides. The bridge is 7.24 um and
+       the trim units 2.5 um.
+     - ``array_weights`` in signoff/cap_array.toml, with the junctions of
+       the vl reset and the trim switches on vl: trim centre 3.57, 4.24 and
+       2.55 at tt, ss_cold and ff_hot, spread 0.0055, 0.0051 and 0.0055 LSB.
+       The project's row array_trim_centre holds 3.0 to 4.0 at tt.
+   * - 19
+     - The planted fault vcm_cut cannot fail power_down_current, because
+       vbp is pulled to vdda in power-down and already holds the vcm
+       replica's current source off.
+     - major
+     - vcm_cut stays as a listed miss in signoff/pending. A second circuit
+       fault, tests/faults/bias_startup_stuck.patch, ties the start-up
+       device's gate to pd_n, so that it never lets go.
+     - The faults group of ``signoff run``: bias_startup_stuck fails
+       bias_startup (no start-up time at any corner, the reference at 1.6
+       to 2.1 times n UT ln(K)/R). With vcm_cut the converter draws
+       45.5 nA in power-down at ff_hot against 44.5 nA without it.
+   * - 21
+     - The logic power row had no corner limit, so the flow ran three times.
+     - minor
+     - The lock holds logic_power at tt alone.
+     - ``flow`` runs once in each ``signoff run``.
+   * - 22
+     - In power-down vin reached vssa through the off transmission gate, the
+       off vs switches and the plates' ground switches, 45.6 nA at ff_hot
+       that sleep did not count. The widened path raised it to 340 nA.
+     - minor
+     - The five sampled drivers let their plates float while pd is high,
+       and sleep counts vin's current through a sense source at the pin,
+       with vin at 1.0 V.
+     - ``sleep``: 44.5 nA at ff_hot, of which vdda 44.50, vref -0.05 and vin
+       0.07 nA, against the specification's 200 nA.

@@ -118,6 +118,9 @@ The sine bench converts 16 consecutive codes of a sine of 0.49 V about vref/2 at
 | codes | the 16 codes, one for each instant |
 | residues_lsb | each code less the fitted sine |
 | sinad_db | SINAD of the record |
+| model_codes | the charge model's codes of the same sine at the same instants |
+
+The model's codes come from the model set up at the corner from the DAC's weight run at trim code 4 and the sampling path's deck (benches/tracking.sp), which a process of its own runs beside the transient. The bench prints their worst difference from the transistors' codes as model_difference_lsb.
 
 ## Set-up and use
 
@@ -171,24 +174,24 @@ The SDC sets a 62.5 ns clock with 0.25 ns uncertainty, input and output delays o
 
 After the flow, the routed netlist is read with its extracted SPEF in one OpenSTA session for each corner, and the worst setup and hold slack are reported. At the slow corner setup slack is 17.58 ns and hold slack 0.579 ns, and at the fast corner 18.11 ns and 0.099 ns (commit 7dd62aa). Violations are the detailed router's remaining DRC count, the antenna check after routing and the items of the KLayout deck. The deck's 15 density rules (AFil, GFil, MxFil, Mx.j/k and TMx.c/d) are printed but not counted, because they judge a chip's whole area and its fill. Metal fill from the flow (USE_FILL) was tried once and left every one of them open except the two TopMetal rules. Logic power is read with the typical library from 64 conversions of a full-scale sine at 1 MS/s, simulated in Icarus (tb/sar_logic_activity_tb.sv). Only the ports' activity is annotated from that simulation, and OpenSTA propagates it to the inner nets.
 
-signoff runs the flow bench once for each corner of the logic power row, and each run builds the layout in its own run folder.
+The logic power row is held at tt alone, so signoff runs the flow bench once in each run, and the flow builds the layout in its own run folder.
 
 ## Power-down current by leaf
 
-Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, extracted array, commit eb54a7b).
+Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, commit 38b71c1).
 
 | Leaf | Current (nA) |
 |---|---|
 | latch and its clock buffer | 17.6 |
-| nine bp_driver | 10.7 (1.19 for one) |
+| nine bp_driver | 12.3 (1.86 for the bm3 driver) |
 | bias and vcm driver | 6.1 |
-| top_reset | 3.7 |
+| top_reset | 5.0 |
 | preamp | 2.9 |
-| sample_switch | 0.5 |
+| sample_switch | 1.4 |
 | vref | 0.0 |
-| sum | 41.4 |
+| sum | 45.1 |
 
-The whole converter draws 41.5 nA from vdda and vref in power-down at ff_hot (`sleep`), against the specification's limit of 200 nA. The vl reset, now 4 um wide, is most of top_reset's share.
+The vl reset, 4 um wide, is most of top_reset's share. In power-down the sampled plates float, so vin draws almost nothing (sleep, below), and the whole converter's figure is given with the results.
 
 ## CPU time
 

@@ -109,6 +109,12 @@ Three changes remove both causes. Metal4 on vssa covers the slots round every un
 
 **CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
+**Sequences that cost a wake each.** With the sine bench added, the clean-clone CI run of commit 7d3db2f took 29.8 min and 196 min of CPU, although trimmed stopped at ss_cold at once (below). In that tree every transition of the search and of the rollover widths, and each quarter of the levels, ran in a sequence of its own. A sequence first runs the wake and one conversion, about three conversions of CPU (convert at ss_cold takes 44.8 s to its first code and about 15 s for each one after), so the nine extra sequences of a corner cost about 27 conversions and raised the load to 23 processes on 8 cores. Each search width and each rollover width is again one sequence, the levels take two sequences of eight conversions, and the search starts at trim codes 3 and 4, either side of the nominal, so that one round reads both widths when they bracket 1 LSB.
+
+**Operating point that did not converge.** At ss with 1.2 V and 27 C, the conditions of the trim search, the whole converter's operating point failed in gmin stepping, source stepping and the transient operating point, so trimmed stopped at ss_cold before its first conversion (clean-clone CI run of commit 7d3db2f). The logic's outputs are all low at the operating point, before its reset acts, so top_rst is low and vx, vn and vl float on leakage alone. The same deck converged with the first-cut equaliser or the first-cut reset driver in top_reset, and with rshunt=1e12, but not with a larger gmin, more iterations or .nodeset on the plates. The converter decks of the command benches now start vx, vn and vl at vssa with .ic, where power-down holds them, and the operating point converges (benches/trimmed.py's search sequence at trim code 2, by hand on that run's header and netlist).
+
+**Bridge fault that stopped the model at ff_hot.** With tests/faults/bridge_unit.patch applied, the model bench stopped at ff_hot because the capacitance fitted on vl had to fall below zero (no fit between 0 and 2 pF, CI run of commit 7d3db2f). At ff_hot the off vl reset leaks while the weight deck reads each bit, which reads as less capacitance on vl, and the fit of the clean array there already gives only 1.55 fF against 3.76 fF at tt. The fit may now go down to -20 fF. On the weight runs of that fault run it gives -0.27 fF, and the clean fits are unchanged.
+
 **Bridge grown for a mid-trim code 15, then put back.** The vl reset grew to 4 um after the bridge was sized, and its junction and the trim switches' junctions add to C_L. The first rollover step of the converter at tt then read 0.971 LSB at trim code 2 and 1.118 LSB at code 4 (weights of the CI run of commit 0e4a518), so code 15 was centred near trim code 2.4, not 3.5. A 6.28 um bridge moved the first step of the array alone at code 4 from 1.054 to 0.968 LSB at tt. The converter's first step then read 0.931 and 1.032 LSB at codes 3 and 4, a centre near 3.7, and the search picked codes 3, 4 and 2 at tt, ss_cold and ff_hot (CI run of commit 6065150). The worst of the fifteen steps, though, sits about 0.06 LSB below code 15's, so the rollover figures became 0.138, 0.102 and 0.058 LSB, against 0.091, 0.077 and 0.104 LSB with the 6.26 um bridge. The model's worst DNL at ff_hot rose from 0.267 to 0.325 LSB. The same run also lost one of the 30 offset seeds at tt to "timestep too small" on node pd. The bridge went back to 6.26 um, where the worst step crossed 1 LSB near trim code 2.85 at tt (-0.088 LSB at code 2, +0.118 LSB at code 4), 0.65 codes below mid-trim, until the spread was removed (see Trim centre at mid-trim).
 
 **Trim centre at mid-trim.** With the spread removed, the bridge was sized so that the worst of the fifteen steps crosses 1 LSB at trim code 3.5 at tt. The five vl dummies put about 0.3 pF more on vl (1.31 pF with the bottom plates held, against 0.99 pF before), so the bridge grew to 7.24 um. The trim units grew from 2.2 to 2.5 um, so that one trim code stays about the same share of C_L and the trim range about the same in LSB. A step of 0.005 um, the layout grid, moves the centre by about 0.2 codes.
@@ -209,7 +215,7 @@ With the equaliser the trim search at ss_cold reads code 15 as 0.859, 0.875, 1.0
 
 **Equaliser that injected into one input.** A first equaliser put two switches in series across the inputs in each of two branches, one gated by set and outb and the other by clear and outa, with the set and clear switches both on the inp side. When a branch opened its channel charge went into inp, and a probe of the memory bench (build/, reltol 1e-3) put every threshold at -2.1 mV at tt and -1.5 mV at ss_cold. A single switch between inp and inn splits its charge evenly between them.
 
-**Offset run that stalled.** With the extracted array, one of the 30 offset seeds at tt stopped with "timestep too small" on node vs at the comparator's clock edge (`signoff sim signoff/parsa.toml offset --corner tt --samples 30`), and the row then had no figure. The offset bench now runs with gear integration at reltol 1e-4, and all 30 seeds give a sigma of 1.63 mV with a mean of +0.22 mV (same command, commit eb54a7b).
+**Offset run that stalled.** With the extracted array, one of the 30 offset seeds at tt stopped with "timestep too small" on node vs at the comparator's clock edge (`signoff sim signoff/parsa.toml offset --corner tt --samples 30`), and the row then had no figure. The offset bench now runs with gear integration at reltol 1e-4, and all 30 seeds give a sigma of 1.63 mV with a mean of +0.22 mV (same command, commit eb54a7b). With the widened path, the array of matched neighbours and the 4 um equaliser, seed 10 at tt stopped the same way on node bl0 one nanosecond after the clock edge in the clean-clone CI run of commit 7d3db2f. The same deck ran through at reltol 1e-5, and with a 0.2 ns maximum step at 1e-4, and its offset moved from -1.921 to -1.976 mV at 1e-5. The bench now runs at reltol 1e-5, which costs about 40% more CPU, and all 30 seeds give a sigma of 1.63 mV (`signoff sim signoff/parsa.toml offset --corner tt --samples 30` at commit 62c23d2).
 
 **Thresholds that followed the time steps.** At ngspice's default reltol of 1e-3 the same deck put the threshold after a +2 LSB residue at -0.037 LSB or at -0.162 LSB at ss_cold, depending only on whether an unrelated source had an edge at 60 ns. Tolerances of 1e-3 on nodes near 0.4 V allow errors of a few hundred microvolts, which is the size of the effect. The memory bench runs at reltol 1e-5, where the first cut's thresholds after +-2 and +-64 LSB agree with those at 1e-6 within one bisection step (0.004 LSB).
 
