@@ -154,17 +154,25 @@ def main():
     except trim.SearchError as error:
         raise SystemExit(f"trimmed: {error}")
     code = search.trim
+
+    # Where the corner is the search's own 1.2 V and 27 C, the search has read code 15 at the
+    # chosen trim code already, at the same tolerance and resolution.
+    widths = {}
+    if env["vdd"] == TRIM_VDD and env["temp"] == TRIM_TEMP:
+        widths[trim.ROLLOVER - 1] = search.widths[code]
+    rollovers = [rollover for rollover in (16, 48) if rollover - 1 not in widths]
+
     # the 16 levels take two sequences of eight conversions, as many as a rollover width reads
     weights, *found = children(
         ["weights", *sorted({code, MID_TRIM})],
-        *(["rollover", code, rollover] for rollover in (16, 48)),
+        *(["rollover", code, rollover] for rollover in rollovers),
         *(["levels", code, part] for part in range(bench.LEVEL_PARTS)))
     try:
-        levels = bench.levels_together(found[2:])
+        levels = bench.levels_together(found[len(rollovers):])
     except measure.MeasurementError as error:
         raise SystemExit(f"trimmed: {error}")
-    rollovers = found[:2]
-    widths = {result["code"]: result["width"] for result in rollovers}
+    rollovers = found[:len(rollovers)]
+    widths.update((result["code"], result["width"]) for result in rollovers)
     trimmed = weights["weights"][str(code)]
     departures = measure.rollover_departures(trimmed, widths)
     print(f"trim_code = {code}")
