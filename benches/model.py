@@ -12,6 +12,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -22,6 +23,7 @@ from parsa import bench, measure, model, tracking, trim  # noqa: E402
 from parsa.ngspice import SimulationError, spiceinit  # noqa: E402
 
 DRAWS = 40
+THRESHOLD_JOBS = 4
 WEIGHT_CODES = (0, 7)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2039
@@ -75,12 +77,16 @@ def preamplifier(env):
                      "rppd_noise_v"])
     thermal = math.sqrt(4 * model.BOLTZMANN * (env["temp"] + 273.15) * figures["rppd_ohm"])
     figures["rppd_noise_ratio"] = figures["rppd_noise_v"] / thermal
-    thresholds = {}
-    for index in range(1, DRAWS + 1):
-        name = draw_name(index)
-        printed = batch(env, f"threshold_{name}", with_mos_mismatch(header, index), "benches/preamp_offset.sp",
-                        ["preamp_threshold_uv"])
-        thresholds[name] = printed["preamp_threshold_uv"] * 1e-6
+
+    def threshold(index):
+        printed = batch(env, f"threshold_{draw_name(index)}", with_mos_mismatch(header, index),
+                        "benches/preamp_offset.sp", ["preamp_threshold_uv"])
+        return printed["preamp_threshold_uv"] * 1e-6
+
+    # the seeds' runs are short and apart, so a few go side by side
+    with ThreadPoolExecutor(max_workers=THRESHOLD_JOBS) as pool:
+        found = list(pool.map(threshold, range(1, DRAWS + 1)))
+    thresholds = {draw_name(index): value for index, value in zip(range(1, DRAWS + 1), found)}
     return figures, thresholds
 
 

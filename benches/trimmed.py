@@ -52,6 +52,11 @@ TRANSITION_OPTIONS = "reltol=1e-4"
 # of their codes, so five steps in +-0.25 LSB resolve 1/64 LSB there. A transition outside its
 # window widens it.
 SEARCH_BISECTION = {"steps": 5, "window": 0.25}
+
+# At 1.2 V and 27 C the worst step crosses 1 LSB near trim code 3.5 at tt, 4.2 in the slow process
+# and 2.9 in the fast one, so the search starts at the two codes either side of its process's
+# crossing and a second round is read only where that guess was wrong.
+SEARCH_START = {"tt": (3, 4), "ss": (4, 5), "ff": (2, 3)}
 ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
 
 
@@ -150,7 +155,7 @@ def main():
         return {result["trim"]: (upper[0] - result["lower"], result["conversions"]) for result in found}
 
     try:
-        search = trim.search_rounds(read)
+        search = trim.search_rounds(read, start=SEARCH_START.get(env["process"], trim.START_CODES))
     except trim.SearchError as error:
         raise SystemExit(f"trimmed: {error}")
     code = search.trim

@@ -113,17 +113,17 @@ def test_levels_together_refuse_a_missing_or_repeated_part():
 
 
 SIGNOFF_VARIABLES = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice",
-                     "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "1.0"}
+                     "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "1.0"}
 
 
 def test_signoff_environment_read(monkeypatch):
     for name, value in SIGNOFF_VARIABLES.items():
         monkeypatch.setenv(name, value)
     env = bench.signoff_environment("model")
-    assert env["corner"] == "ss_cold" and env["vdd"] == 1.08 and env["temp"] == -40.0
+    assert env["corner"] == "ss_cold" and env["process"] == "ss" and env["vdd"] == 1.08 and env["temp"] == -40.0
 
 
-@pytest.mark.parametrize("name, value", [("SIGNOFF_NETLIST", None), ("SIGNOFF_VDD", "1.08V")])
+@pytest.mark.parametrize("name, value", [("SIGNOFF_NETLIST", None), ("SIGNOFF_PROCESS", None), ("SIGNOFF_VDD", "1.08V")])
 def test_incomplete_signoff_environment_fails(monkeypatch, name, value):
     for variable, setting in SIGNOFF_VARIABLES.items():
         monkeypatch.setenv(variable, setting)

@@ -111,6 +111,10 @@ Three changes remove both causes. Metal4 on vssa covers the slots round every un
 
 **Sequences that cost a wake each.** With the sine bench added, the clean-clone CI run of commit 7d3db2f took 29.8 min and 196 min of CPU, although trimmed stopped at ss_cold at once (below). In that tree every transition of the search and of the rollover widths, and each quarter of the levels, ran in a sequence of its own. A sequence first runs the wake and one conversion, about three conversions of CPU (convert at ss_cold takes 44.8 s to its first code and about 15 s for each one after), so the nine extra sequences of a corner cost about 27 conversions and raised the load to 23 processes on 8 cores. Each search width and each rollover width is again one sequence, the levels take two sequences of eight conversions, and the search starts at trim codes 3 and 4, either side of the nominal, so that one round reads both widths when they bracket 1 LSB.
 
+**Search widths that followed the time steps.** At the default tolerance the search's widths of code 15 carried up to about 0.08 LSB of integration error. In the clean-clone CI run of commit 62c23d2 it read 0.883, 1.023 and 1.047 LSB at trim codes 2, 3 and 4 at tt, against 0.944 LSB at code 3 from the bit weights, and the widths at ff read 1.117 LSB at code 3 and 0.953 at code 4, the wrong way round. From two neighbouring codes such widths give no usable slope, so the search needed a second round at tt and ss_cold. The search now reads with the tolerance tightened once the converter is awake, as the rollover widths are read. It then read 0.953 and 1.047 LSB at codes 3 and 4 at tt, within 0.01 LSB of the weights, and finished in one round (`signoff sim signoff/parsa.toml trimmed --corner tt,ss_cold,ff_hot` at commit b1038b8). The transition to code 16 is the same at every trim code, because code 16 has no LSB plate on (15.977 LSB at codes 3 and 4 in that run, and 16.012 LSB at codes 2, 3 and 4 at the default tolerance), so the search reads it once. At tt, where the search's conditions are the corner's, its width of code 15 at the chosen code also stands for the corner's.
+
+**MSB transition below 127.75 LSB.** With the widened path and the 4 um equaliser, the level at 127.75 LSB converts as 128 at tt and ss_cold, so the code error after trim is 1 LSB there, within the specification's 1 LSB, and the model, which has neither offset nor the comparator's own decisions, gives 127 (CI run of commit 62c23d2). The MSB weight reads 127.998 LSB at tt, so the 127 to 128 transition lies at least 0.25 LSB below its weight, within the 0.5 LSB that the plan allows for systematic offset. The offset bench's mean at tt is +0.18 mV, about 0.09 LSB, and the rest has not been traced.
+
 **Operating point that did not converge.** At ss with 1.2 V and 27 C, the conditions of the trim search, the whole converter's operating point failed in gmin stepping, source stepping and the transient operating point, so trimmed stopped at ss_cold before its first conversion (clean-clone CI run of commit 7d3db2f). The logic's outputs are all low at the operating point, before its reset acts, so top_rst is low and vx, vn and vl float on leakage alone. The same deck converged with the first-cut equaliser or the first-cut reset driver in top_reset, and with rshunt=1e12, but not with a larger gmin, more iterations or .nodeset on the plates. The converter decks of the command benches now start vx, vn and vl at vssa with .ic, where power-down holds them, and the operating point converges (benches/trimmed.py's search sequence at trim code 2, by hand on that run's header and netlist).
 
 **Bridge fault that stopped the model at ff_hot.** With tests/faults/bridge_unit.patch applied, the model bench stopped at ff_hot because the capacitance fitted on vl had to fall below zero (no fit between 0 and 2 pF, CI run of commit 7d3db2f). At ff_hot the off vl reset leaks while the weight deck reads each bit, which reads as less capacitance on vl, and the fit of the clean array there already gives only 1.55 fF against 3.76 fF at tt. The fit may now go down to -20 fF. On the weight runs of that fault run it gives -0.27 fF, and the clean fits are unchanged.
