@@ -90,8 +90,8 @@ def preamplifier(env):
     return figures, thresholds
 
 
-def trimmed_draw(array, vref, threshold):
-    converter = model.Converter(array, vref, model.Comparator(threshold=threshold))
+def trimmed_draw(array, vref, threshold, first_shifts):
+    converter = model.Converter(array, vref, model.Comparator(threshold=threshold, first_shifts=first_shifts))
     search = trim.search(converter.convert)
     levels = converter.transitions(search.trim)
     return converter, search, levels
@@ -150,12 +150,15 @@ def sampling_path(array, vref, path):
 def main():
     env = bench.signoff_environment("model")
     if len(sys.argv) > 1:
-        if sys.argv[1] != "weights":
-            raise SystemExit(f"model: unknown sequence {sys.argv[1]}")
         try:
-            result = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"],
-                                       [int(code) for code in sys.argv[2:]])
-        except SimulationError as error:
+            if sys.argv[1] == "weights":
+                result = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"],
+                                           [int(code) for code in sys.argv[2:]])
+            elif sys.argv[1] == "first":
+                result = bench.first_shifts(env["folder"], ROOT, bench.header_at(env["header"]), env["netlist"])
+            else:
+                raise SystemExit(f"model: unknown sequence {sys.argv[1]}")
+        except (SimulationError, measure.MeasurementError) as error:
             raise SystemExit(f"model: {error}")
         print(json.dumps(result))
         return
@@ -164,13 +167,18 @@ def main():
     # the weight runs in a process of their own, beside the preamplifier runs
     weight_sequence = ["weights", *WEIGHT_CODES]
     process = bench.start_sequence(__file__, weight_sequence)
+    first_process = bench.start_sequence(__file__, ["first"])
     try:
         preamp, thresholds = preamplifier(env)
         path = tracking.block_run(env["folder"], ROOT, bench.header_at(env["header"]), env["netlist"])
     except (SimulationError, tracking.TrackingError, OSError) as error:
         process.kill()
+        first_process.kill()
         raise SystemExit(f"model: {error}")
     runs = bench.sequence_result("model", process, weight_sequence)
+    first_shifts = tuple(bench.sequence_result("model", first_process, ["first"]))
+    for name, shift in zip(bench.FIRST_SHIFTS, first_shifts):
+        print(f"{name} = {shift}")
 
     try:
         array = model.at_corner(env["header"], env["netlist"], env["temp"], runs["weights"], runs["lsb_vx_mv"],
@@ -193,7 +201,7 @@ def main():
     for index in range(1, DRAWS + 1):
         name = draw_name(index)
         try:
-            _, search, levels = trimmed_draw(array.drawn(name), vref, thresholds[name])
+            _, search, levels = trimmed_draw(array.drawn(name), vref, thresholds[name], first_shifts)
             dnl[name] = measure.dnl_from_transitions(levels)
             inl[name] = measure.inl_from_transitions(levels)
         except (model.ModelError, trim.SearchError, measure.MeasurementError) as error:
@@ -211,8 +219,8 @@ def main():
     comparator_noise = preamp["preamp_input_noise_uv"] * 1e-6
     noise = math.hypot(kt_c, comparator_noise)
 
-    converter = model.Converter(drawn, vref, model.Comparator(threshold=thresholds[worst], noise=comparator_noise),
-                                sample_noise=kt_c)
+    comparator = model.Comparator(threshold=thresholds[worst], noise=comparator_noise, first_shifts=first_shifts)
+    converter = model.Converter(drawn, vref, comparator, sample_noise=kt_c)
     rng = numpy.random.default_rng(model.CONVERSION_NOISE_SEED)
     try:
         codes = model.sine_record(converter, code, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, rng, path)

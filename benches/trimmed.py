@@ -7,8 +7,9 @@ library keeps its state in statics. The widths of one search round, and the sequ
 search, run side by side.
 
 The rollover figure is the worst step from the DAC's bit weights, widened by the largest departure
-of codes 15 and 47 read from conversions. Those two codes follow residues of opposite sign, so any
-memory of the last decision in the comparator moves them apart.
+of the codes read from conversions. Codes 15 and 47 follow residues of opposite sign, so any memory
+of the last decision in the comparator moves them apart. Codes 63, 127 and 191 end at the transitions
+that the first two decisions make, while every plate leaves vs.
 """
 
 import json
@@ -59,6 +60,9 @@ SEARCH_BISECTION = {"steps": 5, "window": 0.25}
 SEARCH_START = {"tt": (3, 4), "ss": (4, 5), "ff": (2, 3)}
 ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
 
+# rollovers whose widths are read from conversions at the corner
+CORNER_ROLLOVERS = (16, 48, 64, 128, 192)
+
 
 def width_sequence(env, trim_code, rollover, search=False, upper=True):
     """Transitions either side of the code below a rollover, read in one transient, and its width.
@@ -94,14 +98,18 @@ def weights_sequence(env, codes):
     return bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], codes)
 
 
-def model_difference(env, weights, code, record):
-    """Worst |model code - transistor code| on the levels, the model fitted to this corner's weight runs."""
+def model_converter(env, weights, code, first_shifts):
+    """The charge model fitted to this corner's weight run at the trim code, with its first decisions."""
     try:
         array = model.at_corner(env["header"], env["netlist"], env["temp"], {code: weights["weights"][str(code)]},
                                 {code: weights["lsb_vx_mv"][str(code)]}, env["vref"])
     except (OSError, model.ModelError) as error:
         raise SystemExit(f"trimmed: the model could not be set up: {error}")
-    converter = model.Converter(array, env["vref"])
+    return model.Converter(array, env["vref"], model.Comparator(first_shifts=tuple(first_shifts)))
+
+
+def model_difference(converter, code, record):
+    """Worst |model code - transistor code| on the levels."""
     levels = [level for level, _ in record]
     transistors = [code_read for _, code_read in record]
     if len(levels) != len(bench.LEVELS_LSB):
@@ -110,6 +118,17 @@ def model_difference(env, weights, code, record):
     for level, model_code, transistor_code in zip(levels, codes, transistors):
         print(f"level {level} LSB: model {model_code}, transistors {transistor_code}")
     return int(max(abs(int(model_code) - transistor_code) for model_code, transistor_code in zip(codes, transistors)))
+
+
+def transition_difference(converter, code, read):
+    """Worst |model - transistors| in LSB over the transitions read from conversions, {code: input in LSB}."""
+    levels = converter.transitions(code)
+    for reached in sorted(read):
+        print(f"transition to {reached}: model {levels[reached - 1]:.4f} LSB, transistors {read[reached]:.4f} LSB")
+    try:
+        return measure.transition_difference(levels, read)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"trimmed: {error}")
 
 
 def children(*sequences):
@@ -136,6 +155,8 @@ def main():
                 result = width_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
+            elif sys.argv[1] == "first":
+                result = bench.first_shifts(env["folder"], ROOT, bench.header_at(env["header"]), env["netlist"])
             else:
                 raise SystemExit(f"trimmed: unknown sequence {sys.argv[1]}")
         except (SimulationError, trim.SearchError, measure.MeasurementError) as error:
@@ -146,12 +167,14 @@ def main():
     # Code 16 has no LSB plate on, so trim cannot move the transition to it, and the search reads
     # that transition once, in its first sequence.
     upper = []
+    lowers = {}
 
     def read(wanted):
         found = children(*(["search", code, *([] if upper or index else ["upper"])]
                            for index, code in enumerate(wanted)))
         if not upper:
             upper.append(found[0]["upper"])
+        lowers.update((result["trim"], result["lower"]) for result in found)
         return {result["trim"]: (upper[0] - result["lower"], result["conversions"]) for result in found}
 
     try:
@@ -162,14 +185,16 @@ def main():
 
     # Where the corner is the search's own 1.2 V and 27 C, the search has read code 15 at the
     # chosen trim code already, at the same tolerance and resolution.
-    widths = {}
+    widths, transitions = {}, {}
     if env["vdd"] == TRIM_VDD and env["temp"] == TRIM_TEMP:
         widths[trim.ROLLOVER - 1] = search.widths[code]
-    rollovers = [rollover for rollover in (16, 48) if rollover - 1 not in widths]
+        transitions.update({trim.ROLLOVER - 1: lowers[code], trim.ROLLOVER: upper[0]})
+    rollovers = [rollover for rollover in CORNER_ROLLOVERS if rollover - 1 not in widths]
 
     # the 16 levels take two sequences of eight conversions, as many as a rollover width reads
-    weights, *found = children(
+    weights, first_shifts, *found = children(
         ["weights", *sorted({code, MID_TRIM})],
+        ["first"],
         *(["rollover", code, rollover] for rollover in rollovers),
         *(["levels", code, part] for part in range(bench.LEVEL_PARTS)))
     try:
@@ -178,8 +203,14 @@ def main():
         raise SystemExit(f"trimmed: {error}")
     rollovers = found[:len(rollovers)]
     widths.update((result["code"], result["width"]) for result in rollovers)
+    for result in rollovers:
+        transitions.update({result["code"]: result["lower"], result["code"] + 1: result["upper"]})
     trimmed = weights["weights"][str(code)]
-    departures = measure.rollover_departures(trimmed, widths)
+    try:
+        departures = measure.rollover_departures(trimmed, widths)
+        msb_departure = measure.msb_departure(departures)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"trimmed: {error}")
     print(f"trim_code = {code}")
     print(f"code_error_lsb = {levels['error']}")
     print(f"rollover_error_lsb = {measure.converter_rollover_error(trimmed, widths)}")
@@ -188,8 +219,13 @@ def main():
         print(f"departure_{width_code}_lsb = {departures[width_code]}")
     untrimmed = weights["weights"][str(MID_TRIM)]
     print(f"rollover_untrimmed_lsb = {abs(measure.rollover_error(untrimmed))}")
+    print(f"msb_departure_lsb = {msb_departure}")
     print(f"lsb_vx_mv = {weights['lsb_vx_mv'][str(code)]}")
-    print(f"model_diff_lsb = {model_difference(env, weights, code, levels['record'])}")
+    for name, shift in zip(bench.FIRST_SHIFTS, first_shifts):
+        print(f"{name} = {shift}")
+    converter = model_converter(env, weights, code, first_shifts)
+    print(f"model_diff_lsb = {model_difference(converter, code, levels['record'])}")
+    print(f"model_transition_diff_lsb = {transition_difference(converter, code, transitions)}")
     conversions = search.conversions + levels["conversions"] + sum(result["conversions"] for result in rollovers)
     print(f"conversions = {conversions}")
 

@@ -306,3 +306,30 @@ def batch(folder, root, name, header_text, netlist, body_path):
     if fatal:
         raise SimulationError(f"{name}: {fatal[0].strip()}")
     return run.stdout
+
+
+FIRST_SHIFTS = ("msb_shift_lsb", "bm2_low_shift_lsb", "bm2_high_shift_lsb")
+
+
+def read_first_shifts(text):
+    """Shifts of the MSB decision and of bm2's after an MSB of 0 and of 1, in LSB, from benches/first_decision.sp."""
+    found = {}
+    for name, value in re.findall(r"^(\w+_shift_lsb) = (\S+)\s*$", text, re.M):
+        if name in found:
+            raise measure.MeasurementError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"{name} is no number: {value}") from None
+    missing = [name for name in FIRST_SHIFTS if name not in found]
+    if missing:
+        raise measure.MeasurementError(f"the first decisions printed no {', '.join(missing)}")
+    shifts = tuple(found[name] for name in FIRST_SHIFTS)
+    if not all(abs(shift) < 8 for shift in shifts):
+        raise measure.MeasurementError(f"first-decision shifts {shifts} LSB are not a comparator's")
+    return shifts
+
+
+def first_shifts(folder, root, header_text, netlist):
+    """Run benches/first_decision.sp at the header's corner and read its three shifts."""
+    return read_first_shifts(batch(folder, root, "first_decision", header_text, netlist, "benches/first_decision.sp"))

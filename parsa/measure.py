@@ -126,6 +126,46 @@ def rollover_departures(weights, widths):
     return departures
 
 
+# the codes below the transitions that the MSB and bm2 decisions make
+MSB_SIDE = (63, 127, 191)
+
+
+def msb_departure(departures):
+    """Worst |departure| in LSB of the codes below the MSB-side transitions (to 64, 128 and 192).
+
+    Those transitions are decided first after sampling, while every plate leaves vs, so a plate that
+    settles late or a comparator that has not recovered moves them off the line of the weights.
+    """
+    missing = [code for code in MSB_SIDE if code not in departures]
+    if missing:
+        raise MeasurementError(f"no departure of code {missing[0]}")
+    values = [float(departures[code]) for code in MSB_SIDE]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"departures {values} are not numbers")
+    return max(abs(value) for value in values)
+
+
+def transition_difference(modelled, read):
+    """Worst |modelled - read| in LSB over the transitions read, {code reached: input in LSB}.
+
+    modelled holds the 255 transitions of a converter, the one to code c at index c - 1.
+    """
+    modelled = list(modelled)
+    if len(modelled) != CODES - 1:
+        raise MeasurementError(f"{len(modelled)} modelled transitions, not {CODES - 1}")
+    if not read:
+        raise MeasurementError("no transitions read")
+    worst_difference = 0.0
+    for code, level in read.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 < code < CODES:
+            raise MeasurementError(f"no transition to code {code!r}")
+        difference = float(modelled[code - 1]) - float(level)
+        if not math.isfinite(difference):
+            raise MeasurementError(f"transition to {code} is not a number")
+        worst_difference = max(worst_difference, abs(difference))
+    return worst_difference
+
+
 def converter_rollover_error(weights, widths):
     """Worst rollover step's distance from 1 LSB, for the converter's own transitions.
 

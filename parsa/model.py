@@ -297,10 +297,16 @@ def at_corner(header_path, netlist_path, temp, weights, lsb_vx_mv, vref):
 
 @dataclass
 class Comparator:
-    """Threshold of vx - vn (volts) above which comp is high, and its input-referred noise."""
+    """Threshold of vx - vn (volts) above which comp is high, and its input-referred noise.
+
+    first_shifts moves the transitions that the first two decisions make, in LSB of the input:
+    the MSB's, and bm2's after an MSB of 0 and after an MSB of 1. Those decisions follow every
+    plate's step away from vs, and the transistors make them before everything has settled.
+    """
 
     threshold: float = 0.0
     noise: float = 0.0
+    first_shifts: tuple = (0.0, 0.0, 0.0)
 
 
 @dataclass
@@ -328,12 +334,20 @@ class Converter:
         if rng is not None and self.sample_noise > 0:
             sampled = self.sample_noise * rng.standard_normal(vin.shape)
         code = numpy.zeros(vin.shape, dtype=int)
+        msb, after_low, after_high = (self.array.lsb_vx(self.vref, trim) * shift
+                                      for shift in self.comparator.first_shifts)
         for bit in range(BITS - 1, -1, -1):
             trial = code | (1 << bit)
             residue = self.residue(vin, trial, trim) + sampled
             if rng is not None and self.comparator.noise > 0:
                 residue = residue + self.comparator.noise * rng.standard_normal(vin.shape)
-            code = numpy.where(residue > self.comparator.threshold, code, trial)
+            # a transition moved down needs a larger residue to clear its bit
+            threshold = self.comparator.threshold
+            if bit == BITS - 1:
+                threshold = threshold - msb
+            elif bit == BITS - 2:
+                threshold = threshold - numpy.where(code >> (BITS - 1), after_high, after_low)
+            code = numpy.where(residue > threshold, code, trial)
         return code
 
     def convert(self, vin_lsb, trim):

@@ -241,3 +241,29 @@ def test_code_at_reads_saved_bits_msb_first():
 def test_code_at_mid_edge_outside_the_run_or_short_fails(time, bits):
     with pytest.raises(SimulationError):
         bench.code_at(time, [0.0, 1.0], bits, 1.2)
+
+
+FIRST_DECISIONS = """decision near 128 LSB: 127.944 LSB at its instant, 127.975 LSB settled
+msb_shift_lsb = -0.0316576
+bm2_low_shift_lsb = -0.0122773
+bm2_high_shift_lsb = -0.052016
+"""
+
+
+def test_first_shifts_read_in_their_order():
+    assert bench.read_first_shifts(FIRST_DECISIONS) == pytest.approx((-0.0316576, -0.0122773, -0.052016))
+    swapped = FIRST_DECISIONS.replace("msb_shift_lsb = -0.0316576", "msb_shift_lsb = 0.25")
+    assert bench.read_first_shifts(swapped)[0] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "3 decisions not read: no shift figure\n",
+    FIRST_DECISIONS.replace("bm2_high_shift_lsb = -0.052016\n", ""),
+    FIRST_DECISIONS.replace("-0.0122773", "nan?"),
+    FIRST_DECISIONS + "msb_shift_lsb = 0.1\n",
+    FIRST_DECISIONS.replace("-0.052016", "40.0"),
+])
+def test_first_shifts_refuse_missing_or_garbled_figures(text):
+    with pytest.raises(measure.MeasurementError):
+        bench.read_first_shifts(text)

@@ -136,6 +136,42 @@ def test_departures_refuse_garbled_widths(widths):
         measure.rollover_departures(IDEAL, widths)
 
 
+def test_msb_departure_is_the_worst_of_the_three_in_any_order():
+    assert measure.msb_departure({63: 0.02, 127: -0.3, 191: 0.1, 15: 0.9}) == pytest.approx(0.3)
+    assert measure.msb_departure({63: -0.3, 127: 0.02, 191: 0.1}) == pytest.approx(0.3)
+    assert measure.msb_departure({63: 0.0, 127: 0.0, 191: 0.25}) == pytest.approx(0.25)
+
+
+def test_msb_departure_from_widths_sees_a_low_msb_transition():
+    # code 127 read 0.3 LSB narrow: its upper transition lies 0.3 LSB below the weights' line
+    departures = measure.rollover_departures(IDEAL, {63: 1.0, 127: 0.7, 191: 1.0})
+    assert measure.msb_departure(departures) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("departures", [{}, {63: 0.1, 127: 0.1}, {63: 0.1, 127: float("nan"), 191: 0.1}])
+def test_msb_departure_refuses_a_missing_or_garbled_code(departures):
+    with pytest.raises(measure.MeasurementError):
+        measure.msb_departure(departures)
+
+
+def test_transition_difference_is_the_worst_in_any_order():
+    modelled = numpy.arange(1, 256, dtype=float)
+    assert measure.transition_difference(modelled, {128: 127.7, 64: 64.1}) == pytest.approx(0.3)
+    assert measure.transition_difference(modelled, {64: 64.1, 128: 127.7}) == pytest.approx(0.3)
+    assert measure.transition_difference(modelled, {16: 16.0, 15: 15.0}) == 0.0
+    shifted = modelled.copy()
+    shifted[127] = 128.2
+    assert measure.transition_difference(shifted, {128: 128.0, 16: 16.1}) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("read", [{}, {0: 0.0}, {256: 256.0}, {"16": 16.0}, {16: float("nan")}])
+def test_transition_difference_refuses_garbled_transitions(read):
+    with pytest.raises(measure.MeasurementError):
+        measure.transition_difference(numpy.arange(1, 256, dtype=float), read)
+    with pytest.raises(measure.MeasurementError):
+        measure.transition_difference(numpy.arange(1, 200, dtype=float), {16: 16.0})
+
+
 def sine(samples=1024, cycles=67, amplitude=100.0, harmonic=0.0, noise=0.0):
     rng = numpy.random.default_rng(2039)
     phase = 2 * math.pi * cycles * numpy.arange(samples) / samples

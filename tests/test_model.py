@@ -50,6 +50,18 @@ def test_bridge_error_found_with_size_and_sign(case, error):
     assert dnl[14] == pytest.approx(error, abs=0.05)
 
 
+def test_first_shifts_move_only_the_msb_side_transitions():
+    ideal = array("ideal_array.spice")
+    expected = numpy.arange(1, 256, dtype=float)
+    expected[127], expected[63], expected[191] = 127.7, 64.2, 191.9
+    comparator = model.Comparator(first_shifts=(-0.3, 0.2, -0.1))
+    levels = model.Converter(ideal, 1.0, comparator).transitions(4)
+    assert levels == pytest.approx(expected, abs=1e-6)
+    dnl = measure.dnl_from_transitions(levels)
+    assert dnl[126] == pytest.approx(-0.3, abs=0.01)
+    assert dnl[127] == pytest.approx(0.3, abs=0.01)
+
+
 def test_threshold_moves_every_transition_down_by_its_size():
     ideal = array("ideal_array.spice")
     half = 0.5 * ideal.lsb_vx(1.0, 4)
