@@ -29,11 +29,13 @@ SINE_SAMPLES = 4096
 SINE_CYCLES = 2039
 SINE_DBFS = -0.5
 
-# sine error of the sampled input at 0.49 V, and a shorter record for the source search
+# sine error of the sampled input at 0.49 V, a shorter record for the source search, and DC
+# inputs a quarter LSB apart
 ERROR_AMPLITUDE = 0.49
 ERROR_LIMIT_LSB = 0.5
 SEARCH_SAMPLES = 1024
 SEARCH_CYCLES = 509
+DC_LEVELS = 1025
 
 # 64 codes of 31 cycles as run on the whole converter, and codes near 150 on each slope from a
 # longer record at about the same frequency
@@ -113,9 +115,14 @@ def sampling_path(array, vref, path):
     converter = model.Converter(array, vref)
     code = trim.search(converter.convert).trim
     levels = numpy.linspace(0, 1, 11) * vref
-    lags = path.lag(levels, array.input_gain(code)) * 1e9
-    print(f"sampling path at trim {code}, lag of the sampled input at 0 to 1 V: "
-          + " ".join(f"{lag:.2f}" for lag in lags) + " ns")
+    gain = array.input_gain(code)
+    lags = {slope: path.lag(levels, gain, slope == "rising") * 1e9 for slope in tracking.SLOPES}
+    for slope in tracking.SLOPES:
+        print(f"sampling path at trim {code}, lag of the sampled input on a {slope} input at 0 to 1 V: "
+              + " ".join(f"{lag:.2f}" for lag in lags[slope]) + " ns")
+    print("static offset of the sampled input with the source held at 0 to 1 V: "
+          + " ".join(f"{offset * 1e6:.1f}" for offset in path.offset(levels, gain)) + f" uV through "
+          f"{path.source_ohms:.0f} ohm")
 
     # the whole converter's record, and codes near 150 on each slope
     record, residues, _ = record_figures(converter, path, code, RECORD_SAMPLES, RECORD_CYCLES)
@@ -126,25 +133,37 @@ def sampling_path(array, vref, path):
     if not numpy.any(near & rising) or not numpy.any(near & ~rising):
         raise tracking.TrackingError(f"no code within {SLOPE_BAND} of {SLOPE_CODE} on one of the slopes")
 
-    # error of the sampled input at 1 kohm, and the largest source that keeps it within the limit
+    # errors at 1 kohm, and the largest sources that keep a DC input and the sine within the limit
+    dc_levels = numpy.linspace(0, vref, DC_LEVELS)
+
+    def dc_error(ohms):
+        return tracking.dc_error(converter, path, code, dc_levels, ohms)
+
     def search_error(ohms):
         return tracking.sine_error(converter, path, code, SEARCH_SAMPLES, SEARCH_CYCLES, ERROR_AMPLITUDE, ohms)
 
     error = tracking.sine_error(converter, path, code, SINE_SAMPLES, SINE_CYCLES, ERROR_AMPLITUDE)
-    largest = tracking.largest_source(search_error, ERROR_LIMIT_LSB)
-    if largest == 0:
-        print(f"sampling path: no source resistance keeps the sine's error within {ERROR_LIMIT_LSB} LSB")
-    return {
-        "path_lag_min_ns": float(numpy.min(lags)),
-        "path_lag_max_ns": float(numpy.max(lags)),
+    largest_dc = tracking.largest_source(dc_error, ERROR_LIMIT_LSB)
+    largest_sine = tracking.largest_source(search_error, ERROR_LIMIT_LSB)
+    for name, largest in (("DC input", largest_dc), ("sine", largest_sine)):
+        if largest == 0:
+            print(f"sampling path: no source resistance keeps the {name}'s error within {ERROR_LIMIT_LSB} LSB")
+    figures = {
+        "path_lag_min_ns": float(min(numpy.min(lag) for lag in lags.values())),
+        "path_lag_max_ns": float(max(numpy.max(lag) for lag in lags.values())),
         "record64_rms_lsb": rms,
         "record64_worst_lsb": float(numpy.max(numpy.abs(residues))),
         "record64_sinad_db": 20 * math.log10(signal / rms),
         "slope150_rising_lsb": float(numpy.mean(slope_residues[near & rising])),
         "slope150_falling_lsb": float(numpy.mean(slope_residues[near & ~rising])),
+        "dc_error_lsb": dc_error(path.source_ohms),
         "sine_error_lsb": error,
-        "source_max_kohm": largest / 1e3,
+        "source_max_dc_kohm": largest_dc / 1e3,
+        "source_max_sine_kohm": largest_sine / 1e3,
     }
+    for level in levels:
+        figures[f"input_current_na_{round(level * 1e3)}"] = float(path.current(level)) * 1e9
+    return figures
 
 
 def main():

@@ -1,4 +1,4 @@
-sampling path tracking a slow ramp, up and down through the input range
+sampling path held at each level and tracking a slow ramp, up and down through the input range
 
 .include spice/dac.spice
 .include spice/comparator.spice
@@ -24,11 +24,13 @@ vdda vdda 0 {vdd}
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 
-* input ramp through 1 kohm, up then down at the same slope, past each end of the range so
-* that the path tracks steadily at 0 and 1 V
+* input through 1 kohm, held at each level by a DC sweep, then ramped up and down at the same
+* slope past each end of the range, so that the path tracks steadily at 0 and 1 V
+.param source=1k
+.csparam source={source}
 vin_source vin_in 0 pwl(0 {low} {start} {low} {start + ramp} {high} {start + ramp + hold} {high}
 + {start + 2 * ramp + hold} {low})
-rin vin_in vin 1k
+rin vin_in vin {source}
 
 * held in the sampling phase: plates on vs, top plates at vcm, comparator idle, trim code 4
 vsample sample 0 {vdd}
@@ -56,14 +58,41 @@ btop top 0 v = v(xanalog.vx) - v(xanalog.vn)
 .control
 save v(vin_in) v(vin) v(xanalog.vs) v(top)
 + v(xanalog.xdac.bm3) v(xanalog.xdac.bm2) v(xanalog.xdac.bm1) v(xanalog.xdac.bm0) v(xanalog.xdac.bi)
-tran 1n $&stop 0 10n
+set numdgt=7
 
-* each node's lag behind the source at levels 0 to 1 V, from its difference between the two
-* ramps at the same source voltage, so that any static error cancels
+* Each analysis opens a plot of its own, so what must outlast it is made first, in the
+* constant plot. A failed measure keeps its old value, so each starts far out of range.
 let nodes = 8
 let levels = 11
-let lag = vector(88)
+let held = vector(88)
+let rising = vector(88)
+let falling = vector(88)
 let missing = 0
+
+* every node with the source held at each level, against the source (vx - vn as it is)
+dc vin_source 0 1 0.1
+if length(v(vin_in)) = levels
+  let level = 0
+  while level < levels
+    let base = level * nodes
+    let applied = v(vin_in)[level]
+    let held[base] = v(xanalog.xdac.bm3)[level] - applied
+    let held[base + 1] = v(xanalog.xdac.bm2)[level] - applied
+    let held[base + 2] = v(xanalog.xdac.bm1)[level] - applied
+    let held[base + 3] = v(xanalog.xdac.bm0)[level] - applied
+    let held[base + 4] = v(xanalog.xdac.bi)[level] - applied
+    let held[base + 5] = v(xanalog.vs)[level] - applied
+    let held[base + 6] = v(vin)[level] - applied
+    let held[base + 7] = v(top)[level]
+    let level = level + 1
+  end
+else
+  let missing = missing + 1
+end
+
+* each node's lag behind the ramp of each sign at the same levels, from its held value, so
+* that the static error stays out of the lag
+tran 1n $&stop 0 10n
 let level = 0
 while level < levels
   let vin_level = level / (levels - 1)
@@ -108,35 +137,75 @@ while level < levels
     if up < -5 or down < -5
       let missing = missing + 1
     end
-    let lag[level * nodes + node] = (down - up) / (2 * slope) * 1e9
+    let index = level * nodes + node
+    let rising[index] = (vin_level + held[index] - up) / slope * 1e9
+    let falling[index] = (down - vin_level - held[index]) / slope * 1e9
+    if node = 7
+      let rising[index] = (up - held[index]) / slope * 1e9
+      let falling[index] = (held[index] - down) / slope * 1e9
+    end
     let node = node + 1
   end
   let level = level + 1
 end
 
-* vx - vn rises with the plates' current, so its lag comes out negative
+* vx - vn rises with the plates' current, so its lags are taken as it rises and falls
 if missing = 0
+  let source_ohm = source
+  echo "source_ohm = $&source_ohm"
   let level = 0
   while level < levels
     let vin_level = level / (levels - 1)
-    let base = level * nodes
-    let bm3 = lag[base]
-    let bm2 = lag[base + 1]
-    let bm1 = lag[base + 2]
-    let bm0 = lag[base + 3]
-    let bi = lag[base + 4]
-    let vs = lag[base + 5]
-    let source = lag[base + 6]
-    let top = -lag[base + 7]
     echo "level_v_$&level = $&vin_level"
-    echo "lag_bm3_ns_$&level = $&bm3"
-    echo "lag_bm2_ns_$&level = $&bm2"
-    echo "lag_bm1_ns_$&level = $&bm1"
-    echo "lag_bm0_ns_$&level = $&bm0"
-    echo "lag_bi_ns_$&level = $&bi"
-    echo "lag_vs_ns_$&level = $&vs"
-    echo "lag_source_ns_$&level = $&source"
-    echo "lag_top_ns_$&level = $&top"
+    let base = level * nodes
+    let bm3 = rising[base]
+    let bm2 = rising[base + 1]
+    let bm1 = rising[base + 2]
+    let bm0 = rising[base + 3]
+    let bi = rising[base + 4]
+    let vs = rising[base + 5]
+    let pin = rising[base + 6]
+    let top = rising[base + 7]
+    echo "rising_bm3_ns_$&level = $&bm3"
+    echo "rising_bm2_ns_$&level = $&bm2"
+    echo "rising_bm1_ns_$&level = $&bm1"
+    echo "rising_bm0_ns_$&level = $&bm0"
+    echo "rising_bi_ns_$&level = $&bi"
+    echo "rising_vs_ns_$&level = $&vs"
+    echo "rising_source_ns_$&level = $&pin"
+    echo "rising_top_ns_$&level = $&top"
+    let bm3 = falling[base]
+    let bm2 = falling[base + 1]
+    let bm1 = falling[base + 2]
+    let bm0 = falling[base + 3]
+    let bi = falling[base + 4]
+    let vs = falling[base + 5]
+    let pin = falling[base + 6]
+    let top = falling[base + 7]
+    echo "falling_bm3_ns_$&level = $&bm3"
+    echo "falling_bm2_ns_$&level = $&bm2"
+    echo "falling_bm1_ns_$&level = $&bm1"
+    echo "falling_bm0_ns_$&level = $&bm0"
+    echo "falling_bi_ns_$&level = $&bi"
+    echo "falling_vs_ns_$&level = $&vs"
+    echo "falling_source_ns_$&level = $&pin"
+    echo "falling_top_ns_$&level = $&top"
+    let bm3 = held[base] * 1e3
+    let bm2 = held[base + 1] * 1e3
+    let bm1 = held[base + 2] * 1e3
+    let bm0 = held[base + 3] * 1e3
+    let bi = held[base + 4] * 1e3
+    let vs = held[base + 5] * 1e3
+    let pin = held[base + 6] * 1e3
+    let top = held[base + 7] * 1e3
+    echo "held_bm3_mv_$&level = $&bm3"
+    echo "held_bm2_mv_$&level = $&bm2"
+    echo "held_bm1_mv_$&level = $&bm1"
+    echo "held_bm0_mv_$&level = $&bm0"
+    echo "held_bi_mv_$&level = $&bi"
+    echo "held_vs_mv_$&level = $&vs"
+    echo "held_source_mv_$&level = $&pin"
+    echo "held_top_mv_$&level = $&top"
     let level = level + 1
   end
 else

@@ -1,5 +1,7 @@
+import importlib.util
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -9,13 +11,33 @@ from parsa import measure, model, sine, tracking
 
 CASES = Path(__file__).parent / "cases"
 RUN = (CASES / "tracking_ss_cold.txt").read_text()
+HOT = (CASES / "tracking_ff_hot.txt").read_text()
 LEVELS = numpy.linspace(0, 1, 11)
+BM3 = tracking.PLATES.index("bm3")
+BI = tracking.PLATES.index("bi")
 
 
-def flat_path(plates_ns, top_ns=0.0, source_ns=0.5):
+def flat_path(plates_ns, top_ns=0.0, source_ns=0.5, falling_ns=None, falling_top_ns=None, held_mv=0.0,
+              held_top_mv=0.0, current_na=0.0):
+    """A path whose figures are the same at every level. The falling lags default to the rising ones."""
     count = len(LEVELS)
-    plates = numpy.array([numpy.full(count, tau) for tau in plates_ns]) * 1e-9
-    return tracking.Path(LEVELS, plates, numpy.full(count, source_ns * 1e-9), numpy.full(count, top_ns * 1e-9))
+
+    def lags(rising, falling):
+        falling = rising if falling is None else falling
+        return numpy.stack([numpy.full(count, rising * 1e-9), numpy.full(count, falling * 1e-9)])
+
+    falling_ns = falling_ns or [None] * len(plates_ns)
+    plates = numpy.stack([lags(rising, falling) for rising, falling in zip(plates_ns, falling_ns)], axis=1)
+    return tracking.Path(LEVELS, plates, lags(source_ns, None), lags(top_ns, falling_top_ns),
+                         numpy.full((5, count), held_mv * 1e-3), numpy.full(count, held_top_mv * 1e-3),
+                         numpy.full(count, current_na * 1e-9))
+
+
+def growing_path(tau0, rise, offset):
+    """Every plate's time constant rising linearly with vin, the same on both slopes."""
+    plates = numpy.array([tau0 + rise * (LEVELS - offset)] * 5)
+    return tracking.Path(LEVELS, numpy.stack([plates, plates]), numpy.full((2, 11), 0.5e-9), numpy.zeros((2, 11)),
+                         numpy.zeros((5, 11)), numpy.zeros(11), numpy.zeros(11))
 
 
 def ideal_converter():
@@ -27,45 +49,77 @@ def ramp(start, slope):
     return lambda time: start + slope * numpy.asarray(time)
 
 
+def held(level):
+    return lambda time: numpy.full(numpy.shape(time), level)
+
+
 # block run output
 
 def test_block_run_read_at_every_level():
     path = tracking.read(RUN)
     assert list(path.levels) == pytest.approx(list(LEVELS))
-    assert path.plates[tracking.PLATES.index("bm3"), 6] == pytest.approx(8.1714e-9)
-    assert path.plates[tracking.PLATES.index("bi"), 6] == pytest.approx(5.1048e-9)
-    assert path.source[0] == pytest.approx(1.23144e-9, rel=1e-3)
-    assert path.top[6] == pytest.approx(3.9802e-9)
-    # bm3 carries eight units behind the same 3 um switch, so it lags most, and most near 0.6 V
-    assert numpy.all(path.plates[0] > path.plates[3])
-    assert numpy.argmax(path.plates[0]) == 6
+    assert path.source_ohms == 1000
+    assert path.plates[0, BM3, 6] == pytest.approx(3.00429e-9)
+    assert path.plates[1, BM3, 6] == pytest.approx(3.02611e-9)
+    assert path.plates[0, BI, 0] == pytest.approx(2.3453e-9)
+    assert path.plates[1, BI, 0] == pytest.approx(2.4489e-9)
+    assert path.source[:, 0] == pytest.approx([2.27308e-9, 2.37171e-9])
+    assert path.top[:, 6] == pytest.approx([1.42888e-9, 0.919273e-9])
+    assert path.held[BM3, 0] == pytest.approx(2.93857e-6)
+    assert path.held_top[0] == pytest.approx(-1.98733e-11)
+    # the input current leaves the macro at the bottom of the range and enters it at the top
+    assert path.current(0) == pytest.approx(-2.87223e-9)
+    assert path.current(1) > 0
+
+
+def test_block_run_at_ff_hot_reads_the_gate_current():
+    path = tracking.read(HOT)
+    assert path.current(0) == pytest.approx(-335.809e-9)
+    assert path.current(0.1) == pytest.approx(-210.415e-9)
+    assert path.current(0.05) == pytest.approx(-0.5 * (335.809e-9 + 210.415e-9))
+    # the plates sit a little further off the source than the pin, from the path's own drop
+    assert path.held[BM3, 0] == pytest.approx(0.346228e-3)
+    assert path.offset(0, 0.5) == pytest.approx(tracking.UNITS @ path.held[:, 0] / 16 - 2 * path.held_top[0])
 
 
 def test_block_run_interpolates_between_levels():
     path = tracking.read(RUN)
     taus = path.taus([0.55, 0.6])
-    assert taus[0, 1] == pytest.approx(8.1714e-9)
-    assert taus[0, 0] == pytest.approx(0.5 * (path.plates[0, 5] + path.plates[0, 6]))
+    assert taus[0, 1] == pytest.approx(3.00429e-9)
+    assert taus[0, 0] == pytest.approx(0.5 * (path.plates[0, 0, 5] + path.plates[0, 0, 6]))
+    assert path.taus([0.6], rising=False)[0, 0] == pytest.approx(3.02611e-9)
 
 
-def without(name):
-    return "\n".join(line for line in RUN.splitlines() if not line.startswith(name))
+def without(name, text=RUN):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(name))
 
 
-def replaced(name, value):
-    return re.sub(rf"^{name} = .*$", f"{name} = {value}", RUN, flags=re.M)
+def replaced(name, value, text=RUN):
+    return re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
 
 
 @pytest.mark.parametrize("text", [
     "",
     "tracking: 3 measures did not fire\n",
-    without("lag_top_ns_4 "),
+    without("rising_top_ns_4 "),
+    without("falling_bm3_ns_9 "),
+    without("held_source_mv_3 "),
+    without("held_bi_mv_10 "),
     without("level_v_3 "),
+    without("source_ohm "),
     "\n".join(line for line in RUN.splitlines() if "_5 = " not in line),
-    replaced("lag_bm2_ns_7", "x4.9"),
-    replaced("lag_bm1_ns_2", "nan"),
-    replaced("lag_bm0_ns_8", "-2.5"),
-    replaced("lag_bm1_ns_8", "1.2.3"),
+    replaced("rising_bm2_ns_7", "x4.9"),
+    replaced("falling_bm1_ns_2", "nan"),
+    replaced("rising_bm0_ns_8", "-2.5"),
+    replaced("falling_source_ns_8", "-0.1"),
+    replaced("rising_bm1_ns_8", "1.2.3"),
+    replaced("held_source_mv_0", "garbled"),
+    replaced("held_bm3_mv_2", "inf"),
+    replaced("held_top_mv_2", "nan"),
+    replaced("source_ohm", "0"),
+    replaced("source_ohm", "1k"),
+    RUN + "\nsource_ohm = 1000\n",
+    RUN + "\nheld_bm2_mv_4 = 0.1\n",
     replaced("level_v_0", "0.05"),
     replaced("level_v_4", "0.3"),
 ])
@@ -107,8 +161,7 @@ def test_top_plates_add_their_lag_through_the_gain():
 def test_tau_that_grows_with_vin_gives_the_second_harmonic():
     # tau = tau0 + b (v - c) under v = c + A sin(wt) leaves -(b A^2 w / 2) sin(2 wt) after the fit
     tau0, rise, offset, amplitude = 10e-9, 10e-9, 0.5, 0.4
-    path = tracking.Path(LEVELS, numpy.array([tau0 + rise * (LEVELS - offset)] * 5), numpy.full(11, 0.5e-9),
-                         numpy.zeros(11))
+    path = growing_path(tau0, rise, offset)
     sine = tracking.Sine(97e3, amplitude, offset, 0.3)
     instants = numpy.arange(1000) * 1e-6
     vin = tracking.windows(path, sine.voltage, instants).sampled(numpy.full(1000, -1), 1.0, 0.5)
@@ -152,13 +205,118 @@ def test_record_solved_as_conversions_in_order():
 
 def test_source_resistance_scales_its_own_lag():
     path = flat_path([3, 3, 3, 3, 3], source_ns=1.0)
-    assert path.with_source(0).plates == pytest.approx(numpy.full((5, 11), 2e-9))
-    assert path.with_source(10e3).plates == pytest.approx(numpy.full((5, 11), 12e-9))
-    assert path.with_source(10e3).source == pytest.approx(numpy.full(11, 10e-9))
+    assert path.with_source(0).plates == pytest.approx(numpy.full((2, 5, 11), 2e-9))
+    assert path.with_source(10e3).plates == pytest.approx(numpy.full((2, 5, 11), 12e-9))
+    assert path.with_source(10e3).source == pytest.approx(numpy.full((2, 11), 10e-9))
     with pytest.raises(tracking.TrackingError):
         path.with_source(-1)
     with pytest.raises(tracking.TrackingError):
         flat_path([3, 3, 3, 3, 0.5], source_ns=1.0).with_source(0)
+    with pytest.raises(tracking.TrackingError):
+        path.with_source(0).with_source(1e3)
+
+
+def test_source_resistance_scales_the_static_drop():
+    # 100 nA out of the macro through 1 kohm puts the pin 0.1 mV above the source, and the plates
+    # 0.02 mV further through the path
+    path = flat_path([3, 3, 3, 3, 3], held_mv=0.12, held_top_mv=0.01, current_na=-100)
+    assert path.with_source(10e3).held == pytest.approx(numpy.full((5, 11), 1.02e-3))
+    assert path.with_source(0).held == pytest.approx(numpy.full((5, 11), 0.02e-3))
+    assert path.with_source(10e3).held_top == pytest.approx(numpy.full(11, 0.01e-3))
+    assert path.with_source(10e3).current(0.3) == pytest.approx(-100e-9)
+    assert path.with_source(10e3).offset(0.3, 0.5) == pytest.approx(1.02e-3 - 0.02e-3)
+
+
+def test_static_drop_follows_the_current_at_the_pin():
+    # a current that falls with the pin's voltage, so the drop through a large source is found
+    # where pin = source - R I(pin)
+    path = tracking.read(HOT)
+    ohms = 100e3
+    moved = path.with_source(ohms)
+    own = -path.source_ohms * path.currents
+    drop = moved.held[0] - (path.held[0] - own)
+    pins = path.levels + drop
+    assert drop == pytest.approx(-ohms * numpy.interp(pins, path.levels + own, path.currents), abs=1e-9)
+    # at 0 V the current at the raised pin is smaller than at the source's own level
+    assert 0 < drop[0] < ohms * 335.809e-9
+    assert drop[0] > 0.8 * ohms * 335.809e-9
+
+
+# the lag by the slope's sign and the static offset
+
+def test_rising_and_falling_inputs_take_their_own_lags():
+    path = flat_path([5, 5, 5, 5, 5], falling_ns=[9, 9, 9, 9, 9])
+    instants = numpy.array([1e-6])
+    up = tracking.windows(path, ramp(0.1, 1e6), instants).sampled([-1], 1.0, 0.5)
+    down = tracking.windows(path, ramp(0.9, -1e6), instants).sampled([-1], 1.0, 0.5)
+    assert up[0] == pytest.approx(0.1 + 1.0 - 5e-3, abs=1e-9)
+    assert down[0] == pytest.approx(0.9 - 1.0 + 9e-3, abs=1e-9)
+    # the same path turned round
+    swapped = flat_path([9, 9, 9, 9, 9], falling_ns=[5, 5, 5, 5, 5])
+    assert tracking.windows(swapped, ramp(0.1, 1e6), instants).sampled([-1], 1.0, 0.5)[0] == \
+        pytest.approx(0.1 + 1.0 - 9e-3, abs=1e-9)
+    assert tracking.windows(swapped, ramp(0.9, -1e6), instants).sampled([-1], 1.0, 0.5)[0] == \
+        pytest.approx(0.9 - 1.0 + 5e-3, abs=1e-9)
+    assert path.lag(0.5, 0.5, rising=True) == pytest.approx(5e-9)
+    assert path.lag(0.5, 0.5, rising=False) == pytest.approx(9e-9)
+
+
+def test_top_plates_take_the_lag_of_the_slope():
+    path = flat_path([2, 2, 2, 2, 2], top_ns=1.0, falling_top_ns=0.25)
+    instants = numpy.array([1e-6])
+    up = tracking.windows(path, ramp(0.1, 1e6), instants).sampled([-1], 1.0, 0.5)
+    down = tracking.windows(path, ramp(0.9, -1e6), instants).sampled([-1], 1.0, 0.5)
+    assert up[0] == pytest.approx(1.1 - (2 + 1 / 0.5) * 1e-3, abs=1e-9)
+    assert down[0] == pytest.approx(-0.1 + (2 + 0.25 / 0.5) * 1e-3, abs=1e-9)
+
+
+def test_held_input_is_sampled_with_its_static_offset():
+    path = flat_path([2, 2, 2, 2, 2], top_ns=1.0, held_mv=0.3, held_top_mv=0.05)
+    vin = tracking.windows(path, held(0.4), [1e-6]).sampled([-1], 1.0, 0.5)
+    assert vin[0] == pytest.approx(0.4 + 0.3e-3 - 0.05e-3 / 0.5, abs=1e-12)
+    # each plate by its units
+    rows = numpy.zeros((5, 11))
+    rows[BM3] = 1.6e-3
+    path = replace(path, held=rows, held_top=numpy.zeros(11))
+    vin = tracking.windows(path, held(0.4), [1e-6]).sampled([-1], 1.0, 0.5)
+    assert vin[0] == pytest.approx(0.4 + 0.8e-3, abs=1e-12)
+
+
+def test_dc_error_is_the_current_through_the_source():
+    converter = ideal_converter()
+    # 200 nA out of the macro, read through 1 kohm
+    path = flat_path([2, 2, 2, 2, 2], held_mv=0.2, current_na=-200)
+    levels = numpy.linspace(0, 1, 65)
+    assert tracking.dc_error(converter, path, 4, levels, 10e3) == pytest.approx(2e-3 * 256, rel=1e-6)
+    assert tracking.dc_error(converter, path, 4, levels, 0) == pytest.approx(0, abs=1e-9)
+    largest = tracking.largest_source(lambda ohms: tracking.dc_error(converter, path, 4, levels, ohms))
+    assert largest == pytest.approx(0.5 / 256 / 200e-9, rel=0.01)
+
+
+def test_dc_error_worst_level_in_either_order():
+    converter = ideal_converter()
+    currents = numpy.where(LEVELS < 0.15, -300e-9, 20e-9)
+    path = replace(flat_path([2, 2, 2, 2, 2]), currents=currents, held=numpy.stack([-1e3 * currents] * 5))
+    levels = numpy.array([0.0, 0.5])
+    assert tracking.dc_error(converter, path, 4, levels, 1e3) == pytest.approx(0.3e-3 * 256, rel=1e-3)
+    assert tracking.dc_error(converter, path, 4, levels[::-1], 1e3) == pytest.approx(0.3e-3 * 256, rel=1e-3)
+    assert tracking.dc_error(converter, path, 4, [0.5], 1e3) == pytest.approx(0.02e-3 * 256, rel=1e-3)
+
+
+def test_dc_error_starts_from_the_inputs_own_code():
+    # 100 ns through the 375 ns window leaves exp(-3.75) of the start. 0.249 V converts as 63,
+    # which leaves bm1 and bm0 at vref and bm3, bm2 and bi at vssa: 3/16 V by their units.
+    converter = ideal_converter()
+    path = flat_path([100, 100, 100, 100, 100])
+    left = math.exp(-3.75)
+    assert converter.codes(numpy.array([0.249 * 256]), 4)[0] == 63
+    assert tracking.dc_error(converter, path, 4, [0.249]) == pytest.approx((0.249 - 3 / 16) * left * 256, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [[], [0.1, numpy.nan], [[0.1, 0.2]]])
+def test_dc_error_without_levels_fails(levels):
+    with pytest.raises(tracking.TrackingError):
+        tracking.dc_error(ideal_converter(), flat_path([2, 2, 2, 2, 2]), 4, levels)
 
 
 # sine fit, errors and agreement
@@ -190,8 +348,7 @@ def test_sine_error_of_a_constant_lag_is_the_quantizer_free_zero():
 def test_sine_error_of_a_growing_tau_in_lsb():
     converter = ideal_converter()
     tau0, rise = 2.5e-9, 4e-9
-    path = tracking.Path(LEVELS, numpy.array([tau0 + rise * (LEVELS - 0.5)] * 5), numpy.full(11, 0.5e-9),
-                         numpy.zeros(11))
+    path = growing_path(tau0, rise, 0.5)
     frequency = 127 / 256e-6
     size = rise * 0.49 ** 2 * 2 * math.pi * frequency / 2 * 256
     assert tracking.sine_error(converter, path, 4, 256, 127, 0.49) == pytest.approx(size, rel=0.03)
@@ -201,7 +358,7 @@ def test_sine_record_reads_the_path():
     converter = ideal_converter()
     plain = measure.sndr(model.sine_record(converter, 4), 2039)
     delayed = measure.sndr(model.sine_record(converter, 4, path=flat_path([6, 6, 6, 6, 6], top_ns=2)), 2039)
-    slow = measure.sndr(model.sine_record(converter, 4, path=tracking.read(RUN)), 2039)
+    slow = measure.sndr(model.sine_record(converter, 4, path=growing_path(20e-9, 30e-9, 0.5)), 2039)
     assert delayed == pytest.approx(plain, abs=0.3)
     assert slow < plain - 2
 
@@ -264,3 +421,28 @@ def test_sine_agreement_from_the_block_runs(tmp_path):
     assert worst == 3
     with pytest.raises(model.ModelError):
         model.sine_agreement(codes, instants, header, netlist, 27.0, {"weights": {}, "lsb_vx_mv": {}}, path, 1.0)
+
+
+# the model bench's figures of the path
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_bench_prints_the_input_current_and_the_largest_sources():
+    path = tracking.read(HOT)
+    figures = model_bench().sampling_path(ideal_converter().array, 1.0, path)
+    currents = {name: value for name, value in figures.items() if name.startswith("input_current_na_")}
+    assert sorted(currents) == sorted(f"input_current_na_{millivolts}" for millivolts in range(0, 1001, 100))
+    assert currents["input_current_na_0"] == pytest.approx(-335.809)
+    assert currents["input_current_na_500"] == pytest.approx(-19.1143)
+    assert currents["input_current_na_1000"] == pytest.approx(13.7326)
+    # 1/2 LSB at 0 V, where 336 nA leaves the macro, through the source
+    assert figures["source_max_dc_kohm"] == pytest.approx(0.5 / 256 / 335.809e-9 / 1e3, rel=0.02)
+    assert figures["dc_error_lsb"] == pytest.approx(0.346e-3 * 256, rel=0.03)
+    # a fit takes out the offset and the gain, so the sine bears a larger source than a DC input
+    assert figures["source_max_sine_kohm"] > 1.5 * figures["source_max_dc_kohm"]
+    assert all(math.isfinite(value) for value in figures.values())
