@@ -77,17 +77,20 @@ parsa/model.py solves the charge equations of the array after sampling. vx, vl a
 
 Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples at 1 MS/s through the sampling path, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
 
-The sampling path comes from benches/tracking.sp at the corner, which ramps the source through 1 kohm up and down over the input range with the analog macro held in the sampling phase, and prints each sampled plate's lag and vx - vn per unit slope at 0 to 1 V. Each plate is a first-order path whose time constant is its lag at the input's level, integrated through the 375 ns window from the plates that the last code left. The sampled input is the plates weighted by their units, less vx - vn over the gain at vx. The path is read on every run, so the model follows the leaves as drawn. parsa/tracking.py also gives the model's codes and their worst difference from the transistors' for the sine bench's stimulus (model.sine_agreement). The bench prints these figures of the path, which are not rows:
+The sampling path comes from benches/tracking.sp at the corner, which holds the analog macro in the sampling phase and feeds it through 1 kohm. A DC sweep first holds the source at 0, 0.1, ... 1 V and reads each sampled plate and the input pin against it, and vx - vn. A ramp up and down over the input range then gives each plate's lag and vx - vn per unit slope at the same levels, on the rising and on the falling input, each from the node's held value. Each plate is a first-order path whose time constant is its lag at the input's level and for the sign of its slope, integrated through the 375 ns window from the plates that the last code left. The sampled input is the plates weighted by their units, with their static offsets at the instant, less vx - vn over the gain at vx. For another source resistance the source's own lag scales with it, and so does the input current's drop, which is found again at each level because the current follows the pin's voltage. The path is read on every run, so the model follows the leaves as drawn. parsa/tracking.py also gives the model's codes and their worst difference from the transistors' for the sine bench's stimulus (model.sine_agreement). The bench prints these figures of the path, which are not rows:
 
 | Figure | Contents |
 |---|---|
-| path_lag_min_ns, path_lag_max_ns | lag of the sampled input behind a slow ramp, lowest and highest over 0 to 1 V |
+| path_lag_min_ns, path_lag_max_ns | lag of the sampled input behind a slow ramp, lowest and highest over 0 to 1 V and both slopes |
+| dc_error_lsb | worst difference between the sampled input and the source for DC inputs a quarter LSB apart over 0 to 1 V, each converted after its own code, 1 kohm source |
 | sine_error_lsb | worst residue of the sampled input before quantisation after a three-parameter fit at the known frequency, 0.49 V sine of 2039 cycles in 4096 samples, 1 kohm source |
-| source_max_kohm | largest source resistance that keeps sine_error_lsb within 1/2 LSB (0 where none does), from a record of 509 cycles in 1024 samples |
+| source_max_dc_kohm | largest source resistance that keeps dc_error_lsb within 1/2 LSB (0 where none does) |
+| source_max_sine_kohm | largest source resistance that keeps sine_error_lsb within 1/2 LSB (0 where none does), from a record of 509 cycles in 1024 samples |
+| input_current_na_0 to input_current_na_1000 | current into vin while sampling, with the source held at 0 to 1000 mV through 1 kohm |
 | record64_rms_lsb, record64_worst_lsb, record64_sinad_db | fit residue of 64 codes of a 0.49 V sine of 31 cycles |
 | slope150_rising_lsb, slope150_falling_lsb | mean fit residue of the codes within 5 of 150 on each slope, 1024 codes of 495 cycles |
 
-The records are converted by the nominal array at its own trim code without noise. The figures of each corner are in the design notes, under Whole converter (Model that sampled the sine exactly).
+The records and the source figures are converted by the nominal array at its own trim code without noise. The figures of each corner are in the design notes, under Whole converter (Model that sampled the sine exactly, and Largest source without the input's own current), and the datasheet gives the largest sources and the input current.
 
 The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. Every level gives the same code on both at every corner.
 

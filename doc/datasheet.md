@@ -100,6 +100,33 @@ Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and f
 
 The 30 offset seeds at tt have a mean of +0.21 mV, so the input-referred offset sigma of the whole comparator is 0.85 LSB. The model bench reads the preamplifier's threshold alone at DC under 40 seeds of its own and finds 1.04 LSB at tt, so the offset seen by a user is about 1 LSB rms, or about 3 LSB at three sigma. ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of vx, vl and vn plus the preamplifier's input-referred noise from .noise, without the latch. It is 0.08 to 0.10 LSB rms. The logic's figures carry no analog corner, and the flow's slack is read with its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate.
 
+## Input
+
+While sample is high, vin charges the sampled plates through the transmission gate and the vs switch of each sampled driver. The NMOS of these switches (60 um in the gate and 5 um a unit in the drivers, all at L = 0.5 um) then draw gate current through their oxide into the channel, which leaves the macro through vin at the bottom of the range. The table gives the current into vin while sampling, with the source held through 1 kohm. It rises steeply with supply and temperature. In power-down vin draws 0.07 nA at ff_hot (sleep, above).
+
+| vin (V) | tt (nA) | ss_cold (nA) | ff_hot (nA) |
+|---|---|---|---|
+| 0 | -35.2 | -2.87 | -335.8 |
+| 0.1 | -21.0 | -1.63 | -210.4 |
+| 0.2 | -12.1 | -0.89 | -127.6 |
+| 0.3 | -6.67 | -0.46 | -73.8 |
+| 0.4 | -3.46 | -0.22 | -40.0 |
+| 0.5 | -1.60 | -0.09 | -19.1 |
+| 0.6 | -0.50 | 0.01 | -6.45 |
+| 0.7 | 0.19 | 0.08 | 1.35 |
+| 0.8 | 0.71 | 0.15 | 6.45 |
+| 0.9 | 1.16 | 0.23 | 10.3 |
+| 1.0 | 1.69 | 0.34 | 13.7 |
+
+The source resistance adds the input current's drop to the sampled input and slows the settling of the plates from the last code within the 375 ns window. The largest source resistances below keep the sampled input within 1/2 LSB of the source.
+
+| Largest source resistance (kohm) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC input, 0 to 1 V | 45.8 | 46.1 | 5.82 |
+| 0.49 V sine about vref/2 near Nyquist, residue from its fitted sine | 4.89 | 4.49 | 12.19 |
+
+The DC figure is the worst over inputs a quarter LSB apart, each converted after its own code. At tt and ss_cold the settling from the last code sets it, and at ff_hot the input current at 0 V. The sine's figure is the worst residue of a record of 509 cycles in 1024 samples at 1 MS/s after a three-parameter fit at the known frequency, which takes out offset and gain, so the sine bears a larger source than a DC input at ff_hot. The variation of the path's lag with vin, mostly from the switches' gate and junction capacitance, sets it at tt and ss_cold. Both are before quantisation. The current, the DC figures and the sine's figures come from the charge model with the corner's sampling path (model bench, `signoff sim signoff/parsa.toml model --corner tt`, and `ss_cold` and `ff_hot`, at commit 5599995). The whole converter's sine bench at ff_hot through 12.19 kohm left a worst residue of 0.63 LSB and a SINAD of 48.6 dB, against 0.62 LSB and 50.1 dB through 1 kohm, and the model's codes of the same sine differed from the transistors' by at most one code (on a copy of commit 5599995 with the bench's source set to 12.19 kohm, and `signoff sim signoff/parsa.toml sine --corner ff_hot` at that commit).
+
 ## Linearity and spectrum
 
 The model (parsa/model.py) solves the charge equations of the extracted array at the corner, with a mismatch draw for every capacitor and the preamplifier threshold of the same seed. Each of its 40 draws is trimmed by the same search that runs on the transistors. The worst draw at tt after trim is shown below, with its spectrum for a -0.5 dBFS sine of 2039 cycles in 4096 samples, kT/C and comparator noise included (model bench at tt, commit 7a441f1, the same figures as at 41b7f97).

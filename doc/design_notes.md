@@ -75,6 +75,25 @@ The sine bench runs through at ss_cold at the default tolerance in about 6.5 min
 
 **Largest source impedance.** With the path in the model, the largest source that keeps the sampled input of a 0.49 V near-Nyquist sine within 1/2 LSB of its fitted sine is 4.93, 4.81 and 15.66 kohm at tt, ss_cold and ff_hot, against 0.095, 0.201 and 0.041 LSB at 1 kohm (source_max_kohm and sine_error_lsb of `signoff sim signoff/parsa.toml model --corner tt,ss_cold,ff_hot` at commit 64abc5f). The error grows with the source because the input current, which the junctions of the wide gate make depend on vin, flows through it. The sine bench on a copy of the same commit with a 4.7 kohm source left a worst residue of 0.90 and 0.72 LSB at tt and ss_cold (SINAD 46.5 and 48.2 dB), against 0.38 and 0.53 LSB with 1 kohm (`signoff sim signoff/parsa.toml sine --corner tt,ss_cold`). The model there still assumed 1 kohm and differed from the transistors by 3 codes, which is the phase of the larger source.
 
+**Largest source without the input's own current.** benches/tracking.sp read each lag as half the difference between the rising and the falling ramp, which cancels every error that does not reverse with the slope. The model therefore left out the input's own current. While sampling at ff_hot the switches' NMOS draw gate current through their oxide, and 336 nA leaves the macro at 0 V (323 nA at 10 mV), about 0.09 LSB a kohm at the bottom of the range. Through the 15.66 kohm that the model gave as the largest source at ff_hot, a 10 mV input would read about 1.3 LSB high (Design review, Review of the sampling path's landing, case 24).
+
+The deck now holds the source at each level by a DC sweep and reads every node against it, then takes each lag on the rising and on the falling ramp from that held value. It takes about 4 s of CPU a corner against 3 s before (user time of the batch run, build/). The model takes the lags of the input's slope over each 1 ns step, adds each plate's static offset at the instant, and scales the input current's drop with the source. Because the current falls with the pin's voltage, that drop is found again at each level. A DC input is read as the worst sampled input against the source over 0 to 1 V, a quarter LSB apart, each converted after its own code, so it also holds the plates' settling from the last code. The model bench gives the following (`signoff sim signoff/parsa.toml model --corner tt`, and `ss_cold` and `ff_hot`, at commit 5599995).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sampled input's lag on a rising input over 0 to 1 V (ns) | 2.21 to 2.93 | 4.96 to 5.96 | 2.36 to 2.70 |
+| same on a falling input (ns) | 2.13 to 2.91 | 3.96 to 4.93 | 2.28 to 2.69 |
+| Static offset of the sampled input at 0 V through 1 kohm (uV) | 36.2 | 2.9 | 346.2 |
+| Input current at 0 and 1 V (nA) | -35.2, +1.69 | -2.87, +0.34 | -335.8, +13.7 |
+| DC error at 1 kohm (dc_error_lsb) | 0.009 LSB | 0.001 LSB | 0.089 LSB |
+| Sine error at 1 kohm (sine_error_lsb) | 0.096 LSB | 0.269 LSB | 0.053 LSB |
+| Largest source for a DC input (source_max_dc_kohm) | 45.8 kohm | 46.1 kohm | 5.82 kohm |
+| Largest source for the sine (source_max_sine_kohm) | 4.89 kohm | 4.49 kohm | 12.19 kohm |
+
+At ss_cold the sampled input lags about 1 ns more on a rising input than on a falling one, because vx - vn per unit slope is 1.29 to 1.45 ns on a rising input and 0.91 to 1.02 ns on a falling one. At tt and ss_cold the DC figure comes from the settling from the last code, and at ff_hot from the input current at 0 V. On the ideal array of the tests and the paths of these runs (parsa.tracking, build/), setting the static offsets to zero moves the DC figures from 45.6 and 46.3 kohm to 45.5 and 45.9 kohm at tt and ss_cold and from 5.82 to 45.5 kohm at ff_hot, and the sine's figure at ff_hot from 12.19 to 16.2 kohm, so the input current costs a quarter of it there.
+
+The sine bench on a copy of commit 5599995 with the bench's source set to 12.19 kohm, and the model's path moved to the same source, gave a worst residue of 0.629 LSB, an rms residue of 0.327 LSB and a SINAD of 48.6 dB at ff_hot. The model's codes of the same sine at the same instants gave 0.666 LSB, 0.304 LSB and 49.2 dB, differed from the transistors' by one code at 2 of the 16 instants and left 0.43 LSB of residue before quantisation. Through 1 kohm the bench gives 0.622 LSB, 0.275 LSB and 50.1 dB (`signoff sim signoff/parsa.toml sine --corner ff_hot` at commit 5599995). Quantisation sets most of the worst residue of 16 codes, so the larger source shows in the rms residue and SINAD.
+
 **Input current in power-down.** sleep summed the currents of vdda and vref. With vin at 1.0 V through the 1 kohm source and a sense source at the pin, the first-cut converter drew 45.6 nA from vin at ff_hot besides 41.6 nA from vdda, 87.1 nA in all (the present sleep deck on a copy of commit fd86791 under build/). The path ran from vin through the off gate's NMOS, whose length raises its leakage, to vs, through the off vs switches of the five sampled drivers, and down their plates' on vssa switches. With the widened path the same deck read 340 nA from vin (on a copy of commit f6ff4fc), 385 nA in all, beyond the specification's 200 nA. The five sampled drivers now let their plates float while pd is high. A pd input holds the vssa switch's gate low through a thick-oxide NMOS and cuts its pull-up with a 0.6/0.3 um PMOS, and the vref and vs switches are already open because dac and sample are low. The LSB drivers take their pd from vssa and keep their plates at vssa. Every path from vin now crosses an off switch into a floating node, so vin draws 0.07 nA and vref returns 0.05 nA, and the converter draws 44.5 nA in all (sleep at commit 38b71c1). sleep counts vin's current in pd_current_na. With vin at 0 V instead, vdda supplies 47.3 nA and 4.8 nA of it leaves through vin (the same deck with vin at 0 V at commit 38b71c1, through a copy of the configuration under build/). On the copy of commit f6ff4fc, whose plates stay at vssa in power-down, wakeup also stopped at ss_cold with "timestep too small" 36 ns after the first pd edge.
 
 ## Array and switches
@@ -168,6 +187,19 @@ bm2 and bm1 read a half and a quarter of bm0 after the change. With 55 fF a unit
 **Wide devices read as one finger.** A 60 um sg13_lv PMOS drawn as one finger read 2.2 kohm at 0.8 V at ss_cold, against 133 ohm for the same width in 12 fingers of 5 um, and 1.6 kohm for one finger of 5 um (an operating point of the kit's models, build/). Up to about 15 um the model scales with a single finger's width. The gate's devices are 12 fingers of 5 um, and each vs switch has one finger of 5 um a unit.
 
 **Input current of the wider gate while sampling.** With sample high at ff_hot, the gate's 60 um NMOS draws 138 nA through its oxide at 1.31 V between gate and channel (13.7 nA for the first-cut 6 um), and the vs switches' NMOS add to it. At a vin of 10 mV, 321 nA flows out of the macro into the source and the plates sit 0.33 mV above it, 19 nA at 0.5 V and -10 nA at 0.9 V (operating points of the gate and the five drivers, build/). This is why convert's sampled input at ff_hot is 0.076 LSB off at its 2.5 LSB input, against 0.013 LSB on the first-cut path, within the row's 0.25 LSB. In power-down the gate's NMOS has its gate at vssa and draws none of it.
+
+**Gate NMOS length against its oxide current.** The gate's NMOS sets part of the input current while sampling through its gate area (60 x 0.5 um), so shorter devices of the same width were compared with it. The on resistance is from path_resistance at ss_cold (`signoff sim signoff/parsa.toml path_resistance --corner ss_cold` at commit 542b982, and on a copy of commit 5599995 with the NMOS at 0.3 um), and for 0.2 and 0.13 um from the same deck's circuit run by hand. The gate's own current is an operating point of the gate alone at ff_hot with vin and vs at 0 V, and the input current is that of benches/tracking.sp at ff_hot, both on netlists edited by hand under build/. The model's figures are those of parsa.tracking on the ideal array of the tests and each tracking run.
+
+| Gate NMOS, 60 um | 0.5 um | 0.3 um | 0.2 um | 0.13 um |
+|---|---|---|---|---|
+| On resistance at 0.5, 0.6 and 0.7 V, ss_cold (kohm) | 0.119, 0.259, 0.236 | 0.118, 0.341, 0.241 | 0.165, 0.546, 0.243 | 0.445, 0.726, 0.243 |
+| Gate alone, current out of vin at 0 V while sampling, ff_hot (nA) | 144 | 87 | 52 | 23 |
+| Whole input current at 0 V while sampling, ff_hot (nA) | 336 | 279 | 245 | 215 |
+| Model, sine error through 1 kohm at ss_cold (LSB) | 0.232 | 0.268 | 0.396 | 0.560 |
+| Model, largest source for the sine at tt, ss_cold and ff_hot (kohm) | 4.89, 4.67, 12.19 | 6.61, 6.64, 12.98 | 8.19, 8.19, 13.46 | 9.77, none, 13.32 |
+| Model, largest source for a DC input at ff_hot (kohm) | 5.82 | 7.02 | 8.02 | 9.12 |
+
+The gate's NMOS draws less than half of the input current, and the 80 um of vs switch NMOS at 0.5 um in the sampled drivers draw most of the rest, so even 0.13 um would move the DC figure at ff_hot only to 9.1 kohm. A shorter channel has a higher threshold, so the on resistance rises near 0.6 V, where the PMOS conducts little at ss_cold, and the model's sine error through 1 kohm at ss_cold grows. At 0.3 um the model's sine error at ss_cold is 0.259, 0.267, 0.283, 0.300, 0.318 and 0.379 LSB at 0.5, 1, 2, 3, 4 and 5 kohm, against 0.217, 0.232, 0.263, 0.327, 0.430 and 0.535 LSB at 0.5 um, so it helps only above about 2.5 kohm. On the transistors at 0.3 um, the sine bench at ss_cold gave the same 16 codes as at 0.5 um (worst residue 0.531 LSB, `signoff sim signoff/parsa.toml sine --corner ss_cold` on the copy and at commit 5599995). In power-down the sampled plates float, so the length barely moves vin's current, 0.066 nA at 0.3 um against 0.072 nA, with 44.51 and 44.52 nA in all (`signoff sim signoff/parsa.toml sleep --corner ff_hot`, same trees). No shorter length is better through the 1 kohm source at ss_cold, so the gate keeps 0.5 um.
 
 **Bit weights misread from the sampling switches' gate current.** dac_weights samples vs from its source through 1 kohm and took each phase's sampled level as the bit's ideal weight. With the wider vs switches, their NMOS gate current at ff_hot (about 90 nA at 10 mV, see Input current of the wider gate while sampling) holds vs above its source, most of all at the small levels of the LSB phases. The deck then read w_bl0 as 0.942 LSB against 0.978 LSB on the first-cut path, and the rollover step at trim code 4 as 0.353 LSB against 0.232 LSB. The model's fit to the weight runs at trim codes 0 and 7 found no off-trim capacitance that matched, and the model bench stopped at ff_hot. The deck now reads each phase's sampled level from the plates, weighted by their units, as the top plates open. On the first-cut circuit this moves w_bl0 to 0.988 LSB and the step to 0.202 LSB, and the present circuit reads 0.991 LSB and 0.192 LSB (the deck at ff_hot through a copy of the configuration under build/, on a copy of commit fd86791 and at commit 80d1c81). The model bench then gives a worst DNL of 0.235, 0.263 and 0.260 LSB and an SNDR of 48.94, 48.89 and 48.79 dB at tt, ss_cold and ff_hot (`signoff sim signoff/parsa.toml model` at commit 80d1c81). trimmed reads its weights from the same deck and was not rerun.
 
