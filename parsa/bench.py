@@ -15,7 +15,8 @@ CLOCK_PERIOD = 62.5e-9
 CONVERSION = 16 * CLOCK_PERIOD
 SETTLED = 20e-9          # after a code load, past the bridges' delay and edges
 TRIM_CHANGE = 150e-9     # after a code load, inside the next top_rst pulse (62.5 to 437.5 ns)
-WAKE_EXPECTED = 4.0e-6   # reset release at 0.2 us, synchroniser, 40 wake cycles, one conversion
+WAKE_EXPECTED = 3.8e-6   # reset release at 0.2 us, synchroniser, 40 wake cycles, one conversion
+EARLY = 100e-9           # after a code load, vin can still move for the next sampling instant
 WAKE_LIMIT = 8e-6
 HIERARCHY = ("spice/dac.spice", "spice/comparator.spice", "spice/parsa_analog.spice", "spice/parsa.spice")
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
@@ -140,6 +141,21 @@ def code_at(time, times, bits, vdd):
     return sum(1 << (7 - index) for index, level in enumerate(levels) if level > 0.5 * vdd)
 
 
+def first_read(rise, now):
+    """Where a transient stopped at `now` after ready rose at `rise` first reads a code of its own input.
+
+    Returns the time to run to before the input may move (None when it may move at once) and the
+    time of the first code read. The input may move up to EARLY after a code load, as it does 20 ns
+    after each load in conversion, since the next sampling instant is 437.5 ns after the load.
+    """
+    if not (rise > 0 and now >= rise):
+        raise SimulationError(f"ready at {rise:.4e} s, after the stop at {now:.4e} s")
+    last_load = rise + int((now - rise) / CONVERSION) * CONVERSION
+    if now - last_load <= EARLY:
+        return None, last_load + CONVERSION + SETTLED
+    return last_load + CONVERSION + SETTLED, last_load + 2 * CONVERSION + SETTLED
+
+
 class Converter:
     """One transient of the whole converter. Each call to convert() is exactly one conversion."""
 
@@ -165,10 +181,9 @@ class Converter:
         if rise is None:
             raise SimulationError(f"no ready within {WAKE_LIMIT * 1e6:.1f} us of reset")
         self.wake_time = rise
-        loads = int((session.time() - rise) / CONVERSION) + 1
-        self.next_read = rise + loads * CONVERSION + SETTLED
-        session.advance(self.next_read)
-        self.next_read += CONVERSION
+        settle, self.next_read = first_read(rise, session.time())
+        if settle is not None:
+            session.advance(settle)
 
     def code(self):
         bits = [self.session.vector(f"v({name})") for name in CODE_BITS]

@@ -267,3 +267,24 @@ def test_first_shifts_read_in_their_order():
 def test_first_shifts_refuse_missing_or_garbled_figures(text):
     with pytest.raises(measure.MeasurementError):
         bench.read_first_shifts(text)
+
+
+def test_first_read_moves_the_input_at_once_early_in_a_conversion():
+    settle, first = bench.first_read(3.7504e-6, 3.8e-6)
+    assert settle is None
+    assert first == pytest.approx(3.7504e-6 + 1e-6 + 20e-9)
+
+
+def test_first_read_waits_a_conversion_late_in_one():
+    settle, first = bench.first_read(3.7504e-6, 4.0e-6)
+    assert settle == pytest.approx(4.7704e-6)
+    assert first == pytest.approx(5.7704e-6)
+    settle, first = bench.first_read(3.7504e-6, 5.0e-6)
+    assert settle == pytest.approx(5.7704e-6)
+    assert first == pytest.approx(6.7704e-6)
+
+
+@pytest.mark.parametrize("rise, now", [(3.8e-6, 3.7e-6), (0.0, 3.8e-6), (float("nan"), 3.8e-6)])
+def test_first_read_refuses_a_ready_after_the_stop(rise, now):
+    with pytest.raises(SimulationError):
+        bench.first_read(rise, now)

@@ -96,6 +96,10 @@ The sine bench on a copy of commit 5599995 with the bench's source set to 12.19 
 
 **Input current in power-down.** sleep summed the currents of vdda and vref. With vin at 1.0 V through the 1 kohm source and a sense source at the pin, the first-cut converter drew 45.6 nA from vin at ff_hot besides 41.6 nA from vdda, 87.1 nA in all (the present sleep deck on a copy of commit fd86791 under build/). The path ran from vin through the off gate's NMOS, whose length raises its leakage, to vs, through the off vs switches of the five sampled drivers, and down their plates' on vssa switches. With the widened path the same deck read 340 nA from vin (on a copy of commit f6ff4fc), 385 nA in all, beyond the specification's 200 nA. The five sampled drivers now let their plates float while pd is high. A pd input holds the vssa switch's gate low through a thick-oxide NMOS and cuts its pull-up with a 0.6/0.3 um PMOS, and the vref and vs switches are already open because dac and sample are low. The LSB drivers take their pd from vssa and keep their plates at vssa. Every path from vin now crosses an off switch into a floating node, so vin draws 0.07 nA and vref returns 0.05 nA, and the converter draws 44.5 nA in all (sleep at commit 38b71c1). sleep counts vin's current in pd_current_na. With vin at 0 V instead, vdda supplies 47.3 nA and 4.8 nA of it leaves through vin (the same deck with vin at 0 V at commit 38b71c1, through a copy of the configuration under build/). On the copy of commit f6ff4fc, whose plates stay at vssa in power-down, wakeup also stopped at ss_cold with "timestep too small" 36 ns after the first pd edge.
 
+**Plates pushed below vssa at power-down entry.** With the sampled plates floating in power-down, vcm and the top plates fell to vssa after pd and pushed the plates down through their units. After a last code of 0 they went to -0.20 V at tt, -0.28 V at ss_cold and -0.125 V at ff_hot, and bm3 still stood at -0.14 V 4 us after pd at ss_cold (Design review, Review of the sampling path's landing, case 26). The thin-oxide switches whose gates sit at vdda then saw up to 1.45 V, and the current read 2 to 4 us after pd depended on the last code. Each driver now floats its plate only after a delay. pd passes through an inverter whose 0.3/10 um thick-oxide NMOS discharges a 4/4 um thick-oxide gate capacitor (hold_n), and a second inverter gives pd_late, which drives the float device and the pull-up cut in place of pd. Until pd_late rises the plate stays on its vssa switch, because dac and sample are already low. The delay is 75 ns at tt, 155 ns at ss_cold and 50 ns at ff_hot (the driver alone with a pd step, through a copy of the configuration under build/), and a release ends it within 5 ns through a 0.3/1 um PMOS. A first version used a thin-oxide capacitor, whose gate current (hold_n high in the four LSB drivers, whose pd is tied to vssa) drew 277 nA at ff_hot.
+
+The sleep bench converts 0 V, enters power-down, releases with vin at 1.0 V, converts 255 and enters power-down again. Every sampled plate stays above -10 mV from each entry until 6 us after it at every corner, and vs above -0.10 V (at ss_cold after the code of 0). The figure of power_down_current is the larger of the two currents read 3 to 5 us after each entry, each summing the pins that deliver current. At ff_hot that is 74.5 nA, after the code of 255 with vin at 1.0 V, of which vin supplies 11.1 nA. The plates then still charge through the off vs switches. In a run of the same deck with 100 us in each power-down, the plates settled within 20 us, bm3 at 0.132 V and vs at 0.169 V, and the current fell to 63.9 nA from vdda and 5.6 nA from vin (same deck with longer power-down phases at ff_hot, through a copy of the configuration under build/), so the bench's window reads about 5 nA high.
+
 ## Array and switches
 
 **Wrong bit weights from raw toggles.** Toggling each bit from a fixed base read w_bm2 as 64.165 LSB and a false -0.44 LSB rollover error, because vx's capacitance (preamplifier gate, junctions) is nonlinear. Reading vx before the top plates opened also left out the reset injection. The weight bench now nulls each bit against a sampled input equal to its ideal weight, so every weight is read near vcm after the plates open.
