@@ -300,3 +300,80 @@ integration, extracted array with schematic leaves).
        with vin at 1.0 V.
      - ``sleep``: 44.5 nA at ff_hot, of which vdda 44.50, vref -0.05 and vin
        0.07 nA, against the specification's 200 nA.
+
+Review of the sampling path's landing
+-------------------------------------
+
+The landed design with the widened sampling path was rerun on a clean clone
+and converted a held-out sine, inputs beyond each end of the range, random DC
+levels and inputs in 0.05 LSB steps across the MSB and bm2 transitions. One
+reviewer read the changed leaves, benches and model. Unless a row says
+otherwise, its figures come from the clean-clone CI run named in the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The transition from code 127 to 128 lay 0.2 to 0.35 LSB below the
+       line of the other transitions, so the level at 127.75 LSB converted
+       as 128 at tt and ss_cold, and the model, which decides every bit with
+       one static threshold, did not carry it.
+     - critical
+     - Each driver's vs switch had been scaled with its plate while its
+       pass-gate inverters, enable chain and vref and vssa switches stayed
+       the unit's, so bm3 left vs late and settled slowly. vx - vn dipped to
+       -150 mV at tt as the other plates fell first, and the preamplifier
+       had not recovered by the MSB decision 31 ns later. Every device of
+       the driver is now units copies of the unit driver. The model's
+       comparator adds the shifts of the MSB decision and of bm2's after an
+       MSB of 0 and of 1, read by ``benches/first_decision.sp`` at the
+       corner.
+     - ``trimmed`` reads codes 63, 127 and 191 by bisection at every corner,
+       and the project's row msb_departure holds the worst departure at
+       0.1 LSB. code_error and model_agreement read 0, and trimmed prints
+       the model's transitions against the transistors'
+       (model_transition_diff_lsb).
+   * - 24
+     - The tracking deck took half the difference of a rising and a falling
+       ramp, which cancels the input's own current, so the model's largest
+       source dropped the static error (about 0.08 LSB a kohm at the bottom
+       of the range at ff_hot).
+     - major
+     - The tracking deck holds the source at each level beside the ramps.
+       The model takes the lag by the slope's sign and scales the static
+       drop with the source. The gate's NMOS keeps its 0.5 um length,
+       because 0.3 um raised its on resistance at ss_cold by a third and cut
+       the input current by less than a fifth.
+     - ``model`` prints the largest source for a DC input and for the sine
+       and the input current against vin at every corner, and the datasheet
+       states them. The sine bench at 12.19 kohm at ff_hot gave a worst
+       residue of 0.629 LSB against the model's 0.666 LSB (design notes).
+   * - 25
+     - The sine row ran at trim code 4 at every corner and saw 16 fixed
+       phases, about half the worst error of a 64-code record.
+     - major
+     - The sine bench finds the corner process's trim code with the model's
+       search on weight runs at 1.2 V and 27 C, and converts two records of
+       16 codes half a phase step apart, 32 phases in all.
+     - ``sine`` at every corner, and the planted fault
+       tests/faults/sampling_path_first_cut.patch, which puts back the
+       first-cut gate, vs switches and equaliser and must fail sine_residue.
+   * - 26
+     - In power-down the sampled plates floated at once, and vcm's fall to
+       vssa pushed them to -0.20 V at tt and -0.28 V at ss_cold after a last
+       code of 0, so the thin-oxide switches with gates at vdda saw up to
+       1.45 V, and the current read after pd depended on the last code.
+     - minor
+     - Each driver floats its plate only after a delay of 50 to 155 ns
+       (thick-oxide NMOS discharging a thick-oxide gate capacitor), so the
+       plates stay on vssa until vcm and the top plates have fallen.
+     - ``sleep`` enters power-down after a code of 0 and of 255, prints the
+       lowest plate and vs from each entry, and takes the larger current.
+       The project's row plate_excursion holds every plate above -50 mV.

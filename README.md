@@ -181,20 +181,20 @@ The logic power row is held at tt alone, so signoff runs the flow bench once in 
 
 ## Power-down current by leaf
 
-Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, commit 38b71c1).
+Each leaf on its own supply in its power-down state at ff_hot (`make leakage`, commit 1cc98e7).
 
 | Leaf | Current (nA) |
 |---|---|
+| nine bp_driver | 31.2 (9.3 for the bm3 driver) |
 | latch and its clock buffer | 17.6 |
-| nine bp_driver | 12.3 (1.86 for the bm3 driver) |
 | bias and vcm driver | 6.1 |
 | top_reset | 5.0 |
 | preamp | 2.9 |
-| sample_switch | 1.4 |
-| vref | 0.0 |
-| sum | 45.1 |
+| sample_switch | 1.5 |
+| vref | -0.1 |
+| sum | 64.1 |
 
-The vl reset, 4 um wide, is most of top_reset's share. In power-down the sampled plates float, so vin draws almost nothing (sleep, below), and the whole converter's figure is given with the results.
+Every driver is its plate's number of unit drivers in parallel, so the MSB half's drivers leak 16 units' worth. The vl reset, 4 um wide, is most of top_reset's share. In power-down the sampled plates float once the drivers' delay has passed, so vin draws only what charges them through the off vs switches (sleep, below), and the whole converter's figure is given with the results.
 
 ## CPU time
 
