@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""sine: the whole converter on a near-Nyquist sine through the 1 kohm source, at trim code 4.
+"""sine: the whole converter on a near-Nyquist sine through the 1 kohm source, at the trim code of its process.
 
-A three-parameter sine fit at the known frequency leaves each code's residue. The charge model,
-set up from the corner's weight run and the sampling path's deck, converts the same sine at the same
-instants beside it. The codes and their sampling instants go to sine.json in the run folder.
+The trim code comes from the search on the charge model, fitted to the DAC's weight runs at trim
+codes 0 and 7 in the corner's process at 1.2 V and 27 C, where trim is chosen. Two records of 16
+conversions, whose sines are half a phase step apart, run side by side in transients of their own,
+and one three-parameter sine fit at the known frequency over all 32 codes leaves each code's
+residue. The charge model, set up from the corner's weight runs and the sampling path's deck,
+converts the same records at the same instants beside them. Both go to sine.json in the run folder.
 """
 
 import json
@@ -15,98 +18,153 @@ import numpy
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from parsa import bench, measure, model, sine, tracking  # noqa: E402
+from parsa import bench, measure, model, sine, tracking, trim  # noqa: E402
 from parsa.ngspice import Session, SimulationError, spiceinit  # noqa: E402
 
 TOP_RESET = "v(xparsa.top_rst)"
+WEIGHT_CODES = (0, 7)
 
 # the sampling instant is top_rst's fall in cycle 6, and the code loads in cycle 15
 CODE_LOAD = 9 * bench.CLOCK_PERIOD
 INSTANT_TOLERANCE = 5e-9
 
 
-def record(env):
-    """Sampling instants and codes of the sine's conversions, from one transient."""
+def at_trim_conditions(env):
+    return env["vdd"] == trim.VDD and env["temp"] == trim.TEMP
+
+
+def record(env, trim_code, index):
+    """Sampling instants and codes of one record's conversions, from one transient."""
     folder, vdd, vref = env["folder"], env["vdd"], env["vref"]
-    session = Session(folder, open(os.path.join(folder, "sine.log"), "w", buffering=1))
-    deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, sine.TRIM,
-                                source=sine.spice_source(vref), saves=["xparsa.top_rst"])
-    with open(os.path.join(folder, "sine.sp"), "w") as handle:
+    name = f"sine_{index}"
+    session = Session(folder, open(os.path.join(folder, f"{name}.log"), "w", buffering=1))
+    deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, trim_code,
+                                source=sine.spice_source(vref, index), saves=["xparsa.top_rst"])
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    session.load("sine.sp")
+    session.load(f"{name}.sp")
 
     nominal = sine.instants()
     session.advance(nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9, first=True)
     times = numpy.asarray(session.vectors("time"))
     instants = bench.falling_crossings(times, session.vectors(TOP_RESET), vdd / 2)
     if len(instants) < sine.SAMPLES:
-        raise SimulationError(f"{len(instants)} sampling instants, not {sine.SAMPLES}")
+        raise SimulationError(f"record {index}: {len(instants)} sampling instants, not {sine.SAMPLES}")
     instants = instants[:sine.SAMPLES]
     if any(abs(instant - expected) > INSTANT_TOLERANCE for instant, expected in zip(instants, nominal)):
-        raise SimulationError(f"sampling instants {instants} are off the clock's {nominal}")
+        raise SimulationError(f"record {index}: sampling instants {instants} are off the clock's {nominal}")
 
-    bits = [session.vectors(f"v({name})") for name in bench.CODE_BITS]
+    bits = [session.vectors(f"v({bit})") for bit in bench.CODE_BITS]
     ready = session.vectors("v(ready)")
     codes = []
     for instant in instants:
         read = instant + CODE_LOAD + bench.SETTLED
         if numpy.interp(read, times, ready) < 0.9 * vdd:
-            raise SimulationError(f"ready low at the code load {read:.4e} s")
+            raise SimulationError(f"record {index}: ready low at the code load {read:.4e} s")
         codes.append(bench.code_at(read, times, bits, vdd))
-    return instants, codes
+    return {"instants": instants, "codes": codes}
+
+
+def trim_sequence(env):
+    """The model's trim code from weight runs in the corner's process at the conditions of trim."""
+    runs = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], WEIGHT_CODES, name="trim_weights",
+                             vdd=trim.VDD, temp=trim.TEMP)
+    search = trim.model_search(env["header"], env["netlist"], runs, env["vref"])
+    return {"trim": search.trim, "widths": search.widths, "weights": runs}
 
 
 def block_runs(env):
-    """The corner's weight run at the bench's trim code and the sampling path's deck, for the model."""
-    weights = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], [sine.TRIM])
+    """The sampling path's deck and, away from the conditions of trim, the corner's own weight runs."""
     path = bench.batch(env["folder"], ROOT, "tracking", bench.header_at(env["header"]), env["netlist"],
                        "benches/tracking.sp")
+    weights = None
+    if not at_trim_conditions(env):
+        weights = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], WEIGHT_CODES)
     return {"weights": weights, "tracking": path}
 
 
-def model_codes(env, blocks, instants, codes):
-    """The charge model's codes of the same sine at the same instants, through the corner's path."""
-    path = tracking.read(blocks["tracking"])
-    return model.sine_agreement(codes, instants, env["header"], env["netlist"], env["temp"], blocks["weights"],
-                                path, env["vref"])
+def sequence(env, arguments):
+    if arguments[0] == "blocks":
+        return block_runs(env)
+    if arguments[0] == "trim":
+        return trim_sequence(env)
+    if arguments[0] == "record" and len(arguments) == 3:
+        return record(env, int(arguments[2]), int(arguments[1]))
+    raise SystemExit(f"sine: unknown sequence {' '.join(arguments)}")
 
 
 def main():
     env = bench.signoff_environment("sine")
     if len(sys.argv) > 1:
-        if sys.argv[1] != "blocks":
-            raise SystemExit(f"sine: unknown sequence {sys.argv[1]}")
         try:
-            print(json.dumps(block_runs(env)))
-        except SimulationError as error:
+            print(json.dumps(sequence(env, sys.argv[1:])))
+        except (SimulationError, trim.SearchError) as error:
             raise SystemExit(f"sine: {error}")
         return
 
-    # the model's block runs in a process of their own, beside the converter's transient
+    # the model's block runs in a process of their own, beside the search and the records
     spiceinit(env["folder"])
-    process = bench.start_sequence(__file__, ["blocks"])
+    started = [bench.start_sequence(__file__, ["blocks"])]
+
+    def result(process, arguments):
+        try:
+            return bench.sequence_result("sine", process, arguments)
+        except SystemExit:
+            for other in started:
+                other.kill()
+            raise
+
+    def stop(message):
+        for process in started:
+            process.kill()
+        raise SystemExit(f"sine: {message}")
+
+    started.append(bench.start_sequence(__file__, ["trim"]))
+    chosen = result(started[-1], ["trim"])
+    code = chosen["trim"]
+    print("trim search on the model: code 15 " + ", ".join(
+        f"{float(width):.4f} LSB at trim {trim_code}" for trim_code, width in sorted(chosen["widths"].items())))
+
+    # the first record in this process, the others beside it
+    others = [["record", index, code] for index in range(1, sine.RECORDS)]
+    started += [bench.start_sequence(__file__, arguments) for arguments in others]
     try:
-        instants, codes = record(env)
-        fit = sine.fit(instants, codes)
-    except (SimulationError, measure.MeasurementError) as error:
-        process.kill()
-        raise SystemExit(f"sine: {error}")
-    blocks = bench.sequence_result("sine", process, ["blocks"])
+        records = [record(env, code, 0)]
+    except SimulationError as error:
+        stop(error)
+    records += [result(process, arguments) for process, arguments in zip(started[2:], others)]
+    pairs = [(found["instants"], found["codes"]) for found in records]
     try:
-        difference, modelled = model_codes(env, blocks, instants, codes)
+        fit = sine.fit(pairs)
+    except measure.MeasurementError as error:
+        stop(error)
+
+    blocks = result(started[0], ["blocks"])
+    weights = chosen["weights"] if blocks["weights"] is None else blocks["weights"]
+    try:
+        path = tracking.read(blocks["tracking"])
+        difference, modelled = model.sine_agreement(pairs, env["header"], env["netlist"], env["temp"], weights, path,
+                                                    env["vref"], code)
     except (OSError, model.ModelError, tracking.TrackingError) as error:
         raise SystemExit(f"sine: the model's codes: {error}")
 
     lsb = env["vref"] / 256
-    for instant, code, residue, modelled_code in zip(instants, codes, fit.residues, modelled):
-        source = sine.voltage(instant, env["vref"]) / lsb
-        print(f"instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {code}, residue {residue:+.3f} LSB, "
-              f"model {modelled_code}")
+    residues = iter(fit.residues)
+    results = []
+    for index, ((instants, codes), modelled_codes) in enumerate(zip(pairs, modelled)):
+        record_residues = [next(residues) for _ in codes]
+        for instant, transistor_code, residue, modelled_code in zip(instants, codes, record_residues, modelled_codes):
+            source = sine.voltage(instant, env["vref"], index) / lsb
+            print(f"record {index}, instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {transistor_code}, "
+                  f"residue {residue:+.3f} LSB, model {modelled_code}")
+        results.append({"phase_rad": sine.phase(index), "instants_s": instants, "codes": codes,
+                        "residues_lsb": record_residues, "model_codes": modelled_codes})
     with open(os.path.join(env["folder"], "sine.json"), "w") as handle:
-        json.dump({"corner": env["corner"], "vref": env["vref"], "trim": sine.TRIM, "frequency_hz": sine.FREQUENCY,
-                   "instants_s": instants, "codes": codes, "residues_lsb": fit.residues,
-                   "sinad_db": fit.sinad_db, "model_codes": [int(code) for code in modelled]}, handle, indent=1)
-    print(f"fit: amplitude {fit.amplitude:.3f} LSB, offset {fit.offset:.3f} LSB")
+        json.dump({"corner": env["corner"], "vref": env["vref"], "trim": code,
+                   "trim_widths_lsb": {str(key): value for key, value in chosen["widths"].items()},
+                   "frequency_hz": sine.FREQUENCY, "records": results, "sinad_db": fit.sinad_db}, handle, indent=1)
+    print(f"fit: amplitude {fit.amplitude:.3f} LSB, offset {fit.offset:.3f} LSB, over {len(fit.residues)} codes")
+    print(f"trim_code = {code}")
     print(f"residue_rms_lsb = {fit.rms}")
     print(f"sinad_db = {fit.sinad_db}")
     print(f"residue_lsb = {abs(fit.worst)}")

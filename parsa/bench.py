@@ -255,15 +255,18 @@ def trim_weights(text):
     return weights
 
 
-def dac_weights(folder, root, header_path, netlist, codes, log_name="weights.log"):
-    """Bit weights of the DAC at the corner, MSB first, and one LSB at vx, from the weight deck at each trim code."""
-    log = open(os.path.join(folder, log_name), "w", buffering=1)
+def dac_weights(folder, root, header_path, netlist, codes, name="weights", vdd=None, temp=None):
+    """Bit weights of the DAC at the corner, MSB first, and one LSB at vx, from the weight deck at each trim code.
+
+    vdd and temp replace the corner's, and name is that of the log and the decks in the run folder.
+    """
+    log = open(os.path.join(folder, f"{name}.log"), "w", buffering=1)
     session = Session(folder, log)
     body = open(os.path.join(root, "benches", "dac_weights.sp")).read().split("\n", 1)[1]
     body = body.replace(".include spice/", f".include {root}/spice/")
     if body.count(".param trim=4") != 1:
         raise SimulationError("the weight deck has no single '.param trim=4' line to set")
-    header = header_at(header_path).rstrip()
+    header = header_at(header_path, vdd, temp).rstrip()
     result = {"weights": {}, "lsb_vx_mv": {}}
     for code in codes:
         deck = "\n".join([
@@ -272,7 +275,7 @@ def dac_weights(folder, root, header_path, netlist, codes, log_name="weights.log
             f".include {netlist}",
             body.replace(".param trim=4", f".param trim={code}"),
         ])
-        deck_name = f"weights_{code}.sp"
+        deck_name = f"{name}_{code}.sp"
         with open(os.path.join(folder, deck_name), "w") as handle:
             handle.write(deck)
         lines = session.command_lines(f"source {deck_name}")

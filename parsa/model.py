@@ -394,12 +394,13 @@ def sine_record(converter, trim, samples=4096, cycles=2039, amplitude_dbfs=-0.5,
     return tracking.codes(converter, path, trim, sine.voltage, instants, rng)
 
 
-def sine_agreement(transistor_codes, instants, header_path, netlist_path, temp, weight_runs, path, vref):
-    """Worst difference between the transistors' codes of the sine bench and the model's, with
-    the model's codes, from the corner's block runs: the weight runs as bench.dac_weights gives
-    them and the path of tracking.block_run. instants are the sampling instants on the sine's time.
+def sine_agreement(records, header_path, netlist_path, temp, weight_runs, path, vref, trim):
+    """Worst difference between the transistors' codes of the sine bench and the model's at a trim
+    code, with the model's codes of each record, from the corner's block runs: the weight runs as
+    bench.dac_weights gives them and the path of tracking.block_run. records holds each record's
+    sampling instants on the sine's time and its codes.
 
     The model runs without mismatch, noise or offset, as the transistors do.
     """
     array = at_corner(header_path, netlist_path, temp, weight_runs["weights"], weight_runs["lsb_vx_mv"], vref)
-    return tracking.sine_difference(transistor_codes, instants, Converter(array, vref), path)
+    return tracking.sine_difference(records, Converter(array, vref), path, trim)

@@ -231,13 +231,25 @@ def code_difference(model_codes, transistor_codes):
     return max(abs(int(first) - int(second)) for first, second in zip(model_codes, transistor_codes))
 
 
-def sine_difference(transistor_codes, instants, converter, path, trim=sine.TRIM):
-    """Worst difference between the transistors' codes of the sine bench's stimulus and the
-    model's at the same sampling instants (seconds), and the model's codes."""
-    if len(instants) != len(transistor_codes):
-        raise TrackingError(f"{len(instants)} sampling instants for {len(transistor_codes)} codes")
-    model_codes = codes(converter, path, trim, lambda time: sine.voltage(time, converter.vref), instants)
-    return code_difference(list(model_codes), list(transistor_codes)), model_codes
+def sine_difference(records, converter, path, trim):
+    """Worst difference between the transistors' codes of the sine bench's records and the model's
+    at the same sampling instants (seconds), and the model's codes of each record.
+
+    records holds one (instants, codes) pair a record, in record order, and each record is solved
+    from its own first conversion, as its transient runs.
+    """
+    records = list(records)
+    if len(records) != sine.RECORDS:
+        raise TrackingError(f"{len(records)} records of the sine, not {sine.RECORDS}")
+    worst, modelled = 0, []
+    for record, (instants, transistor_codes) in enumerate(records):
+        if len(instants) != len(transistor_codes):
+            raise TrackingError(f"{len(instants)} sampling instants for {len(transistor_codes)} codes in record {record}")
+        model_codes = codes(converter, path, trim, lambda time, record=record: sine.voltage(time, converter.vref, record),
+                            instants)
+        worst = max(worst, code_difference(list(model_codes), list(transistor_codes)))
+        modelled.append([int(code) for code in model_codes])
+    return worst, modelled
 
 
 def sine_error(converter, path, trim, samples, cycles, amplitude, source_ohms=None):

@@ -6,10 +6,16 @@ the output code for a DC input in LSB of vref / 256 at a trim code, one conversi
 
 from dataclasses import dataclass, field
 
+from parsa import model
+
 ROLLOVER = 16
 TRIM_CODES = tuple(range(8))
 # the nominal sits between codes 3 and 4, so the first round usually brackets the crossing
 START_CODES = (3, 4)
+
+# trim is chosen once at 1.2 V and 27 C, in the corner's process, and then held
+VDD = 1.2
+TEMP = 27.0
 
 
 class SearchError(RuntimeError):
@@ -113,3 +119,18 @@ def search_rounds(read, codes=TRIM_CODES, start=START_CODES, rounds=3):
 def search(convert, codes=TRIM_CODES, steps=7, start=START_CODES):
     """The trim search, reading one width after another from convert."""
     return search_rounds(lambda wanted: {code: rollover_width(convert, code, steps) for code in wanted}, codes, start)
+
+
+def model_search(header_path, netlist_path, weight_runs, vref):
+    """The search on the charge model of the extracted array, without mismatch or offset.
+
+    The model is fitted to the DAC's weight runs at two trim codes or more, as bench.dac_weights
+    gives them, read in the corner's process at the conditions of trim.
+    """
+    if len(weight_runs.get("weights", {})) < 2:
+        raise SearchError(f"weight runs at trim codes {sorted(weight_runs.get('weights', {}))}, not two or more")
+    try:
+        array = model.at_corner(header_path, netlist_path, TEMP, weight_runs["weights"], weight_runs["lsb_vx_mv"], vref)
+    except (KeyError, OSError, model.ModelError) as error:
+        raise SearchError(f"the model could not be set up from the weight runs: {error}") from None
+    return search(model.Converter(array, vref).convert)

@@ -64,9 +64,13 @@ def test_delay_that_grows_with_the_input_found_with_its_size_and_sign():
     assert fit.residues[falling] == pytest.approx(residue, rel=0.05)
 
 
-def stimulus_codes():
+def stimulus_codes(record=0):
     vref = 1.0
-    return sine.instants(), [math.floor(sine.voltage(time, vref) * 256 / vref) for time in sine.instants()]
+    return sine.instants(), [math.floor(sine.voltage(time, vref, record) * 256 / vref) for time in sine.instants()]
+
+
+def stimulus_records():
+    return [stimulus_codes(record) for record in range(sine.RECORDS)]
 
 
 def hat(first, second):
@@ -91,28 +95,116 @@ def test_worst_residue_keeps_its_sign_in_either_order(errors):
     assert (fit.worst > 0) == (errors[3] > 0 and errors[3] > -errors[10])
 
 
-def test_stimulus_record_of_an_ideal_quantiser():
-    fit = sine.fit(*stimulus_codes())
+def test_stimulus_records_of_an_ideal_quantiser():
+    fit = sine.fit(stimulus_records())
+    assert len(fit.residues) == sine.RECORDS * sine.SAMPLES == 32
     assert abs(fit.worst) < 0.5
     assert fit.amplitude == pytest.approx(sine.AMPLITUDE * 256, abs=0.2)
+    assert fit.sinad_db == pytest.approx(6.02 * 8 + 1.76 + 20 * math.log10(sine.AMPLITUDE / 0.5), abs=1.5)
 
 
-def test_stimulus_is_seven_cycles_in_sixteen_conversions_on_sixteen_levels():
+def test_stimulus_is_seven_cycles_in_sixteen_conversions_on_thirty_two_levels():
     assert sine.FREQUENCY == 437.5e3
     assert math.gcd(sine.CYCLES, sine.SAMPLES) == 1
-    levels = [sine.voltage(time, 1.0) for time in sine.instants()]
-    assert len({round(level * 256, 3) for level in levels}) == sine.SAMPLES
+    levels = [sine.voltage(time, 1.0, record) for record in range(sine.RECORDS) for time in sine.instants()]
+    assert len({round(level * 256, 3) for level in levels}) == 32
     assert min(levels) > 0 and max(levels) < 1.0
     assert all(abs(level * 256 - round(level * 256)) > 0.05 for level in levels if abs(level - 0.5) < 0.01)
 
 
-def test_spice_source_is_the_same_sine():
-    text = sine.spice_source(1.0)
+def test_second_record_leads_by_half_a_phase_step():
+    # one record's 16 phases lie 2 pi / 16 apart, so half a step is 1 / 32 of the sine's period
+    assert sine.lead(0) == 0
+    assert sine.lead(1) == pytest.approx(1 / (32 * 437.5e3), rel=1e-12)
+    for time in sine.instants() + [0.0, 1.3e-6]:
+        assert sine.voltage(time, 1.0, 1) == pytest.approx(sine.voltage(time + sine.lead(1), 1.0, 0), abs=1e-12)
+        assert sine.voltage(time, 1.0, 1) != pytest.approx(sine.voltage(time - sine.lead(1), 1.0, 0), abs=1e-3)
+    phases = sorted((2 * math.pi * sine.FREQUENCY * (time - sine.FIRST_INSTANT) + sine.phase(record)) % (2 * math.pi)
+                    for record in range(sine.RECORDS) for time in sine.instants())
+    assert numpy.diff(phases) == pytest.approx([2 * math.pi / 32] * 31, abs=1e-9)
+    assert phases[0] == pytest.approx(2 * math.pi / 128, abs=1e-9)
+
+
+@pytest.mark.parametrize("record", range(sine.RECORDS))
+def test_spice_source_is_the_same_sine(record):
+    text = sine.spice_source(1.0, record)
     offset, amplitude, frequency, delay, damping, phase = (float(field) for field in re.fullmatch(r"sin\((.*)\)", text).group(1).split())
     assert delay == 0 and damping == 0
     for time in sine.instants() + [0.0, 1.3e-6, 17.2e-6]:
         spice = offset + amplitude * math.sin(2 * math.pi * frequency * time + math.radians(phase))
-        assert spice == pytest.approx(sine.voltage(time, 1.0), abs=1e-7)
+        assert spice == pytest.approx(sine.voltage(time, 1.0, record), abs=1e-7)
+
+
+def exact_records(errors):
+    """The stimulus' exact levels in LSB, with errors {(record, index): LSB} added."""
+    records = []
+    for record in range(sine.RECORDS):
+        values = [sine.voltage(time, 1.0, record) * 256 for time in sine.instants()]
+        for (error_record, index), error in errors.items():
+            if error_record == record:
+                values[index] += error
+        records.append((sine.instants(), values))
+    return records
+
+
+def combined_hat(first, second):
+    """Element of the hat matrix of a three-parameter fit over the 32 phases of both records."""
+    (first_record, first_index), (second_record, second_index) = first, second
+    angle = 2 * math.pi * sine.FREQUENCY * (sine.instants()[first_index] + sine.lead(first_record)
+                                            - sine.instants()[second_index] - sine.lead(second_record))
+    return (1 + 2 * math.cos(angle)) / 32
+
+
+@pytest.mark.parametrize("errors", [{(0, 3): 2.0, (1, 10): -1.0}, {(0, 3): 1.0, (1, 10): -2.0},
+                                    {(1, 3): 2.0, (0, 10): -1.0}, {(1, 3): 1.0, (0, 10): -2.0}])
+def test_combined_fit_finds_the_worst_in_either_record_with_its_sign(errors, monkeypatch):
+    # exact levels are no converter's codes, so the record check is bypassed here
+    monkeypatch.setattr(sine, "check_record", lambda instants, values: (list(instants), list(values)))
+    fit = sine.fit(exact_records(errors))
+    expected = {where: sum(error * ((where == other) - combined_hat(where, other)) for other, error in errors.items())
+                for where in errors}
+    for (record, index), value in expected.items():
+        assert fit.residues[record * sine.SAMPLES + index] == pytest.approx(value, abs=1e-9)
+    assert fit.worst == pytest.approx(max(expected.values(), key=abs), abs=1e-9)
+    larger = max(errors, key=lambda where: abs(errors[where]))
+    assert (fit.worst > 0) == (errors[larger] > 0)
+
+
+@pytest.mark.parametrize("record", range(sine.RECORDS))
+def test_one_code_off_in_a_record_of_the_combined_fit(record, monkeypatch):
+    # one fit over 32 equally spaced phases keeps 29/32 of a lone error, where a fit of its own
+    # record alone would keep 13/16
+    monkeypatch.setattr(sine, "check_record", lambda instants, values: (list(instants), list(values)))
+    fit = sine.fit(exact_records({(record, 5): 1.0}))
+    assert fit.residues[record * sine.SAMPLES + 5] == pytest.approx(29 / 32, abs=1e-9)
+    assert fit.worst == pytest.approx(29 / 32, abs=1e-9)
+    other = 1 - record
+    assert max(abs(value) for value in fit.residues[other * sine.SAMPLES:(other + 1) * sine.SAMPLES]) < 3 / 32 + 1e-9
+
+
+def test_records_in_the_wrong_order_leave_no_fit_of_an_ideal_quantiser():
+    fit = sine.fit(list(reversed(stimulus_records())))
+    assert abs(fit.worst) > 10
+
+
+@pytest.mark.parametrize("records", [
+    lambda records: records[:1],
+    lambda records: records + records[:1],
+    lambda records: [],
+    lambda records: [records[0], None],
+    lambda records: [records[0], records[1][1]],
+    lambda records: [records[0], (records[1][0][:-1], records[1][1][:-1])],
+    lambda records: [records[0], (records[1][0], records[1][1][:5] + [256] + records[1][1][6:])],
+])
+def test_missing_or_garbled_record_fails(records):
+    with pytest.raises(measure.MeasurementError):
+        sine.fit(records(stimulus_records()))
+
+
+@pytest.mark.parametrize("record", [-1, 2, None])
+def test_no_such_record(record):
+    with pytest.raises(measure.MeasurementError):
+        sine.voltage(0.0, 1.0, record)
 
 
 @pytest.mark.parametrize("change", [
@@ -123,12 +215,19 @@ def test_spice_source_is_the_same_sine():
     lambda instants, codes: (instants, codes[:5] + [None] + codes[6:]),
     lambda instants, codes: (instants[:8] + [time + 1e-6 for time in instants[8:]], codes),
     lambda instants, codes: (instants[:8] + [float("nan")] + instants[9:], codes),
-    lambda instants, codes: (instants, [codes[0]] * len(codes)),
 ])
-def test_truncated_or_garbled_record_fails(change):
-    instants, codes = change(*stimulus_codes())
+@pytest.mark.parametrize("record", range(sine.RECORDS))
+def test_truncated_or_garbled_record_fails(change, record):
+    records = stimulus_records()
+    records[record] = change(*records[record])
     with pytest.raises(measure.MeasurementError):
-        sine.fit(instants, codes)
+        sine.fit(records)
+
+
+def test_records_of_one_code_fail():
+    instants, codes = stimulus_codes()
+    with pytest.raises(measure.MeasurementError):
+        sine.fit([(instants, [codes[0]] * len(codes))] * sine.RECORDS)
 
 
 @pytest.mark.parametrize("times, values", [

@@ -231,20 +231,49 @@ def test_garbled_codes_fail(model_codes, transistor_codes):
         tracking.code_difference(model_codes, transistor_codes)
 
 
-def bench_voltage(time):
-    return sine.voltage(time, 1.0)
+def bench_records(converter, path, trim=3, moved=None):
+    """The sine bench's records as the model converts them, with {(record, index): codes} added."""
+    records = []
+    for record in range(sine.RECORDS):
+        instants = numpy.array(sine.instants())
+        codes = [int(code) for code in tracking.codes(converter, path, trim,
+                                                      lambda time: sine.voltage(time, 1.0, record), instants)]
+        for (moved_record, index), step in (moved or {}).items():
+            if moved_record == record:
+                codes[index] += step
+        records.append((instants, codes))
+    return records
 
 
 def test_bench_sine_and_its_agreement():
     converter = ideal_converter()
     path = tracking.read(RUN)
-    instants = numpy.array(sine.instants())
-    codes = list(tracking.codes(converter, path, sine.TRIM, bench_voltage, instants))
-    assert tracking.sine_difference(codes, instants, converter, path)[0] == 0
-    moved = codes[:5] + [codes[5] + 2] + codes[6:]
-    assert tracking.sine_difference(moved, instants, converter, path)[0] == 2
+    records = bench_records(converter, path)
+    worst, modelled = tracking.sine_difference(records, converter, path, 3)
+    assert worst == 0 and modelled == [codes for _, codes in records]
+    # the records' sines differ, so their codes do
+    assert records[0][1] != records[1][1]
+    for moved in ({(0, 5): 2, (1, 9): -1}, {(0, 5): -1, (1, 9): 2}):
+        assert tracking.sine_difference(bench_records(converter, path, moved=moved), converter, path, 3)[0] == 2
+
+
+def test_bench_sine_agreement_of_swapped_records_fails_by_codes():
+    converter = ideal_converter()
+    path = tracking.read(RUN)
+    assert tracking.sine_difference(list(reversed(bench_records(converter, path))), converter, path, 3)[0] > 10
+
+
+@pytest.mark.parametrize("change", [
+    lambda records: records[:1],
+    lambda records: records + records[:1],
+    lambda records: [records[0], (records[1][0][:-1], records[1][1])],
+    lambda records: [records[0], (records[1][0], records[1][1][:-1] + [256])],
+])
+def test_bench_sine_agreement_of_missing_or_garbled_records_fails(change):
+    converter = ideal_converter()
+    path = tracking.read(RUN)
     with pytest.raises(tracking.TrackingError):
-        tracking.sine_difference(codes, instants[:-1], converter, path)
+        tracking.sine_difference(change(bench_records(converter, path)), converter, path, 3)
 
 
 def test_sine_agreement_from_the_block_runs(tmp_path):
@@ -253,14 +282,15 @@ def test_sine_agreement_from_the_block_runs(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {kit} cap_typ\n")
     ideal = ideal_converter().array
-    runs = {"weights": {"4": ideal.weights(4)}, "lsb_vx_mv": {"4": ideal.lsb_vx(1.0, 4) * 1e3}}
+    runs = {"weights": {str(code): ideal.weights(code) for code in (0, 7)},
+            "lsb_vx_mv": {str(code): ideal.lsb_vx(1.0, code) * 1e3 for code in (0, 7)}}
     path = tracking.read(RUN)
-    instants = numpy.array(sine.instants())
-    codes = list(tracking.codes(ideal_converter(), path, sine.TRIM, bench_voltage, instants))
+    records = bench_records(ideal_converter(), path)
     netlist = CASES / "ideal_array.spice"
-    worst, model_codes = model.sine_agreement(codes, instants, header, netlist, 27.0, runs, path, 1.0)
-    assert worst == 0 and list(model_codes) == codes
-    worst, _ = model.sine_agreement(codes[:-1] + [codes[-1] - 3], instants, header, netlist, 27.0, runs, path, 1.0)
+    worst, model_codes = model.sine_agreement(records, header, netlist, 27.0, runs, path, 1.0, 3)
+    assert worst == 0 and model_codes == [codes for _, codes in records]
+    moved = bench_records(ideal_converter(), path, moved={(1, 15): -3})
+    worst, _ = model.sine_agreement(moved, header, netlist, 27.0, runs, path, 1.0, 3)
     assert worst == 3
     with pytest.raises(model.ModelError):
-        model.sine_agreement(codes, instants, header, netlist, 27.0, {"weights": {}, "lsb_vx_mv": {}}, path, 1.0)
+        model.sine_agreement(records, header, netlist, 27.0, {"weights": {}, "lsb_vx_mv": {}}, path, 1.0, 3)

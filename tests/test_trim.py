@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from parsa import trim
+from parsa import model, trim
 
 
 def converter(step_at_trim, offset=0.0):
@@ -131,3 +132,46 @@ def test_search_gives_the_same_code_whatever_order_a_round_is_read_in():
 def test_search_rounds_refuse_a_round_that_misses_a_code():
     with pytest.raises(trim.SearchError):
         trim.search_rounds(lambda wanted: {wanted[0]: (1.0, 14)})
+
+
+def trimmed_array(tmp_path):
+    """The bridge_minus_0p35 array with 2.2 um trim units on vl, as a netlist and the model's array."""
+    text = (Path(__file__).parent / "cases" / "bridge_minus_0p35.spice").read_text()
+    units = "".join(f"X{90 + index} vl {plate} cap_cmim l=2.2u w=2.2u\n"
+                    for index, plate in enumerate(["tb2"] * 4 + ["tb1"] * 2 + ["tb0"]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text.replace(".ends cap_array", units + ".ends cap_array"))
+    kit = tmp_path / "cornerCAP.lib"
+    kit.write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit} cap_typ\n.temp -40\n")
+    mims, couplings = model.read_array(netlist.read_text())
+    return header, netlist, model.Array(mims, couplings)
+
+
+def weight_runs(array, codes=(0, 7)):
+    return {"weights": {str(code): array.weights(code) for code in codes},
+            "lsb_vx_mv": {str(code): array.lsb_vx(1.0, code) * 1e3 for code in codes}}
+
+
+@pytest.mark.parametrize("vl_extra, expected", [(3e-15, 2), (15e-15, 0)])
+def test_model_search_from_the_weight_runs(tmp_path, vl_extra, expected):
+    header, netlist, array = trimmed_array(tmp_path)
+    truth = array.with_(vl_extra=vl_extra, trim_off=1.5e-15, vx_extra=20e-15)
+    found = trim.model_search(header, netlist, weight_runs(truth), 1.0)
+    assert found.trim == expected == trim.search(model.Converter(truth, 1.0).convert).trim
+    step = truth.weights(expected)[3] - sum(truth.weights(expected)[4:])
+    assert found.widths[expected] == pytest.approx(step, abs=1 / 64)
+
+
+@pytest.mark.parametrize("runs", [
+    lambda runs: {"weights": {"0": runs["weights"]["0"]}, "lsb_vx_mv": runs["lsb_vx_mv"]},
+    lambda runs: {"weights": {}, "lsb_vx_mv": {}},
+    lambda runs: {"weights": runs["weights"]},
+    lambda runs: {"weights": runs["weights"], "lsb_vx_mv": {"7": runs["lsb_vx_mv"]["7"]}},
+    lambda runs: {"weights": {**runs["weights"], "9": runs["weights"]["7"]}, "lsb_vx_mv": runs["lsb_vx_mv"]},
+])
+def test_model_search_without_two_weight_runs_fails(tmp_path, runs):
+    header, netlist, array = trimmed_array(tmp_path)
+    with pytest.raises(trim.SearchError):
+        trim.model_search(header, netlist, runs(weight_runs(array.with_(vl_extra=3e-15))), 1.0)
