@@ -28,6 +28,11 @@ WEIGHT_CODES = (0, 7)
 CODE_LOAD = 9 * bench.CLOCK_PERIOD
 INSTANT_TOLERANCE = 5e-9
 
+# At ss_cold a latch decision on 0.2 mV at vx stopped the transient with "timestep too small"
+# after ten Newton iterations a time point. More iterations let it through on the same time
+# points, where a tighter reltol would double the CPU of every conversion.
+TIMEPOINT_ITERATIONS = 50
+
 
 def at_trim_conditions(env):
     return env["vdd"] == trim.VDD and env["temp"] == trim.TEMP
@@ -43,6 +48,7 @@ def record(env, trim_code, index):
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     session.load(f"{name}.sp")
+    session.command(f"option itl4={TIMEPOINT_ITERATIONS}")
 
     nominal = sine.instants()
     session.advance(nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9, first=True)
