@@ -12,6 +12,7 @@ converts the same records at the same instants beside them. Both go to sine.json
 import json
 import os
 import sys
+import time
 
 import numpy
 
@@ -28,30 +29,54 @@ WEIGHT_CODES = (0, 7)
 CODE_LOAD = 9 * bench.CLOCK_PERIOD
 INSTANT_TOLERANCE = 5e-9
 
-# At ss_cold a latch decision on 0.2 mV at vx stopped the transient with "timestep too small"
-# after ten Newton iterations a time point. More iterations let it through on the same time
-# points, where a tighter reltol would double the CPU of every conversion.
-TIMEPOINT_ITERATIONS = 50
+# At ss_cold a latch decision on 0.2 mV at vx stopped a record with "timestep too small", and any
+# change of the time steps before it let the same decision through. A record that stops so is run
+# again from the start with reltol tightened around each time at which it stopped, because reltol
+# 1e-4 throughout would double the CPU of every conversion. ngspice's default reltol is 1e-3.
+TIGHT_RELTOL = 1e-4
+DEFAULT_RELTOL = 1e-3
+TIGHT_MARGIN = 100e-9
+RETRIES = 3
 
 
 def at_trim_conditions(env):
     return env["vdd"] == trim.VDD and env["temp"] == trim.TEMP
 
 
-def record(env, trim_code, index):
-    """Sampling instants and codes of one record's conversions, from one transient."""
+def record(env, trim_code, index, stopped=()):
+    """Sampling instants and codes of one record's conversions, from one transient.
+
+    stopped holds the times at which earlier runs of the record stopped on too small a time step.
+    A run that stops so again returns that time alone.
+    """
     folder, vdd, vref = env["folder"], env["vdd"], env["vref"]
-    name = f"sine_{index}"
+    name = f"sine_{index}" + (f"_{len(stopped)}" if stopped else "")
     session = Session(folder, open(os.path.join(folder, f"{name}.log"), "w", buffering=1))
     deck = bench.converter_deck(ROOT, bench.header_at(env["header"]), env["netlist"], vref, 0, trim_code,
                                 source=sine.spice_source(vref, index), saves=["xparsa.top_rst"])
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     session.load(f"{name}.sp")
-    session.command(f"option itl4={TIMEPOINT_ITERATIONS}")
 
     nominal = sine.instants()
-    session.advance(nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9, first=True)
+    end = nominal[-1] + CODE_LOAD + bench.SETTLED + 10e-9
+    steps = []
+    for moment in sorted(stopped):
+        steps += [(moment - TIGHT_MARGIN, TIGHT_RELTOL), (moment + TIGHT_MARGIN, DEFAULT_RELTOL)]
+    steps.append((end, None))
+    first = True
+    for until, reltol in steps:
+        mark = len(session.lines)
+        try:
+            session.advance(until, first=first)
+        except SimulationError:
+            if not any("timestep too small" in line.lower() for line in session.lines[mark:]):
+                raise
+            return {"stopped_s": session.time()}
+        first = False
+        if reltol is not None:
+            session.command(f"option reltol={reltol}")
+
     times = numpy.asarray(session.vectors("time"))
     instants = bench.falling_crossings(times, session.vectors(TOP_RESET), vdd / 2)
     if len(instants) < sine.SAMPLES:
@@ -68,7 +93,7 @@ def record(env, trim_code, index):
         if numpy.interp(read, times, ready) < 0.9 * vdd:
             raise SimulationError(f"record {index}: ready low at the code load {read:.4e} s")
         codes.append(bench.code_at(read, times, bits, vdd))
-    return {"instants": instants, "codes": codes}
+    return {"instants": instants, "codes": codes, "stopped_s": list(stopped)}
 
 
 def trim_sequence(env):
@@ -94,8 +119,8 @@ def sequence(env, arguments):
         return block_runs(env)
     if arguments[0] == "trim":
         return trim_sequence(env)
-    if arguments[0] == "record" and len(arguments) == 3:
-        return record(env, int(arguments[2]), int(arguments[1]))
+    if arguments[0] == "record" and len(arguments) >= 3:
+        return record(env, int(arguments[2]), int(arguments[1]), [float(moment) for moment in arguments[3:]])
     raise SystemExit(f"sine: unknown sequence {' '.join(arguments)}")
 
 
@@ -131,15 +156,35 @@ def main():
     print("trim search on the model: code 15 " + ", ".join(
         f"{float(width):.4f} LSB at trim {trim_code}" for trim_code, width in sorted(chosen["widths"].items())))
 
-    # the first record in this process, the others beside it
-    others = [["record", index, code] for index in range(1, sine.RECORDS)]
-    started += [bench.start_sequence(__file__, arguments) for arguments in others]
-    try:
-        records = [record(env, code, 0)]
-    except SimulationError as error:
-        stop(error)
-    records += [result(process, arguments) for process, arguments in zip(started[2:], others)]
-    pairs = [(found["instants"], found["codes"]) for found in records]
+    # every record in a process of its own, run again where it stopped on too small a time step
+    stopped = {index: [] for index in range(sine.RECORDS)}
+    running, found = {}, {}
+
+    def start(index):
+        arguments = ["record", index, code, *(f"{moment:.9e}" for moment in stopped[index])]
+        process = bench.start_sequence(__file__, arguments)
+        started.append(process)
+        running[index] = (process, arguments)
+
+    for index in range(sine.RECORDS):
+        start(index)
+    while running:
+        time.sleep(1)
+        for index, (process, arguments) in list(running.items()):
+            if process.poll() is None:
+                continue
+            del running[index]
+            outcome = result(process, arguments)
+            if "codes" in outcome:
+                found[index] = outcome
+                continue
+            if len(stopped[index]) == RETRIES:
+                stop(f"record {index} stopped on too small a time step at {stopped[index] + [outcome['stopped_s']]} s")
+            print(f"record {index} stopped on too small a time step at {outcome['stopped_s'] * 1e6:.4f} us, run again")
+            stopped[index].append(outcome["stopped_s"])
+            start(index)
+    records = [found[index] for index in range(sine.RECORDS)]
+    pairs = [(record_found["instants"], record_found["codes"]) for record_found in records]
     try:
         fit = sine.fit(pairs)
     except measure.MeasurementError as error:
@@ -164,7 +209,8 @@ def main():
             print(f"record {index}, instant {instant * 1e6:.6f} us: source {source:.3f} LSB, code {transistor_code}, "
                   f"residue {residue:+.3f} LSB, model {modelled_code}")
         results.append({"phase_rad": sine.phase(index), "instants_s": instants, "codes": codes,
-                        "residues_lsb": record_residues, "model_codes": modelled_codes})
+                        "residues_lsb": record_residues, "model_codes": modelled_codes,
+                        "stopped_s": records[index]["stopped_s"]})
     with open(os.path.join(env["folder"], "sine.json"), "w") as handle:
         json.dump({"corner": env["corner"], "vref": env["vref"], "trim": code,
                    "trim_widths_lsb": {str(key): value for key, value in chosen["widths"].items()},
