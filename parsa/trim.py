@@ -17,6 +17,11 @@ START_CODES = (3, 4)
 VDD = 1.2
 TEMP = 27.0
 
+# The model's transition to code 16 lies within a few thousandths of an LSB of 16 LSB, on an edge
+# of the search's 1/64 LSB grid, so at that grid a shift far below the comparator's offset turns
+# the model's pick. The model's search bisects to 1/8192 LSB instead.
+MODEL_STEPS = 14
+
 
 class SearchError(RuntimeError):
     pass
@@ -133,4 +138,4 @@ def model_search(header_path, netlist_path, weight_runs, vref):
         array = model.at_corner(header_path, netlist_path, TEMP, weight_runs["weights"], weight_runs["lsb_vx_mv"], vref)
     except (KeyError, OSError, model.ModelError) as error:
         raise SearchError(f"the model could not be set up from the weight runs: {error}") from None
-    return search(model.Converter(array, vref).convert)
+    return search(model.Converter(array, vref).convert, steps=MODEL_STEPS)

@@ -159,9 +159,9 @@ def test_model_search_from_the_weight_runs(tmp_path, vl_extra, expected):
     header, netlist, array = trimmed_array(tmp_path)
     truth = array.with_(vl_extra=vl_extra, trim_off=1.5e-15, vx_extra=20e-15)
     found = trim.model_search(header, netlist, weight_runs(truth), 1.0)
-    assert found.trim == expected == trim.search(model.Converter(truth, 1.0).convert).trim
+    assert found.trim == expected == trim.search(model.Converter(truth, 1.0).convert, steps=14).trim
     step = truth.weights(expected)[3] - sum(truth.weights(expected)[4:])
-    assert found.widths[expected] == pytest.approx(step, abs=1 / 64)
+    assert found.widths[expected] == pytest.approx(step, abs=1e-3)
 
 
 @pytest.mark.parametrize("runs", [
