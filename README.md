@@ -106,21 +106,34 @@ Each run of the model bench writes curves.json into its run folder:
 
 ## Sine bench
 
-The sine bench converts 16 consecutive codes of a sine of 0.49 V about vref/2 at 437.5 kHz (7 cycles in 16 conversions at 1 MS/s) through the 1 kohm source at trim code 4, on the transistors with the extracted array. parsa/sine.py holds the stimulus, its nominal sampling instants and its ngspice source, and fits a sine of the known frequency with free amplitude, phase and offset (IEEE Std 1241) to a record of its codes. The row is the worst residue from that fit, and SINAD is printed beside it. Each run writes sine.json into its run folder:
+The sine bench converts a sine of 0.49 V about vref/2 at 437.5 kHz (7 cycles in 16 conversions at 1 MS/s) through the 1 kohm source, on the transistors with the extracted array, in two records of 16 consecutive codes. The second record's sine leads the first by half a phase step (1/32 of its period), so the two together sample 32 phases. Each record is one transient in a process of its own, and both run side by side. parsa/sine.py holds the stimulus, its nominal sampling instants and its ngspice sources, and fits one sine of the known frequency with free amplitude, phase and offset (IEEE Std 1241) to both records together, each record's instants moved by its sine's lead. The row is the worst residue from that fit, and SINAD is printed beside it.
+
+The converter runs at the trim code that the trim search picks in the corner's process, which the bench finds on its own. The charge model is fitted to the DAC's weight runs at trim codes 0 and 7, read in the corner's process at 1.2 V and 27 C, where trim is chosen, and parsa.trim's search runs on it. The model's search bisects each transition to 1/8192 LSB, where the transistors' search reads 1/64 LSB, and the bench prints its code as trim_code beside the widths of code 15 that it read.
+
+A record that stops with "timestep too small" is run again from the start, with reltol tightened to 1e-4 from 100 ns before to 100 ns after each time at which it stopped, at most three times.
+
+Each run writes sine.json into its run folder:
 
 | Key | Contents |
 |---|---|
 | corner | corner of the run |
 | vref | reference in volts |
-| trim | trim code |
+| trim | trim code of the run |
+| trim_widths_lsb | widths of code 15 that the model's search read, by trim code |
 | frequency_hz | frequency of the sine |
+| records | one entry a record, in record order (below) |
+| sinad_db | SINAD of both records together |
+
+| Key of a record | Contents |
+|---|---|
+| phase_rad | phase of the record's sine at the first nominal sampling instant |
 | instants_s | sampling instants, where top_rst falls through vdd/2 |
 | codes | the 16 codes, one for each instant |
 | residues_lsb | each code less the fitted sine |
-| sinad_db | SINAD of the record |
 | model_codes | the charge model's codes of the same sine at the same instants |
+| stopped_s | times at which earlier runs of the record stopped on too small a time step |
 
-The model's codes come from the model set up at the corner from the DAC's weight run at trim code 4 and the sampling path's deck (benches/tracking.sp), which a process of its own runs beside the transient. The bench prints their worst difference from the transistors' codes as model_difference_lsb.
+The model's codes come from the model set up at the corner from the DAC's weight runs at trim codes 0 and 7 and the sampling path's deck (benches/tracking.sp), which a process of its own runs beside the records. At tt the weight runs of the trim search serve, because its conditions are the corner's. Each record is solved from its own first conversion, as its transient runs. The bench prints the worst difference from the transistors' codes over both records as model_difference_lsb.
 
 ## Set-up and use
 
