@@ -73,6 +73,41 @@ With both changes (commit 38b71c1, `signoff sim signoff/parsa.toml BENCH --corne
 
 The sine bench runs through at ss_cold at the default tolerance in about 6.5 min of one core. After a release at ss_cold vcm settles in 0.98 us, against 0.76 us in the CI run of commit 79802a3. A copy of commit 25f852b, with the wider path and floating plates but the first-cut equaliser, gives the same 0.98 us, so the change comes from the path or its power-down state. It was not looked into further, and the row allows 2.5 us.
 
+**Sine row that could barely fail.** The sine bench converted 16 codes at trim code 4 at every corner, while the trim search picks 3, 4 and 3 at tt, ss_cold and ff_hot, and its 16 phases saw about half the worst error of a 64-code record (Design review, Review of the sampling path's landing, case 25). The bench now runs at the code of the trim search on the charge model, fitted to the DAC's weight runs at trim codes 0 and 7 in the corner's process at 1.2 V and 27 C. It converts two records of 16 codes whose sines lie half a phase step apart, 32 phases in all, in two transients side by side, and fits one sine to both. One record of 32 codes would have saved one wake, which took 13 to 18 s of CPU at ss_cold against about 13 s for each conversion after it (the record's deck run by hand from build/), but doubled the wall time of a run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code 15 in the model's search (LSB at trim codes) | 0.943, 1.047 at 3, 4 | 0.879, 0.985, 1.070 at 3, 4, 5 | 0.969, 1.018, 1.119 at 2, 3, 4 |
+| Trim code of the run (trim_code) | 4 | 4 | 3 |
+| Code 15 in the transistors' search (LSB at trim codes) | 0.953, 1.047 at 3, 4 | 0.984, 1.063 at 4, 5 | 0.969, 1.016 at 2, 3 |
+| Trim code of the transistors' search | 3 | 4 | 3 |
+| Worst residue over 32 phases (residue_lsb) | 0.519 LSB | 0.622 LSB | 0.580 LSB |
+| rms residue (residue_rms_lsb) | 0.323 LSB | 0.290 LSB | 0.332 LSB |
+| SINAD (sinad_db) | 48.76 dB | 49.70 dB | 48.53 dB |
+| Model against transistors (model_difference_lsb) | 0 | 1 | 1 |
+| Wall and CPU time of the run | 5.4 and 10.3 min | 7.1 and 12.6 min | 4.8 and 9.3 min |
+
+The sine figures come from `signoff sim signoff/parsa.toml sine --corner tt`, `ss_cold` and `ff_hot` at commit ac9afa1. The transistors' search was read by hand from build/ on the same headers and netlist, with the search sequences of benches/trimmed.py started as trimmed starts them at each process (commit 940a412, whose circuit and trimmed bench are those of ac9afa1). The model and the transistors agree at ss_cold and ff_hot. At tt the transistors' search reads codes 3 and 4 as 61/64 and 67/64 LSB wide, equally far from 1 LSB at its resolution of 1/64 LSB, and takes the lower code, 3. The model reads 0.943 and 1.047 LSB there and takes 4.
+
+The model's search first read at the same 1/64 LSB and picked 3, 4 and 2. Its transition to code 16 lies within 0.005 LSB of 16 LSB (w_bm0 reads 16.002 LSB at tt and 16.005 LSB at ff), on an edge of that grid, so its widths followed the grid. At tt a comparator threshold moved by 0.005 LSB turned its pick from 3 to 4 (by hand on the model of the tt weight runs), and at ff it read 62/64 and 66/64 LSB at codes 2 and 3, a tie, where the transistors read 62/64 and 65/64 LSB and take 3. It now bisects to 1/8192 LSB and takes the code whose step the model puts nearest 1 LSB. Where the transistors' search meets a tie at its own resolution, as at tt, the two can differ by one code.
+
+**Sine record stopped at a latch decision.** With the two records, the first stopped at ss_cold with "timestep too small" at 6.628 us, 2.8 ns after a comp_clk edge, while the latch resolved 0.2 mV at vx (outa and outb 60 mV apart and still moving). This is the kind of stop described under Timestep too small in the converter benches. The same deck, run by hand from build/ with the nodes of the comparator saved, stopped at the same time. Stopped once at 3.0 us with nothing changed, it ran through, and so it did with reltol 1e-4 from 6.55 us, so the stop depends on the time steps that led to that decision. Fifty Newton iterations a time point (itl4), set before the run, left the stop where it was. ngspice's resume after the stop appeared to run the transient again from zero (twice the time points, and the same stop). With reltol 1e-4 from the wake on, a conversion took 26 s of CPU at ss_cold against 13 s at the default 1e-3. A record that stops so now runs again from its start in a process of its own, with reltol 1e-4 from 100 ns before to 100 ns after each time at which it stopped, at most three times. At ss_cold the first record stopped once and then ran through, which cost about 70 s of CPU (`signoff sim signoff/parsa.toml sine --corner ss_cold` at commits 940a412 and ac9afa1).
+
+**Planted fault: the first cut's sampling path.** tests/faults/sampling_path_first_cut.patch puts back the first cut's transmission gate (one 6 um NMOS at 0.5 um and one 6 um PMOS at 0.13 um), 3 um vs switches in every bottom-plate driver whatever its units, and the 1 um equaliser. Only the device lines change. The sine bench then reads as follows (`signoff sim signoff/parsa.toml sine --corner CORNER` on a copy of commit ac9afa1 under build/ with the patch applied).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code of the run | 4 | 4 | 3 |
+| Worst residue over 32 phases | 0.584 LSB | 1.784 LSB | 0.626 LSB |
+| SINAD | 48.44 dB | 42.87 dB | 49.50 dB |
+| Worst residue of the first record alone, fitted by itself | 0.505 LSB | 1.202 LSB | 0.361 LSB |
+| Worst residue of the second record alone, fitted by itself | 0.648 LSB | 1.745 LSB | 0.729 LSB |
+| Wall and CPU time of the run | 4.6 and 8.7 min | 4.4 and 8.5 min | 4.3 and 8.4 min |
+
+The row fails at ss_cold with 0.78 LSB to spare, where the path's time constant follows vin most, and passes at tt and ff_hot, where the model bench had also put the first-cut path's sine error at 0.15 and 0.04 LSB against 1.30 LSB at ss_cold (at commit 8aa3050, see Model that sampled the sine exactly). At ss_cold the first record alone reads 1.20 LSB and the second 1.75 LSB, so the phases that a record of 16 holds still move the figure by half an LSB. The clean figures of the same corners are given under Sine row that could barely fail.
+
+Together the sine bench at three corners took about 32 min of CPU on the clean tree and 26 min under the fault. The bench of 16 codes at trim code 4 took 4.3 min of CPU at tt (the same command at commit 542b982), against 10.3 min now.
+
 **Largest source impedance.** With the path in the model, the largest source that keeps the sampled input of a 0.49 V near-Nyquist sine within 1/2 LSB of its fitted sine is 4.93, 4.81 and 15.66 kohm at tt, ss_cold and ff_hot, against 0.095, 0.201 and 0.041 LSB at 1 kohm (source_max_kohm and sine_error_lsb of `signoff sim signoff/parsa.toml model --corner tt,ss_cold,ff_hot` at commit 64abc5f). The error grows with the source because the input current, which the junctions of the wide gate make depend on vin, flows through it. The sine bench on a copy of the same commit with a 4.7 kohm source left a worst residue of 0.90 and 0.72 LSB at tt and ss_cold (SINAD 46.5 and 48.2 dB), against 0.38 and 0.53 LSB with 1 kohm (`signoff sim signoff/parsa.toml sine --corner tt,ss_cold`). The model there still assumed 1 kohm and differed from the transistors by 3 codes, which is the phase of the larger source.
 
 **Input current in power-down.** sleep summed the currents of vdda and vref. With vin at 1.0 V through the 1 kohm source and a sense source at the pin, the first-cut converter drew 45.6 nA from vin at ff_hot besides 41.6 nA from vdda, 87.1 nA in all (the present sleep deck on a copy of commit fd86791 under build/). The path ran from vin through the off gate's NMOS, whose length raises its leakage, to vs, through the off vs switches of the five sampled drivers, and down their plates' on vssa switches. With the widened path the same deck read 340 nA from vin (on a copy of commit f6ff4fc), 385 nA in all, beyond the specification's 200 nA. The five sampled drivers now let their plates float while pd is high. A pd input holds the vssa switch's gate low through a thick-oxide NMOS and cuts its pull-up with a 0.6/0.3 um PMOS, and the vref and vs switches are already open because dac and sample are low. The LSB drivers take their pd from vssa and keep their plates at vssa. Every path from vin now crosses an off switch into a floating node, so vin draws 0.07 nA and vref returns 0.05 nA, and the converter draws 44.5 nA in all (sleep at commit 38b71c1). sleep counts vin's current in pd_current_na. With vin at 0 V instead, vdda supplies 47.3 nA and 4.8 nA of it leaves through vin (the same deck with vin at 0 V at commit 38b71c1, through a copy of the configuration under build/). On the copy of commit f6ff4fc, whose plates stay at vssa in power-down, wakeup also stopped at ss_cold with "timestep too small" 36 ns after the first pd edge.
