@@ -34,14 +34,6 @@ def converter_at(env, name, header_text, vdd, vin, code):
     return bench.Converter(session, deck, f"{name}.sp", vdd, env["vref"], vin, code)
 
 
-def levels_sequence(env, code, part):
-    levels = bench.levels_part(part)
-    converter = converter_at(env, f"levels_{part}", bench.header_at(env["header"]), env["vdd"],
-                             levels[0] * env["vref"] / 256, code)
-    error, record = bench.levels_error(converter, code, env["vref"], levels)
-    return {"error": error, "record": record, "conversions": converter.conversions}
-
-
 # At the default reltol of 1e-3 a transition moved with the time steps by up to 0.05 LSB, about
 # 0.1 mV at vx. The tolerance is tightened once the converter is awake, which reads the same
 # transitions as gear integration at 1e-4 throughout, for half the CPU.
@@ -78,18 +70,63 @@ def width_sequence(env, trim_code, rollover, search=False, upper=True):
     converter = converter_at(env, f"{name}_{trim_code}_{rollover}", header, vdd, (rollover - 0.5) * vref / 256,
                              trim_code)
     converter.session.command(f"option {TRANSITION_OPTIONS}")
+    bisection = SEARCH_BISECTION if search else ROLLOVER_BISECTION
+    return read_width(converter, trim_code, rollover, bisection, upper)
+
+
+def read_width(converter, trim_code, rollover, bisection, upper=True):
+    vref = converter.vref
+    start = converter.conversions
 
     def convert(level, code):
         return converter.convert(level * vref / 256, code)
 
-    bisection = SEARCH_BISECTION if search else ROLLOVER_BISECTION
     lower, _ = trim.transition(convert, rollover - 1, trim_code, **bisection)
-    result = {"trim": trim_code, "code": rollover - 1, "lower": lower, "conversions": converter.conversions}
+    result = {"trim": trim_code, "code": rollover - 1, "lower": lower}
     if upper:
         result["upper"], _ = trim.transition(convert, rollover, trim_code, **bisection)
         result["width"] = result["upper"] - lower
-    result["conversions"] = converter.conversions
-    result["record"] = converter.record
+    result["conversions"] = converter.conversions - start
+    result["record"] = converter.record[start:]
+    return result
+
+
+def corner_groups(rollovers, parts=bench.LEVEL_PARTS):
+    """Levels parts and rollover widths read at the corner, two of about eight conversions to a transient.
+
+    Each transient first spends about two conversions' CPU on its operating point and the wake, so
+    each levels part shares one with an MSB-side width and the other widths go two together.
+    """
+    msb_side = [rollover for rollover in rollovers if rollover - 1 in measure.MSB_SIDE]
+    others = [rollover for rollover in rollovers if rollover - 1 not in measure.MSB_SIDE]
+    groups = []
+    for part in range(parts):
+        groups.append([f"levels{part}"] + ([f"rollover{msb_side.pop()}"] if msb_side else []))
+    rest = others + msb_side
+    groups += [[f"rollover{rollover}" for rollover in rest[index:index + 2]] for index in range(0, len(rest), 2)]
+    return groups
+
+
+def corner_sequence(env, code, items):
+    """Levels parts, then rollover widths, in one transient at the corner, the tolerance tightened
+    only for the widths."""
+    parts = [int(item[len("levels"):]) for item in items if item.startswith("levels")]
+    rollovers = [int(item[len("rollover"):]) for item in items if item.startswith("rollover")]
+    if len(parts) + len(rollovers) != len(items) or not items:
+        raise SystemExit(f"trimmed: unknown corner items {items}")
+    vref = env["vref"]
+    first = bench.levels_part(parts[0])[0] if parts else rollovers[0] - 0.5
+    converter = converter_at(env, f"corner_{code}_{'_'.join(items)}", bench.header_at(env["header"]), env["vdd"],
+                             first * vref / 256, code)
+    result = {"levels": [], "rollovers": []}
+    for part in parts:
+        start = converter.conversions
+        error, record = bench.levels_error(converter, code, vref, bench.levels_part(part))
+        result["levels"].append({"error": error, "record": record, "conversions": converter.conversions - start})
+    if rollovers:
+        converter.session.command(f"option {TRANSITION_OPTIONS}")
+    for rollover in rollovers:
+        result["rollovers"].append(read_width(converter, code, rollover, ROLLOVER_BISECTION))
     return result
 
 
@@ -149,10 +186,8 @@ def main():
             if sys.argv[1] == "search":
                 result = width_sequence(env, int(sys.argv[2]), trim.ROLLOVER, search=True,
                                         upper=sys.argv[3:] == ["upper"])
-            elif sys.argv[1] == "levels":
-                result = levels_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
-            elif sys.argv[1] == "rollover":
-                result = width_sequence(env, int(sys.argv[2]), int(sys.argv[3]))
+            elif sys.argv[1] == "corner":
+                result = corner_sequence(env, int(sys.argv[2]), sys.argv[3:])
             elif sys.argv[1] == "weights":
                 result = weights_sequence(env, [int(code) for code in sys.argv[2:]])
             elif sys.argv[1] == "first":
@@ -189,19 +224,20 @@ def main():
     if env["vdd"] == TRIM_VDD and env["temp"] == TRIM_TEMP:
         widths[trim.ROLLOVER - 1] = search.widths[code]
         transitions.update({trim.ROLLOVER - 1: lowers[code], trim.ROLLOVER: upper[0]})
-    rollovers = [rollover for rollover in CORNER_ROLLOVERS if rollover - 1 not in widths]
+    wanted = [rollover for rollover in CORNER_ROLLOVERS if rollover - 1 not in widths]
 
-    # the 16 levels take two sequences of eight conversions, as many as a rollover width reads
+    # the 16 levels take two sequences of eight conversions, each beside a width
     weights, first_shifts, *found = children(
         ["weights", *sorted({code, MID_TRIM})],
         ["first"],
-        *(["rollover", code, rollover] for rollover in rollovers),
-        *(["levels", code, part] for part in range(bench.LEVEL_PARTS)))
+        *(["corner", code, *group] for group in corner_groups(wanted)))
     try:
-        levels = bench.levels_together(found[len(rollovers):])
+        levels = bench.levels_together([part for result in found for part in result["levels"]])
     except measure.MeasurementError as error:
         raise SystemExit(f"trimmed: {error}")
-    rollovers = found[:len(rollovers)]
+    rollovers = [width for result in found for width in result["rollovers"]]
+    if sorted(width["code"] + 1 for width in rollovers) != sorted(wanted):
+        raise SystemExit(f"trimmed: the corner's sequences read widths {[width['code'] for width in rollovers]}")
     widths.update((result["code"], result["width"]) for result in rollovers)
     for result in rollovers:
         transitions.update({result["code"]: result["lower"], result["code"] + 1: result["upper"]})

@@ -13,6 +13,8 @@ parsa wakeup: power-down release to the first valid code, from both extremes
 .csparam vth={vdd/2}
 .csparam trel1={trel1}
 .csparam trel2={trel2}
+.csparam tpd1={tpd1}
+.csparam tpd2={tpd2}
 
 * supplies and reference through 10 ohm
 vdda vdda 0 {vdd}
@@ -51,6 +53,8 @@ bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64
 
 .control
 save v(ready) v(code_value) v(xparsa.xanalog.vcm)
++ v(xparsa.xanalog.xdac.bm3) v(xparsa.xanalog.xdac.bm2) v(xparsa.xanalog.xdac.bm1)
++ v(xparsa.xanalog.xdac.bm0) v(xparsa.xanalog.xdac.bi)
 tran 1n 19.5u 0 5n
 
 * ready's first rise ends the reset wake, the next two end each power-down
@@ -99,6 +103,36 @@ if valid
   end
 else
   echo "a first ready code after release was missing or more than 1 LSB off: no wake figure"
+end
+
+* the lowest sampled plate through each power-down, which starts after a
+* code at each end of the range, once the drivers' delay has let the plates
+* float. The first few nanoseconds after pd are printed apart: sample falls
+* with pd, and the vs switches' channel charge kicks a plate near vssa below
+* it until its vssa switch closes, as at every sampling instant.
+let float1 = tpd1 + 300n
+let float2 = tpd2 + 300n
+let plate_min = 99
+let kick_min = 99
+foreach plate v(xparsa.xanalog.xdac.bm3) v(xparsa.xanalog.xdac.bm2) v(xparsa.xanalog.xdac.bm1) v(xparsa.xanalog.xdac.bm0) v(xparsa.xanalog.xdac.bi)
+  let lowest = 99
+  meas tran lowest min $plate from=$&float1 to=$&trel1
+  let plate_min = min(plate_min, lowest)
+  let lowest = 99
+  meas tran lowest min $plate from=$&float2 to=$&trel2
+  let plate_min = min(plate_min, lowest)
+  let lowest = 99
+  meas tran lowest min $plate from=$&tpd1 to=$&float1
+  let kick_min = min(kick_min, lowest)
+  let lowest = 99
+  meas tran lowest min $plate from=$&tpd2 to=$&float2
+  let kick_min = min(kick_min, lowest)
+end
+if (plate_min lt 9) and (kick_min lt 9)
+  echo "plate_min_v = $&plate_min"
+  echo "plate_kick_v = $&kick_min"
+else
+  echo "a plate was not measured through power-down: no plate figure"
 end
 .endc
 .end

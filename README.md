@@ -75,7 +75,9 @@ The rows of the specification that are not met yet, and the parts not built yet,
 
 parsa/model.py solves the charge equations of the array after sampling. vx, vl and every trim plate whose switch is off keep their charge, so a step of the bottom plates moves them by dv_f = -C_ff^-1 C_fd dv_d, where C is the nodal capacitance matrix. The capacitors are those of the extracted array at the corner's MIM density and temperature, and each MIM draws its own mismatch with a sigma of 1% over the square root of its area in um2. The capacitance that the devices add on vl and on the off trim plates is fitted to the DAC weight runs at trim codes 0 and 7, and the one on vx to one LSB at vx. The fitted model reproduces the weight runs within 0.0013, 0.0004 and 0.0125 LSB at tt, ss_cold and ff_hot.
 
-Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples at 1 MS/s through the sampling path, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 2 and 3, and the transistors' own search picks 2.
+Each of the 40 draws (mismatch_01 to mismatch_40) is trimmed by the search of parsa/trim.py, run on the model's conversions, and decides with the preamplifier threshold of its own MOS seed. Its DNL and INL come from its 255 transitions against the end-point line. The worst draw then converts a sine of -0.5 dBFS with 2039 cycles in 4096 samples at 1 MS/s through the sampling path, with the kT/C and preamplifier noise drawn for every sample and decision, for the SNDR. The draws at tt are trimmed to codes 3 and 4.
+
+The first two decisions after sampling come while every plate is still leaving vs, so the transistors make them before the plates and the preamplifier have settled. benches/first_decision.sp drives the analog macro from sources as the logic does and reads the preamplifier's outputs at the instant of the MSB decision, and of bm2's after an MSB of 0 and after an MSB of 1, and again two cycles later, from inputs 1/2 LSB either side of each transition. The difference of the two zero crossings is that decision's shift, and every draw's comparator adds the three shifts to its threshold for those two decisions (msb_shift_lsb, bm2_low_shift_lsb and bm2_high_shift_lsb, printed by the model bench). The deck takes about a minute of CPU. Its shifts lie up to 0.055 LSB below the departures that trimmed reads from conversions at ss_cold, because the latch decides over a few nanoseconds in which the preamplifier still recovers, so the model's DNL at codes 63, 127 and 191 is the more pessimistic.
 
 The sampling path comes from benches/tracking.sp at the corner, which holds the analog macro in the sampling phase and feeds it through 1 kohm. A DC sweep first holds the source at 0, 0.1, ... 1 V and reads each sampled plate and the input pin against it, and vx - vn. A ramp up and down over the input range then gives each plate's lag and vx - vn per unit slope at the same levels, on the rising and on the falling input, each from the node's held value. Each plate is a first-order path whose time constant is its lag at the input's level and for the sign of its slope, integrated through the 375 ns window from the plates that the last code left. The sampled input is the plates weighted by their units, with their static offsets at the instant, less vx - vn over the gain at vx. For another source resistance the source's own lag scales with it, and so does the input current's drop, which is found again at each level because the current follows the pin's voltage. The path is read on every run, so the model follows the leaves as drawn. parsa/tracking.py also gives the model's codes and their worst difference from the transistors' for the sine bench's stimulus (model.sine_agreement). The bench prints these figures of the path, which are not rows:
 
