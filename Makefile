@@ -89,7 +89,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # pytest, then every sign-off configuration whole; each prints its verdict last
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
+	@# the drawn array's configuration runs beside the converter's, whose log streams
+	status=0; pids=""; \
+	for config in $(filter-out signoff/parsa.toml,$(CONFIGS)); do \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/parsa.toml || status=$$?; \
+	for pid in $$pids; do wait $$pid || status=$$?; done; \
+	for config in $(filter-out signoff/parsa.toml,$(CONFIGS)); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -40,17 +40,18 @@ def converter_at(env, name, header_text, vdd, vin, code):
 TRANSITION_OPTIONS = "reltol=1e-4"
 
 # At the chosen trim code every rollover transition has fallen within 0.08 LSB of its code
-# (14.92 to 16.05 LSB on the extracted array), so four steps in +-0.125 LSB resolve 1/64 LSB.
+# (14.92 to 16.05 LSB on the extracted array), so three steps in +-0.125 LSB resolve 1/32 LSB,
+# about a tenth of the rollover row's 0.3 LSB and a third of the MSB-side row's 0.1 LSB.
 # The search starts either side of the nominal, where the transitions lie within about 0.15 LSB
-# of their codes, so five steps in +-0.25 LSB resolve 1/64 LSB there. A transition outside its
-# window widens it.
+# of their codes, so five steps in +-0.25 LSB resolve 1/64 LSB there, because the trim code
+# follows from the search's widths. A transition outside its window widens it.
 SEARCH_BISECTION = {"steps": 5, "window": 0.25}
 
 # At 1.2 V and 27 C the worst step crosses 1 LSB near trim code 3.5 at tt, 4.2 in the slow process
 # and 2.9 in the fast one, so the search starts at the two codes either side of its process's
 # crossing and a second round is read only where that guess was wrong.
 SEARCH_START = {"tt": (3, 4), "ss": (4, 5), "ff": (2, 3)}
-ROLLOVER_BISECTION = {"steps": 4, "window": 0.125}
+ROLLOVER_BISECTION = {"steps": 3, "window": 0.125}
 
 # rollovers whose widths are read from conversions at the corner
 CORNER_ROLLOVERS = (16, 48, 64, 128, 192)

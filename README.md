@@ -146,7 +146,7 @@ The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), xschem
 
 ```
 make demo     # builds the netlists and the logic, converts eight DC inputs at typical
-make test     # pytest, then signoff run on every configuration in signoff/
+make test     # pytest, then signoff run on every configuration in signoff/, side by side
 make crossings   # each block's shortest bench at the crossings of the ranges
 make datasheet   # the datasheet's plots, from the whole converter at tt and the drawn array
 ```
@@ -221,7 +221,7 @@ One ngspice thread, user time, on the development machine while other runs share
 | one conversion at ss_cold, from convert less a copy stopped after its first code | 1 us | about 15 |
 | one conversion at ff_hot with reltol 1e-4 after the wake | 1 us | 31 |
 | offset, 30 seeds at tt | 30 x 12 decisions | 616 |
-| trimmed at ff_hot | 100 conversions and the weight runs | 3,337 |
+| trimmed at ff_hot, commit 16b9ac0 | 71 conversions, the weight runs and the first decisions | 2,568 |
 | make crossings, five benches at four corners | | 1,658 |
 | logic, Verilator build and 1,037 codes | about 1 ms | 23 |
 | flow, ORFS to the routed layout, its DRC, slack and power | | 187 |
@@ -231,7 +231,7 @@ One ngspice thread, user time, on the development machine while other runs share
 
 The first three rows were measured with the trapezoidal rule. Gear integration, which every run now uses, costs about 15% more. One conversion on the extracted array costs about 15 s at ss_cold, against the plan's budget of 10 s.
 
-trimmed reads about 62 to 72 conversions a corner: 10 for each code-15 width of the search (three or four widths), 16 levels, and 16 for the widths of codes 15 and 47 at the corner. Each transition is read by five bisection steps within +-0.375 LSB in the search, and by four within +-0.125 LSB at the corner, which resolves 1/64 LSB there as six steps within +-0.5 LSB did. The widths of codes 15 and 47 are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. Each width, the levels and the weight runs are sequences in processes of their own, and the widths of one search round, like the sequences after the search, run side by side. With six steps on every transition, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, 26.6 min of it in the spec group and 210 min of CPU, which is why the steps were cut. With five steps in +-0.25 LSB at the corner, the CI runs of commits 0e4a518 and 71b89a3 gave the same figures in 26.8 and 30.3 min, so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
+trimmed reads about 50 to 60 conversions a corner: 10 and 5 for the code-15 widths of the search's first round (a second round adds 10 or 15), 16 levels, and 6 for each width at the corner, of codes 15, 47, 63, 127 and 191 (at tt the search's own reading of code 15 stands for the corner's). Each transition is read by five bisection steps within +-0.25 LSB in the search, which resolves 1/64 LSB, and by three within +-0.125 LSB at the corner, which resolves 1/32 LSB. The widths are read at reltol 1e-4 once the converter is awake, because at the default of 1e-3 a transition moves with the time steps by up to 0.05 LSB. A transient first spends about two conversions' CPU on its operating point, the wake and the wake's own conversion, and the first code that a sequence reads is that of the next conversion. The widths of one search round run side by side in processes of their own. After the search the weight runs, the first-decision deck and three or four transients run side by side, each transient holding a levels part and an MSB-side width, or two widths. With the widths of codes 63, 127 and 191 each in a transient of its own and the extra conversion after each wake, trimmed at ff_hot took 2,568 s of CPU and 12.1 min (`signoff sim signoff/parsa.toml trimmed --corner ff_hot` at commit 16b9ac0). The CI runs of earlier trees are in the design notes (CI past 30 minutes).
 
 ## Pins
 

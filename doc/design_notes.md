@@ -135,6 +135,8 @@ The sine bench on a copy of commit 5599995 with the bench's source set to 12.19 
 
 The sleep bench converts 0 V, enters power-down, releases with vin at 1.0 V, converts 255 and enters power-down again. Every sampled plate stays above -10 mV from each entry until 6 us after it at every corner, and vs above -0.10 V (at ss_cold after the code of 0). The figure of power_down_current is the larger of the two currents read 3 to 5 us after each entry, each summing the pins that deliver current. At ff_hot that is 74.5 nA, after the code of 255 with vin at 1.0 V, of which vin supplies 11.1 nA. The plates then still charge through the off vs switches. In a run of the same deck with 100 us in each power-down, the plates settled within 20 us, bm3 at 0.132 V and vs at 0.169 V, and the current fell to 63.9 nA from vdda and 5.6 nA from vin (same deck with longer power-down phases at ff_hot, through a copy of the configuration under build/), so the bench's window reads about 5 nA high.
 
+**Plates kicked below vssa as sample falls.** The wakeup bench's second power-down comes 290 ns into a sampling phase with vin at 2.5 LSB, and every sampled plate went to -0.32 V at ff_hot 0.7 ns after pd rose (wakeup with each plate's minimum and its time measured, through a copy of the configuration under build/, commit b5faf14). The same kick comes at every sampling instant near the bottom of the range. In convert at ff_hot the plates reached -0.34 V 0.5 ns after sample fell in the first conversion, at 2.5 LSB (same kind of run of convert). Near 0 V the vs switch's NMOS, 5 um a unit at 0.5 um, holds about 17 fC a unit of channel charge and its PMOS none, and the charge lands on the plate in the gap that the driver keeps before its vssa switch closes. The plate returns within about a nanosecond, so its junction passes almost no charge, but the PMOS vs switch, whose gate then sits at vdda, sees about 1.66 V across its oxide for that time. This has not been fixed. The wakeup bench prints the kick as plate_kick_v, and plate_excursion holds the plates from 0.3 us after each entry, once they float.
+
 ## Array and switches
 
 **Wrong bit weights from raw toggles.** Toggling each bit from a fixed base read w_bm2 as 64.165 LSB and a false -0.44 LSB rollover error, because vx's capacitance (preamplifier gate, junctions) is nonlinear. Reading vx before the top plates opened also left out the reset injection. The weight bench now nulls each bit against a sampled input equal to its ideal weight, so every weight is read near vcm after the plates open.
