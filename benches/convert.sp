@@ -60,6 +60,12 @@ vtrim0 trim0 0 0
 xparsa vin vref vdda 0 vddd 0 clk rst_n pd trim2 trim1 trim0
 + code7 code6 code5 code4 code3 code2 code1 code0 ready new_code parsa
 
+* The logic's outputs are all low at the operating point, before its reset
+* acts, so the top plates float there on leakage alone, and at ss with 1.32 V
+* and -40 C that operating point did not converge. They start at vssa, where
+* power-down holds them.
+.ic v(xparsa.xanalog.vx)=0 v(xparsa.xanalog.vn)=0 v(xparsa.xanalog.vl)=0
+
 bcode code_value 0 v = (v(code7) > {vdd/2} ? 128 : 0) + (v(code6) > {vdd/2} ? 64 : 0)
 + + (v(code5) > {vdd/2} ? 32 : 0) + (v(code4) > {vdd/2} ? 16 : 0) + (v(code3) > {vdd/2} ? 8 : 0)
 + + (v(code2) > {vdd/2} ? 4 : 0) + (v(code1) > {vdd/2} ? 2 : 0) + (v(code0) > {vdd/2} ? 1 : 0)

@@ -33,23 +33,22 @@ The crossings use gear integration with reltol=1e-4 in every bench. With the def
 
 ## Results
 
-The figures below come from one run of `make crossings` on commit 6dd5ebd, with the drawn array extracted, the comparator's equaliser and the 4 um vl reset. The other leaves are schematics.
+The figures below come from one run of `make crossings` on commit 5f29c2f, with the drawn array extracted, the drivers scaled with their plates and the widened sampling path. The other leaves are schematics. In that run convert stopped at ss_cold_high before its first time point, because the whole converter's operating point did not converge while the logic's outputs were all low and the top plates floated. convert now starts vx, vn and vl at vssa, as the command benches do, and its ss_cold_high column comes from `signoff sim crossings/crossings.toml convert --corner ss_cold_high` on the work tree that followed commit 5f29c2f with that change alone.
 
 | Figure | Limit | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| sampled input error, worst of 8 inputs (sampling, LSB) | 0.25 | 0.0004 | 0.004 | 0.0001 | 0.013 |
-| plate settling to 1/4 LSB, slowest of 8 inputs (sampling, ns) | 375 | 78 at 0.8 V | 62 at 0.95 V | 119 at 0.65 V | 69 at 0.95 V |
+| sampled input error, worst of 8 inputs (sampling, LSB) | 0.25 | 0.002 | 0.021 | 0.0006 | 0.070 |
+| plate settling to 1/4 LSB, slowest of 8 inputs (sampling, ns) | 375 | 115 at 0.95 V | 107 at 0.95 V | 137 at 0.95 V | 113 at 0.95 V |
 | start-up time (bias, us) | 2 | 0.130 | 0.121 | 0.128 | 0.124 |
-| reference current against n UT ln(K)/R (bias) | within 25% | 1.07 | 1.08 | 0.96 | 1.18 |
-| decision time at 1 mV (comparator, ns) | 31 | 2.29 | 1.14 | 3.09 | 0.99 |
-| preamplifier gain (comparator) | | 5.79 | 5.64 | 5.49 | 5.64 |
-| rollover step error at trim code 4 (dac_weights, LSB) | reported | 0.054 | 0.212 | 0.191 | 0.093 |
+| decision time at 1 mV (comparator, ns) | 31 | 2.29 | 1.14 | 3.10 | 0.98 |
+| preamplifier gain (comparator) | | 5.78 | 5.61 | 5.48 | 5.60 |
+| rollover step error at trim code 4 (dac_weights, LSB) | reported | -0.023 | 0.136 | 0.126 | -0.033 |
 | code error, eight inputs (convert, LSB) | 1 | 0 | 0 | 0 | 0 |
-| sampled input error, worst of 8 instants (convert, LSB) | 0.25 | 0.003 | 0.007 | 0.003 | 0.013 |
-| vcm error at the sampling instant, worst (convert, mV) | | 0.39 | 0.11 | 0.41 | 0.07 |
-| vl_reset_min (convert, V) | | -0.097 | -0.096 | -0.075 | -0.123 |
+| sampled input error, worst of 8 instants (convert, LSB) | 0.25 | 0.008 | 0.021 | 0.011 | 0.077 |
+| vcm error at the sampling instant, worst (convert, mV) | | 0.64 | 0.31 | 0.71 | 0.20 |
+| vl_reset_min (convert, V) | | -0.085 | -0.085 | -0.066 | -0.109 |
 
-Every block works at every crossing, and every row with a limit is met. The rollover step at trim code 4 stays within the trim range (about 0.1 LSB a code over codes 0 to 7), so the trim search can centre it. The run took 1,658 s of CPU (440 s on four cores).
+Every block works at every crossing, and every row with a limit is met. The sampled input errors at the fast crossings come from the input current of the widened path at the bottom of the range, 0.05 V in sampling and 2.5 LSB in convert. The run took 1,154 s of CPU (384 s on four cores, beside other runs).
 
 The comparator bench sets reltol 1e-5 in its own deck. Run under the trapezoidal rule at ss_cold_high and ff_hot_wcs (a copy of the configuration without its [spice] options, `signoff sim build/crossings_trap.toml comparator --corner ss_cold_high,ff_hot_wcs`), it decides every 1 mV input correctly, in 2.30 and 1.00 ns.
 

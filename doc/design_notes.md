@@ -181,7 +181,7 @@ Every device of the driver except the vs switches is now a set of units parallel
 
 trimmed now reads codes 63, 127 and 191 at the corner beside codes 15 and 47, and the project's row msb_departure holds the worst of their departures. benches/first_decision.sp reads the same effect at block level. It drives the analog macro from sources as the logic does and reads the preamplifier's outputs at the instant of the MSB decision, and of bm2's after an MSB of 0 and of 1, and again two cycles later, from inputs 1/2 LSB either side of each transition. The difference of the two zero crossings is the transition's shift, which the model's comparator adds to those two decisions. At tt it gives -0.032, -0.012 and -0.052 LSB (`signoff sim` of the deck through a copy of the configuration under build/).
 
-**Operating point that did not converge.** At ss with 1.2 V and 27 C, the conditions of the trim search, the whole converter's operating point failed in gmin stepping, source stepping and the transient operating point, so trimmed stopped at ss_cold before its first conversion (clean-clone CI run of commit 7d3db2f). The logic's outputs are all low at the operating point, before its reset acts, so top_rst is low and vx, vn and vl float on leakage alone. The same deck converged with the first-cut equaliser or the first-cut reset driver in top_reset, and with rshunt=1e12, but not with a larger gmin, more iterations or .nodeset on the plates. The converter decks of the command benches now start vx, vn and vl at vssa with .ic, where power-down holds them, and the operating point converges (benches/trimmed.py's search sequence at trim code 2, by hand on that run's header and netlist).
+**Operating point that did not converge.** At ss with 1.2 V and 27 C, the conditions of the trim search, the whole converter's operating point failed in gmin stepping, source stepping and the transient operating point, so trimmed stopped at ss_cold before its first conversion (clean-clone CI run of commit 7d3db2f). The logic's outputs are all low at the operating point, before its reset acts, so top_rst is low and vx, vn and vl float on leakage alone. The same deck converged with the first-cut equaliser or the first-cut reset driver in top_reset, and with rshunt=1e12, but not with a larger gmin, more iterations or .nodeset on the plates. The converter decks of the command benches now start vx, vn and vl at vssa with .ic, where power-down holds them, and the operating point converges (benches/trimmed.py's search sequence at trim code 2, by hand on that run's header and netlist). With the drivers scaled with their plates, convert's operating point failed the same way at the crossing of ss with 1.32 V and -40 C (`make crossings` at commit 5f29c2f), and convert.sp now starts the top plates at vssa too (Crossings, Results).
 
 **Bridge fault that stopped the model at ff_hot.** With tests/faults/bridge_unit.patch applied, the model bench stopped at ff_hot because the capacitance fitted on vl had to fall below zero (no fit between 0 and 2 pF, CI run of commit 7d3db2f). At ff_hot the off vl reset leaks while the weight deck reads each bit, which reads as less capacitance on vl, and the fit of the clean array there already gives only 1.55 fF against 3.76 fF at tt. The fit may now go down to -20 fF. On the weight runs of that fault run it gives -0.27 fF, and the clean fits are unchanged.
 
