@@ -308,8 +308,8 @@ The landed design with the widened sampling path was rerun on a clean clone
 and converted a held-out sine, inputs beyond each end of the range, random DC
 levels and inputs in 0.05 LSB steps across the MSB and bm2 transitions. One
 reviewer read the changed leaves, benches and model. Unless a row says
-otherwise, its figures come from the clean-clone CI run named in the README's
-results.
+otherwise, its figures come from the clean-clone CI run of commit 5b0e9bb
+(``.ci/run``, gear integration, extracted array with schematic leaves).
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +337,12 @@ results.
        corner.
      - ``trimmed`` reads codes 63, 127 and 191 by bisection at every corner,
        and the project's row msb_departure holds the worst departure at
-       0.1 LSB. code_error and model_agreement read 0, and trimmed prints
-       the model's transitions against the transistors'
-       (model_transition_diff_lsb).
+       0.1 LSB: 0.033, 0.043 and 0.031 LSB at tt, ss_cold and ff_hot, where
+       the transition to 128 alone had departed by -0.34 LSB at tt (design
+       notes). code_error and model_agreement read 0 at every corner, the
+       model's transitions lie within 0.034, 0.049 and 0.091 LSB of the
+       transistors' (model_transition_diff_lsb), and dnl_trimmed reads 0.416,
+       0.374 and 0.354 LSB with the shifts in.
    * - 24
      - The tracking deck took half the difference of a rising and a falling
        ramp, which cancels the input's own current, so the model's largest
@@ -353,8 +356,10 @@ results.
        the input current by less than a fifth.
      - ``model`` prints the largest source for a DC input and for the sine
        and the input current against vin at every corner, and the datasheet
-       states them. The sine bench at 12.19 kohm at ff_hot gave a worst
-       residue of 0.629 LSB against the model's 0.666 LSB (design notes).
+       states them: 45.3, 45.6 and 5.80 kohm for a DC input and 4.91, 4.50
+       and 12.17 kohm for the sine. The sine bench at 12.19 kohm at ff_hot
+       gave a worst residue of 0.629 LSB against the model's 0.666 LSB
+       (design notes).
    * - 25
      - The sine row ran at trim code 4 at every corner and saw 16 fixed
        phases, about half the worst error of a 64-code record.
@@ -362,9 +367,11 @@ results.
      - The sine bench finds the corner process's trim code with the model's
        search on weight runs at 1.2 V and 27 C, and converts two records of
        16 codes half a phase step apart, 32 phases in all.
-     - ``sine`` at every corner, and the planted fault
-       tests/faults/sampling_path_first_cut.patch, which puts back the
-       first-cut gate, vs switches and equaliser and must fail sine_residue.
+     - ``sine`` at every corner: 0.531, 0.586 and 0.491 LSB at trim codes 4,
+       4 and 3, SINAD 48.6, 50.3 and 48.6 dB. The planted fault
+       tests/faults/sampling_path_first_cut.patch puts back the first-cut
+       gate, vs switches and equaliser and fails sine_residue at ss_cold
+       (0.538, 1.769 and 0.561 LSB at tt, ss_cold and ff_hot).
    * - 26
      - In power-down the sampled plates floated at once, and vcm's fall to
        vssa pushed them to -0.20 V at tt and -0.28 V at ss_cold after a last
@@ -374,6 +381,12 @@ results.
      - Each driver floats its plate only after a delay of 50 to 155 ns
        (thick-oxide NMOS discharging a thick-oxide gate capacitor), so the
        plates stay on vssa until vcm and the top plates have fallen.
-     - ``sleep`` enters power-down after a code of 0 and of 255, prints the
-       lowest plate and vs from each entry, and takes the larger current.
-       The project's row plate_excursion holds every plate above -50 mV.
+     - ``wakeup`` prints the lowest floating plate through its two
+       power-downs, after codes of 252 and 2, held by the project's row
+       plate_excursion at -50 mV: -0.009, -0.009 and +0.005 V at tt, ss_cold
+       and ff_hot. ``sleep`` reads the current 3 to 5 us after a power-down
+       that follows a code of 0 and one of 255, and takes the larger: 74.5 nA
+       at ff_hot. The kick of the vs switches' charge as sample falls, which
+       takes a plate near vssa to -0.32 V for about a nanosecond at every
+       sampling instant, is printed apart and has not been fixed (design
+       notes).

@@ -28,30 +28,35 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
 
-The figures come from one `.ci/run` on a clean clone of commit 79802a3 (`signoff run` on both configurations, gear integration, 27.7 min on 8 cores), which repeated those of commit 0e4a518 exactly, and the array's own row from the same run's `signoff run signoff/cap_array.toml`.
+The figures come from one `.ci/run` on a clean clone of commit 5b0e9bb with an empty HOME (`signoff run` on both configurations, gear integration, 40.7 min and 225.6 min of CPU on 8 cores), and the array's own rows from the same run's `signoff run signoff/cap_array.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Code error, eight DC inputs at trim code 4 (convert) | at most 1 LSB | 0 | 0 | 0 |
 | Code error after trim, 16 DC inputs (trimmed) | at most 1 LSB | 0 | 0 | 0 |
-| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.091 | 0.077 | 0.104 |
-| Rollover step at trim code 4, from the weights, reported (trimmed) | none | 0.118 | 0.054 | 0.232 |
-| Trim code chosen (trimmed) | | 2 | 4 | 2 |
-| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.62 | | |
+| Rollover step after trim, distance from 1 LSB (trimmed) | at most 0.3 LSB | 0.097 | 0.068 | 0.071 |
+| Rollover step at trim code 4, from the weights, reported (trimmed) | none | 0.048 | 0.025 | 0.135 |
+| Trim code chosen (trimmed) | | 3 | 4 | 2 |
+| Worst departure of codes 63, 127 and 191 from their weights (trimmed) | at most 0.1 LSB | 0.033 | 0.043 | 0.031 |
+| Comparator offset sigma, 30 seeds (offset) | at most 5 mV | 1.63 | | |
 | Wake-up to the first valid code (wakeup) | at most 5 us | 3.53 | 3.53 | 3.53 |
-| Power-down current (sleep) | at most 200 nA | | | 41.5 |
-| Active power at 1 MS/s, inputs over the range (power) | at most 100 uW | 24.0 | | |
+| Lowest floating plate in power-down (wakeup) | at least -0.05 V | -0.009 | -0.009 | +0.005 |
+| Power-down current, vdda, vref and vin (sleep) | at most 200 nA | | | 74.5 |
+| Active power at 1 MS/s, inputs over the range (power) | at most 100 uW | 25.5 | | |
 | Reference start-up (bias) | at most 2 us | 0.13 | 0.14 | 0.12 |
-| Comparator threshold shift after residues of each sign (memory) | at most 0.1 LSB | 0.031 | 0.043 | 0.004 |
-| Sampled input against the source at the sampling instant (convert) | at most 0.25 LSB | 0.003 | 0.031 | 0.013 |
-| vcm within 5 mV after a release (wakeup) | at most 2.5 us | 0.28 | 0.76 | 0.25 |
-| Array alone at trim code 4, worst rollover step from 1 LSB (array_weights, extracted) | at most 0.3 LSB | 0.054 | 0.058 | 0.123 |
-| DNL after trim, worst of 40 mismatch draws (model) | at most 0.5 LSB | 0.231 | 0.263 | 0.267 |
-| INL after trim, same draw, reported (model) | none | 0.117 | 0.183 | 0.137 |
-| SNDR near Nyquist, stretch (model) | at least 47 dB | 48.93 | 48.89 | 48.90 |
-| Input-referred noise, kT/C and preamplifier, estimate (model) | none | 0.088 LSB | 0.082 LSB | 0.100 LSB |
-| Preamplifier threshold sigma at DC, 40 seeds (model) | none | 1.04 LSB | 1.02 LSB | 1.08 LSB |
+| Comparator threshold shift after residues of each sign (memory) | at most 0.1 LSB | 0.035 | 0.051 | 0.004 |
+| Sampled input against the source at the sampling instant (convert) | at most 0.25 LSB | 0.007 | 0.022 | 0.077 |
+| Near-Nyquist sine through 1 kohm, worst fit residue of 32 codes (sine) | at most 1 LSB | 0.531 | 0.586 | 0.491 |
+| vcm within 5 mV after a release (wakeup) | at most 2.5 us | 0.29 | 0.77 | 0.25 |
+| Array alone at trim code 4, worst rollover step from 1 LSB (array_weights, extracted) | at most 0.3 LSB | 0.047 | 0.022 | 0.126 |
+| Array alone, trim code at which the worst step crosses 1 LSB (array_weights, extracted) | 3.0 to 4.0 | 3.57 | | |
+| DNL after trim, worst of 40 mismatch draws (model) | at most 0.5 LSB | 0.416 | 0.374 | 0.354 |
+| INL after trim, same draw, reported (model) | none | 0.225 | 0.202 | 0.194 |
+| SNDR near Nyquist, stretch (model) | at least 47 dB | 48.63 | 48.36 | 48.65 |
+| Input-referred noise, kT/C and preamplifier, estimate (model) | none | 0.089 LSB | 0.083 LSB | 0.102 LSB |
+| Preamplifier threshold sigma at DC, 40 seeds (model) | none | 1.05 LSB | 1.03 LSB | 1.10 LSB |
 | Model against transistors, 16 levels (trimmed) | at most 1 LSB | 0 | 0 | 0 |
+| Model against transistors, transitions read by trimmed (trimmed) | none | 0.034 LSB | 0.049 LSB | 0.091 LSB |
 | Logic bench, failed checks (logic) | none | 0 | | |
 | Reset test, outputs unknown after reset (reset) | none | 0 | | |
 | Routed logic, DRC and routing violations (flow) | none | 0 | | |
@@ -61,13 +66,15 @@ The figures come from one `.ci/run` on a clean clone of commit 79802a3 (`signoff
 
 None of the logic's benches reads an analog corner, so each prints one figure in the tt column. The flow's slack is taken from its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, and the logic power from the typical library (1.2 V, 25 C).
 
-The rows for the comparator's memory, the sampled input, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the larger departure of codes 15 and 47 read from the converter's own transitions (0.002, 0.023 and 0.013 LSB).
+The rows for the MSB-side departure, the floating plates, the comparator's memory, the sampled input, the sine, vcm after a release and the array alone are the project's own. The rollover figure is the worst of the fifteen steps from the DAC's bit weights at the chosen trim code, widened by the largest departure of codes 15, 47, 63, 127 and 191 read from the converter's own transitions (0.033, 0.043 and 0.031 LSB). The comparator's memory at ss_cold reads 0.051 LSB against 0.043 LSB in the CI run of commit 79802a3. The memory bench holds the comparator, top_reset, the bias and the array, whose equaliser grew from 1 to 4 um with the sampling path, and the rise has not been traced further.
 
-One LSB of input is 1.916, 1.925 and 1.905 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a sigma of 1.62 mV and a mean of +0.21 mV, so the input-referred offset sigma is 0.85 LSB. The model's threshold sigma (1.04 LSB at tt) is the preamplifier's alone, read at DC under 40 other MOS mismatch seeds, and is larger than the offset bench's. The difference has not been looked into.
+One LSB of input is 1.886, 1.895 and 1.874 mV at vx (trimmed, from the DAC's weight run), because the attenuation units halve the signal at the comparator. The 30 offset seeds at tt have a sigma of 1.63 mV and a mean of +0.18 mV, so the input-referred offset sigma is 0.86 LSB, with a 95% confidence interval of 0.69 to 1.16 LSB for a normal population (parsa.measure.sigma_interval, from the chi-square distribution over 29 degrees of freedom). The model's threshold sigma, the preamplifier's alone read at DC under 40 other MOS mismatch seeds, is 1.05 LSB at tt, with an interval of 0.86 to 1.35 LSB. The two intervals overlap from 0.86 to 1.16 LSB, so the 30 and 40 seeds do not show the two sigmas to differ, and the model, whose draws take the larger, is the more pessimistic.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. The preamplifier's output noise from .noise, with its bias and the latch as load, is integrated over its own bandwidth and divided by its gain (153, 146 and 175 uV rms at tt, ss_cold and ff_hot). The resets leave kT/C on vx, vl and vn (68, 57 and 78 uV rms of vx - vn). The two add to 0.088, 0.082 and 0.100 LSB rms at the input. The latch's own noise, divided by the preamplifier's gain of about 6, is left out. The kit's rppd strip of the bias makes the thermal noise of its resistance in .noise (ratio 1.00 at every corner), and KLU is not used because it breaks .noise.
+The noise is an estimate, because ngspice has no periodic noise analysis. The preamplifier's output noise from .noise, with its bias and the latch as load, is integrated over its own bandwidth and divided by its gain (153, 146 and 175 uV rms at tt, ss_cold and ff_hot). The resets leave kT/C on vx, vl and vn (67, 57 and 77 uV rms of vx - vn). The two add to 0.089, 0.083 and 0.102 LSB rms at the input. The latch's own noise, divided by the preamplifier's gain of about 6, is left out. The kit's rppd strip of the bias makes the thermal noise of its resistance in .noise (ratio 1.00 at every corner), and KLU is not used because it breaks .noise.
 
-While the top plates float, vx stays between 0.008 V and 0.692 V and vl between -0.024 V and 0.867 V (convert). When the plates return to vssa in cycle 0 with the resets closed, vl dips to -0.095, -0.080 and -0.114 V at tt, ss_cold and ff_hot.
+While the top plates float, vx stays between 0.043 V and 0.694 V and vl between -0.023 V and 0.652 V (convert). When the plates return to vssa in cycle 0 with the resets closed, vl dips to -0.084, -0.071 and -0.101 V at tt, ss_cold and ff_hot. In the wakeup bench's power-downs the floating plates stay within 10 mV of vssa at every corner. The kick that sample's fall gives a plate near vssa, before its vssa switch closes, takes it to -0.28, -0.23 and -0.32 V for about a nanosecond (plate_kick_v, design notes).
+
+The CI time is past the 30 minutes that CI aims at. The spec group took 24.8 min, bound by CPU on 8 cores, and the faults group 15.4 min, nearly all of it the planted fault sampling_path_first_cut, whose sine bench ran at the three corners one after another, about 5 min each. The cap_array configuration runs beside the converter's and took under a minute.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them. Each block's shortest bench was also run at the crossings of the specification's ranges (`make crossings`, outside CI), and doc/crossings.md records the results.
 

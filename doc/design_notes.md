@@ -169,6 +169,8 @@ Three changes remove both causes. Metal4 on vssa covers the slots round every un
 
 **CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
+**CI at 40.7 minutes.** With the widths of codes 63, 127 and 191 at every corner, the sine bench's 32 phases at its own trim code, the planted fault sampling_path_first_cut and the first-decision deck in two benches, the clean-clone CI run of commit 5b0e9bb took 40.7 min and 225.6 min of CPU on 8 cores, against 26.7 min for the tree before them. The spec group took 24.8 min, bound by CPU, with trimmed's ss_cold corner its longest bench (the search 8 min, then its corner transients 16 min under the load of the other benches). The faults group took 15.4 min, nearly all of it the sine bench of the planted fault run at tt, ss_cold and ff_hot one after another, about 5 min each, while the other four faults finished within 3 min. Three changes came before that run and were kept: the first code a sequence reads is that of the conversion after the wake's own, which saves a conversion a transient, the levels and the corner's widths share transients two to a transient, and the corner's widths are read to 1/32 LSB in three bisection steps. The cap_array configuration now runs beside the converter's, which saves less than a minute. The 30 minutes that CI aims at are not met.
+
 **Sequences that cost a wake each.** With the sine bench added, the clean-clone CI run of commit 7d3db2f took 29.8 min and 196 min of CPU, although trimmed stopped at ss_cold at once (below). In that tree every transition of the search and of the rollover widths, and each quarter of the levels, ran in a sequence of its own. A sequence first runs the wake and one conversion, about three conversions of CPU (convert at ss_cold takes 44.8 s to its first code and about 15 s for each one after), so the nine extra sequences of a corner cost about 27 conversions and raised the load to 23 processes on 8 cores. Each search width and each rollover width is again one sequence, the levels take two sequences of eight conversions, and the search starts at trim codes 3 and 4, either side of the nominal, so that one round reads both widths when they bracket 1 LSB.
 
 **Search widths that followed the time steps.** At the default tolerance the search's widths of code 15 carried up to about 0.08 LSB of integration error. In the clean-clone CI run of commit 62c23d2 it read 0.883, 1.023 and 1.047 LSB at trim codes 2, 3 and 4 at tt, against 0.944 LSB at code 3 from the bit weights, and the widths at ff read 1.117 LSB at code 3 and 0.953 at code 4, the wrong way round. From two neighbouring codes such widths give no usable slope, so the search needed a second round at tt and ss_cold. The search now reads with the tolerance tightened once the converter is awake, as the rollover widths are read. It then read 0.953 and 1.047 LSB at codes 3 and 4 at tt, within 0.01 LSB of the weights, and finished in one round (`signoff sim signoff/parsa.toml trimmed --corner tt,ss_cold,ff_hot` at commit b1038b8). The transition to code 16 is the same at every trim code, because code 16 has no LSB plate on (15.977 LSB at codes 3 and 4 in that run, and 16.012 LSB at codes 2, 3 and 4 at the default tolerance), so the search reads it once. At tt, where the search's conditions are the corner's, its width of code 15 at the chosen code also stands for the corner's.
@@ -177,9 +179,9 @@ Three changes remove both causes. Metal4 on vssa covers the slots round every un
 
 **MSB-side transitions moved by the plates' timing.** The transition from code 127 to 128 lay 0.34 LSB below the line of the bit weights at tt. Code 127 read 0.594 LSB wide at trim code 3 where its weights give 0.935 LSB (the rollover sequence of benches/trimmed.py for code 127, `signoff sim` on a copy of signoff/parsa.toml under build/, at commit 542b982). Every driver's vs switch had been scaled with its plate, but each driver kept the unit's pass-gate inverters, enable chain and vref and vssa switches. When sample fell, the bm3 driver's 0.3 um PMOS had to lift the gate of a 40 um PMOS and its 0.6 um NMOS to pull down a 40 um NMOS gate, so bm3 left vs about 1 ns after bm0, and then settled through a vref switch sized for one unit. The other plates fell to vssa first. In a converter transient at tt with 127.75 LSB at the source, run by hand from build/ with the plates and the preamplifier's outputs saved, vx - vn dipped to -150 mV 3 ns after sample fell, the preamplifier's outputs went 270 mV apart, and 31 ns later, at the MSB decision, they still stood -2.1 mV apart where the settled gain gives +2.1 mV. The first decision therefore leant towards keeping the MSB. bm2's decision follows bm3's return and leant the same way, by less.
 
-Every device of the driver except the vs switches is now a set of units parallel copies of the unit driver (m=units), and the vs switches already had 5 um a unit, so each plate leaves vs on the same edge and settles with the same time constant. In the same transient vx - vn dips to -50 mV for about 2 ns, the common charge injection of the vs switches, and the preamplifier's outputs stand +2.14 mV apart at the decision. Code 127 then reads 0.922 LSB wide at tt, a departure of -0.013 LSB from its weights, and code 63 0.938 LSB (-0.001 LSB), where they read -0.341 and -0.033 LSB before (same sequences on the work tree). At ss_cold (trim code 4) the departures are -0.006 and -0.012 LSB, and at ff_hot (trim code 3) +0.039 and +0.029 LSB. The drivers' power-down current at ff_hot rose from 12.3 to 31.2 nA (`make leakage`), because the unit's leakage is multiplied with it.
+Every device of the driver except the vs switches is now a set of units parallel copies of the unit driver (m=units), and the vs switches already had 5 um a unit, so each plate leaves vs on the same edge and settles with the same time constant. In the same transient vx - vn dips to -50 mV for about 2 ns, the common charge injection of the vs switches, and the preamplifier's outputs stand +2.14 mV apart at the decision. Code 127 then reads 0.922 LSB wide at tt, a departure of -0.013 LSB from its weights, and code 63 0.938 LSB (-0.001 LSB), where they read -0.341 and -0.033 LSB before (same sequences on the circuit of commit 1cc98e7, run before it was committed). In the CI run of commit 5b0e9bb, which reads each transition to 1/32 LSB, the worst of the three departures is 0.033, 0.043 and 0.031 LSB at tt, ss_cold and ff_hot. At ss_cold (trim code 4) the departures are -0.006 and -0.012 LSB, and at ff_hot (trim code 3) +0.039 and +0.029 LSB. The drivers' power-down current at ff_hot rose from 12.3 to 31.2 nA (`make leakage`), because the unit's leakage is multiplied with it.
 
-trimmed now reads codes 63, 127 and 191 at the corner beside codes 15 and 47, and the project's row msb_departure holds the worst of their departures. benches/first_decision.sp reads the same effect at block level. It drives the analog macro from sources as the logic does and reads the preamplifier's outputs at the instant of the MSB decision, and of bm2's after an MSB of 0 and of 1, and again two cycles later, from inputs 1/2 LSB either side of each transition. The difference of the two zero crossings is the transition's shift, which the model's comparator adds to those two decisions. At tt it gives -0.032, -0.012 and -0.052 LSB (`signoff sim` of the deck through a copy of the configuration under build/).
+trimmed now reads codes 63, 127 and 191 at the corner beside codes 15 and 47, and the project's row msb_departure holds the worst of their departures. benches/first_decision.sp reads the same effect at block level. It drives the analog macro from sources as the logic does and reads the preamplifier's outputs at the instant of the MSB decision, and of bm2's after an MSB of 0 and of 1, and again two cycles later, from inputs 1/2 LSB either side of each transition. The difference of the two zero crossings is the transition's shift, which the model's comparator adds to those two decisions. At tt it gives -0.032, -0.012 and -0.052 LSB (`signoff sim` of the deck through a copy of the configuration under build/), and at ss_cold -0.031, -0.027 and -0.098 LSB, where the converter's departures are -0.006, -0.012 and -0.043 LSB. Read 1 and 2 ns after the instant, the shifts at ss_cold shrink to -0.082 and -0.070 LSB for bm2's after an MSB of 1, because the latch decides over a few nanoseconds while the preamplifier still recovers. The deck reads at the instant, so the model's DNL at these codes is the more pessimistic. With the shifts, dnl_trimmed reads 0.416, 0.374 and 0.354 LSB (CI run of commit 5b0e9bb).
 
 **Operating point that did not converge.** At ss with 1.2 V and 27 C, the conditions of the trim search, the whole converter's operating point failed in gmin stepping, source stepping and the transient operating point, so trimmed stopped at ss_cold before its first conversion (clean-clone CI run of commit 7d3db2f). The logic's outputs are all low at the operating point, before its reset acts, so top_rst is low and vx, vn and vl float on leakage alone. The same deck converged with the first-cut equaliser or the first-cut reset driver in top_reset, and with rshunt=1e12, but not with a larger gmin, more iterations or .nodeset on the plates. The converter decks of the command benches now start vx, vn and vl at vssa with .ic, where power-down holds them, and the operating point converges (benches/trimmed.py's search sequence at trim code 2, by hand on that run's header and netlist). With the drivers scaled with their plates, convert's operating point failed the same way at the crossing of ss with 1.32 V and -40 C (`make crossings` at commit 5f29c2f), and convert.sp now starts the top plates at vssa too (Crossings, Results).
 
