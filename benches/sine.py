@@ -96,12 +96,10 @@ def record(env, trim_code, index, stopped=()):
     return {"instants": instants, "codes": codes, "stopped_s": list(stopped)}
 
 
-def trim_sequence(env):
-    """The model's trim code from weight runs in the corner's process at the conditions of trim."""
-    runs = bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], WEIGHT_CODES, name="trim_weights",
+def trim_sequence(env, code):
+    """The weight run at one trim code in the corner's process at the conditions of trim."""
+    return bench.dac_weights(env["folder"], ROOT, env["header"], env["netlist"], [code], name=f"trim_weights_{code}",
                              vdd=trim.VDD, temp=trim.TEMP)
-    search = trim.model_search(env["header"], env["netlist"], runs, env["vref"])
-    return {"trim": search.trim, "widths": search.widths, "weights": runs}
 
 
 def block_runs(env):
@@ -117,8 +115,8 @@ def block_runs(env):
 def sequence(env, arguments):
     if arguments[0] == "blocks":
         return block_runs(env)
-    if arguments[0] == "trim":
-        return trim_sequence(env)
+    if arguments[0] == "trim" and len(arguments) == 2:
+        return trim_sequence(env, int(arguments[1]))
     if arguments[0] == "record" and len(arguments) >= 3:
         return record(env, int(arguments[2]), int(arguments[1]), [float(moment) for moment in arguments[3:]])
     raise SystemExit(f"sine: unknown sequence {' '.join(arguments)}")
@@ -150,8 +148,20 @@ def main():
             process.kill()
         raise SystemExit(f"sine: {message}")
 
-    started.append(bench.start_sequence(__file__, ["trim"]))
-    chosen = result(started[-1], ["trim"])
+    # the two weight runs of the model's trim search side by side, since the records wait for it
+    trims = [["trim", trim_code] for trim_code in WEIGHT_CODES]
+    processes = [bench.start_sequence(__file__, arguments) for arguments in trims]
+    started.extend(processes)
+    runs = {"weights": {}, "lsb_vx_mv": {}}
+    for process, arguments in zip(processes, trims):
+        found = result(process, arguments)
+        runs["weights"].update(found["weights"])
+        runs["lsb_vx_mv"].update(found["lsb_vx_mv"])
+    try:
+        search = trim.model_search(env["header"], env["netlist"], runs, env["vref"])
+    except trim.SearchError as error:
+        stop(error)
+    chosen = {"trim": search.trim, "widths": search.widths, "weights": runs}
     code = chosen["trim"]
     print("trim search on the model: code 15 " + ", ".join(
         f"{float(width):.4f} LSB at trim {trim_code}" for trim_code, width in sorted(chosen["widths"].items())))
