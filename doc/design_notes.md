@@ -169,7 +169,7 @@ Three changes remove both causes. Metal4 on vssa covers the slots round every un
 
 **CI past 30 minutes.** With the model, the logic's benches and three runs of the flow added, the clean-clone CI run of commit 77cffa9 took 30.4 min on 8 cores, with 210 min of CPU. It was bound by CPU, and trimmed's bisections were most of it. Each transition is now read in a narrower window, by five steps in +-0.375 LSB in the search and four steps in +-0.125 LSB at the corner, in place of six steps in +-0.5 LSB. This keeps the corner's resolution at 1/64 LSB. With five steps in +-0.25 LSB at the corner, the CI run of commit 0e4a518 took 26.8 min and 192 min of CPU, with the same trim codes and rollover figures at tt and ff_hot. The same tree took 30.3 min and 211 min of CPU in a second run (commit 71b89a3, documents changed only), so the corner's reading was cut to four steps. The CI run of commit 79802a3 then took 27.7 min and 193 min of CPU, with every figure unchanged.
 
-**CI past 30 minutes with the sine and the MSB-side widths.** With the widths of codes 63, 127 and 191 at every corner, the sine bench's 32 phases at its own trim code, the planted fault sampling_path_first_cut and the first-decision deck in two benches, the clean-clone CI run of commit 5b0e9bb took 40.7 min and 225.6 min of CPU on 8 cores, against 26.7 min for the tree before them. The spec group took 24.8 min, bound by CPU, with trimmed's ss_cold corner its longest bench (the search 8 min, then its corner transients 16 min under the load of the other benches). The faults group took 15.4 min, nearly all of it the sine bench of the planted fault run at tt, ss_cold and ff_hot one after another, about 5 min each, while the other four faults finished within 3 min. Three changes came before that run and were kept: the first code a sequence reads is that of the conversion after the wake's own, which saves a conversion a transient, the levels and the corner's widths share transients two to a transient, and the corner's widths are read to 1/32 LSB in three bisection steps. The cap_array configuration now runs beside the converter's, which saves less than a minute. A second clean-clone run, of commit f6ff0e3 with documents changed only, gave the same figures in 30.7 min and 179.6 min of CPU (spec group 19.9 min, faults group 10.0 min, about 3.3 min a corner for the fault's sine bench), so the machine's own speed moved the first run by a third. The sine bench then ran its trim search's two weight runs one after the other before its records, 1.4 min at ss_cold in the loaded spec group of the first run and 18 s at tt on an idle machine, and now runs them side by side (`signoff sim signoff/parsa.toml sine --corner tt`, 183 s of wall time, the same codes and figures).
+**CI past 30 minutes with the sine and the MSB-side widths.** With the widths of codes 63, 127 and 191 at every corner, the sine bench's 32 phases at its own trim code, the planted fault sampling_path_first_cut and the first-decision deck in two benches, the clean-clone CI run of commit 5b0e9bb took 40.7 min and 225.6 min of CPU on 8 cores, against 26.7 min for the tree before them. The spec group took 24.8 min, bound by CPU, with trimmed's ss_cold corner its longest bench (the search 8 min, then its corner transients 16 min under the load of the other benches). The faults group took 15.4 min, nearly all of it the sine bench of the planted fault run at tt, ss_cold and ff_hot one after another, about 5 min each, while the other four faults finished within 3 min. Three changes came before that run and were kept: the first code a sequence reads is that of the conversion after the wake's own, which saves a conversion a transient, the levels and the corner's widths share transients two to a transient, and the corner's widths are read to 1/32 LSB in three bisection steps. The cap_array configuration now runs beside the converter's, which saves less than a minute. A second clean-clone run, of commit f6ff0e3 with documents changed only, gave the same figures in 30.7 min and 179.6 min of CPU (spec group 19.9 min, faults group 10.0 min, about 3.3 min a corner for the fault's sine bench), so the machine's own speed moved the first run by a third. The sine bench then ran its trim search's two weight runs one after the other before its records, 1.4 min at ss_cold in the loaded spec group of the first run and 18 s at tt on an idle machine, and now runs them side by side (`signoff sim signoff/parsa.toml sine --corner tt`, 183 s of wall time, the same codes and figures). The clean-clone run of commit f32f556 then took 27.1 min and 151.0 min of CPU, with the spec group at 16.0 min and the faults group at 10.6 min, and every figure the same as in the two runs before.
 
 **Sequences that cost a wake each.** With the sine bench added, the clean-clone CI run of commit 7d3db2f took 29.8 min and 196 min of CPU, although trimmed stopped at ss_cold at once (below). In that tree every transition of the search and of the rollover widths, and each quarter of the levels, ran in a sequence of its own. A sequence first runs the wake and one conversion, about three conversions of CPU (convert at ss_cold takes 44.8 s to its first code and about 15 s for each one after), so the nine extra sequences of a corner cost about 27 conversions and raised the load to 23 processes on 8 cores. Each search width and each rollover width is again one sequence, the levels take two sequences of eight conversions, and the search starts at trim codes 3 and 4, either side of the nominal, so that one round reads both widths when they bracket 1 LSB.
 
