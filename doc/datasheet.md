@@ -43,11 +43,11 @@ A conversion takes 16 cycles of clk, counted from the rising edge at which sampl
 
 While sample is high every bottom-plate driver ignores its dac input. A comparator output that is high means the trial lies above the input, so the bit under test is cleared. code[7:0] changes only on the rising edge that starts cycle 15, and it holds its value for the following 16 cycles. new_code is high for that one cycle, so the node can latch each code once.
 
-The conversion below is the first one after a power-down release, with vin at 150.5 LSB (0.588 V). The comparator's input (vx - vn) starts at -43 mV after the sampling instant, which is 22.5 LSB at about 1.9 mV an LSB, and the code is 150.
+The conversion below is the first one after a power-down release, with vin at 150.5 LSB (0.588 V). The comparator's input (vx - vn) starts near -42 mV after the sampling instant, about 22 LSB at 1.89 mV an LSB, and the code is 150.
 
 ![First conversion after a release](plots/conversion.png)
 
-This plot and the wake-up plot come from the waves bench of `make datasheet` at tt (gear integration, extracted array, commit e3f54c3).
+This plot and the wake-up plot come from the waves bench of `make datasheet` at tt (gear integration, extracted array, commit f32f556).
 
 ### Wake-up
 
@@ -134,11 +134,11 @@ The DC figure is the worst over inputs a quarter LSB apart, each converted after
 
 ## Linearity and spectrum
 
-The model (parsa/model.py) solves the charge equations of the extracted array at the corner, with a mismatch draw for every capacitor and the preamplifier threshold of the same seed. Each of its 40 draws is trimmed by the same search that runs on the transistors. The worst draw at tt after trim is shown below, with its spectrum for a -0.5 dBFS sine of 2039 cycles in 4096 samples, kT/C and comparator noise included (model bench at tt, commit 7a441f1, the same figures as at 41b7f97).
+The model (parsa/model.py) solves the charge equations of the extracted array at the corner, with a mismatch draw for every capacitor and the preamplifier threshold of the same seed. Each of its 40 draws is trimmed by the same search that runs on the transistors. The worst draw at tt after trim is shown below, with its spectrum for a -0.5 dBFS sine of 2039 cycles in 4096 samples, kT/C and comparator noise included (model bench at tt of `make datasheet`, commit f32f556, the same figures as in the CI runs).
 
 ![DNL and INL of the worst draw](plots/linearity.png)
 
-Every large step is a rollover of the LSB half (code 16m - 1), where the MSB units change over. The worst is -0.231 LSB at code 127, the change from the lower MSB units to the MSB itself, and the other rollovers stay within 0.045 LSB. Within each group of 16 codes the DNL stays within 0.014 LSB.
+Every large step is a rollover of the LSB half (code 16m - 1), where the MSB units change over. The worst is -0.416 LSB at code 127, the change from the lower MSB units to the MSB itself, and the other rollovers stay within 0.071 LSB. Codes 63, 127 and 191 also carry the shifts that the first two decisions add (-0.032, -0.012 and -0.052 LSB at tt, from benches/first_decision.sp), which widen codes 64, 128 and 192 by as much. Elsewhere the DNL stays within 0.04 LSB.
 
 ![Model spectrum](plots/spectrum.png)
 
