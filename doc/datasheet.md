@@ -138,7 +138,7 @@ The model (parsa/model.py) solves the charge equations of the extracted array at
 
 ![DNL and INL of the worst draw](plots/linearity.png)
 
-Every large step is a rollover of the LSB half (code 16m - 1), where the MSB units change over. The worst is -0.416 LSB at code 127, the change from the lower MSB units to the MSB itself, and the other rollovers stay within 0.071 LSB. Codes 63, 127 and 191 also carry the shifts that the first two decisions add (-0.032, -0.012 and -0.052 LSB at tt, from benches/first_decision.sp), which widen codes 64, 128 and 192 by as much. Elsewhere the DNL stays within 0.04 LSB.
+Every large step is a rollover of the LSB half (code 16m - 1), where the MSB units change over. The worst is -0.416 LSB at code 127, the change from the lower MSB units to the MSB itself, and the other rollovers stay within 0.071 LSB. Codes 63, 127 and 191 also carry the shifts that the first two decisions add (-0.012, -0.032 and -0.052 LSB at tt, from benches/first_decision.sp), which widen codes 64, 128 and 192 by as much. Elsewhere the DNL stays within 0.04 LSB.
 
 ![Model spectrum](plots/spectrum.png)
 
