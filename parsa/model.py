@@ -334,8 +334,9 @@ class Converter:
         if rng is not None and self.sample_noise > 0:
             sampled = self.sample_noise * rng.standard_normal(vin.shape)
         code = numpy.zeros(vin.shape, dtype=int)
-        msb, after_low, after_high = (self.array.lsb_vx(self.vref, trim) * shift
-                                      for shift in self.comparator.first_shifts)
+        shifts = self.comparator.first_shifts
+        lsb_vx = self.array.lsb_vx(self.vref, trim) if any(shifts) else 0.0
+        msb, after_low, after_high = (lsb_vx * shift for shift in shifts)
         for bit in range(BITS - 1, -1, -1):
             trial = code | (1 << bit)
             residue = self.residue(vin, trial, trim) + sampled
