@@ -247,17 +247,23 @@ WEIGHT_NAMES = ("w_bm3", "w_bm2", "w_bm1", "w_bm0", "w_bl3", "w_bl2", "w_bl1", "
 TRIM_CODES = tuple(range(8))
 
 
-def trim_weights(text):
-    """Bit weights at every trim code, MSB first, from the lines 'w_bm3_t4 = 1.279977e+02' of the array's weight deck."""
+def printed_numbers(lines):
+    """{key: number} from (key, printed name, printed value) of a deck's figure lines, each printed once."""
     found = {}
-    for name, code, value in re.findall(r"^(w_b[ml][0-3])_t(\d+) = (\S+)\s*$", text, re.M):
-        key = (int(code), name)
+    for key, name, value in lines:
         if key in found:
-            raise measure.MeasurementError(f"{name}_t{code} printed twice")
+            raise measure.MeasurementError(f"{name} printed twice")
         try:
             found[key] = float(value)
         except ValueError:
-            raise measure.MeasurementError(f"{name}_t{code} is no number: {value}") from None
+            raise measure.MeasurementError(f"{name} is no number: {value}") from None
+    return found
+
+
+def trim_weights(text):
+    """Bit weights at every trim code, MSB first, from the lines 'w_bm3_t4 = 1.279977e+02' of the array's weight deck."""
+    found = printed_numbers(((int(code), name), f"{name}_t{code}", value) for name, code, value
+                            in re.findall(r"^(w_b[ml][0-3])_t(\d+) = (\S+)\s*$", text, re.M))
     weights = {}
     for code in TRIM_CODES:
         missing = [name for name in WEIGHT_NAMES if (code, name) not in found]
@@ -331,14 +337,8 @@ FIRST_SHIFTS = ("msb_shift_lsb", "bm2_low_shift_lsb", "bm2_high_shift_lsb")
 
 def read_first_shifts(text):
     """Shifts of the MSB decision and of bm2's after an MSB of 0 and of 1, in LSB, from benches/first_decision.sp."""
-    found = {}
-    for name, value in re.findall(r"^(\w+_shift_lsb) = (\S+)\s*$", text, re.M):
-        if name in found:
-            raise measure.MeasurementError(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise measure.MeasurementError(f"{name} is no number: {value}") from None
+    found = printed_numbers((name, name, value) for name, value
+                            in re.findall(r"^(\w+_shift_lsb) = (\S+)\s*$", text, re.M))
     missing = [name for name in FIRST_SHIFTS if name not in found]
     if missing:
         raise measure.MeasurementError(f"the first decisions printed no {', '.join(missing)}")
