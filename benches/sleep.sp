@@ -94,25 +94,19 @@ repeat 2
 
   * each sampled plate and vs from the entry until they have settled
   let lowest = 99
-  let low = 99
-  meas tran low min v(xparsa.xanalog.xdac.bm3) from=$&entry to=$&after
-  let lowest = min(lowest, low)
-  let low = 99
-  meas tran low min v(xparsa.xanalog.xdac.bm2) from=$&entry to=$&after
-  let lowest = min(lowest, low)
-  let low = 99
-  meas tran low min v(xparsa.xanalog.xdac.bm1) from=$&entry to=$&after
-  let lowest = min(lowest, low)
-  let low = 99
-  meas tran low min v(xparsa.xanalog.xdac.bm0) from=$&entry to=$&after
-  let lowest = min(lowest, low)
-  let low = 99
-  meas tran low min v(xparsa.xanalog.xdac.bi) from=$&entry to=$&after
-  let lowest = min(lowest, low)
+  let missed = 0
+  foreach plate v(xparsa.xanalog.xdac.bm3) v(xparsa.xanalog.xdac.bm2) v(xparsa.xanalog.xdac.bm1) v(xparsa.xanalog.xdac.bm0) v(xparsa.xanalog.xdac.bi)
+    let low = 99
+    meas tran low min $plate from=$&entry to=$&after
+    if low gt 9
+      let missed = missed + 1
+    end
+    let lowest = min(lowest, low)
+  end
   let vs_low = 99
   meas tran vs_low min v(xparsa.xanalog.vs) from=$&entry to=$&after
 
-  if abs(code - wanted) lt 0.5 and i_vdda lt 1 and i_vref lt 1 and i_vin gt -1 and t_ready_low gt entry and t_ready_low lt settled and lowest lt 9 and vs_low lt 9
+  if abs(code - wanted) lt 0.5 and i_vdda lt 1 and i_vref lt 1 and i_vin gt -1 and t_ready_low gt entry and t_ready_low lt settled and missed eq 0 and vs_low lt 9
     * current drawn from each pin that delivers it; vref returns a little
     let drawn_na = (max(-i_vdda, 0) + max(-i_vref, 0) + max(i_vin, 0)) * 1e9
     let vdda_na = -i_vdda * 1e9

@@ -114,21 +114,34 @@ let float1 = tpd1 + 300n
 let float2 = tpd2 + 300n
 let plate_min = 99
 let kick_min = 99
+let missed = 0
 foreach plate v(xparsa.xanalog.xdac.bm3) v(xparsa.xanalog.xdac.bm2) v(xparsa.xanalog.xdac.bm1) v(xparsa.xanalog.xdac.bm0) v(xparsa.xanalog.xdac.bi)
   let lowest = 99
   meas tran lowest min $plate from=$&float1 to=$&trel1
+  if lowest gt 9
+    let missed = missed + 1
+  end
   let plate_min = min(plate_min, lowest)
   let lowest = 99
   meas tran lowest min $plate from=$&float2 to=$&trel2
+  if lowest gt 9
+    let missed = missed + 1
+  end
   let plate_min = min(plate_min, lowest)
   let lowest = 99
   meas tran lowest min $plate from=$&tpd1 to=$&float1
+  if lowest gt 9
+    let missed = missed + 1
+  end
   let kick_min = min(kick_min, lowest)
   let lowest = 99
   meas tran lowest min $plate from=$&tpd2 to=$&float2
+  if lowest gt 9
+    let missed = missed + 1
+  end
   let kick_min = min(kick_min, lowest)
 end
-if (plate_min lt 9) and (kick_min lt 9)
+if missed eq 0
   echo "plate_min_v = $&plate_min"
   echo "plate_kick_v = $&kick_min"
 else
