@@ -356,8 +356,8 @@ otherwise, its figures come from the clean-clone CI run of commit 5b0e9bb
        the input current by less than a fifth.
      - ``model`` prints the largest source for a DC input and for the sine
        and the input current against vin at every corner, and the datasheet
-       states them: 45.3, 45.6 and 5.80 kohm for a DC input and 4.91, 4.50
-       and 12.17 kohm for the sine. The sine bench at 12.19 kohm at ff_hot
+       states 4.91, 4.50 and 12.17 kohm for the sine and 5.80 kohm for a DC
+       input at ff_hot (row 27). The sine bench at 12.19 kohm at ff_hot
        gave a worst residue of 0.629 LSB against the model's 0.666 LSB
        (design notes).
    * - 25
@@ -390,3 +390,10 @@ otherwise, its figures come from the clean-clone CI run of commit 5b0e9bb
        takes a plate near vssa to -0.32 V for about a nanosecond at every
        sampling instant, is printed apart and has not been fixed (design
        notes).
+   * - 27
+     - On the transistors a DC input through 45.3 kohm at tt or 45.6 kohm at
+       ss_cold converted over 1/2 LSB off: sample's rise kicks vs and the
+       plates, which the charge model omits.
+     - major
+     - The datasheet withdraws both figures.
+     - none

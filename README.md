@@ -26,7 +26,7 @@ The capacitor array is drawn common-centroid by script, and every bench of the c
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V and vin driven through a 1 kohm source.
 
 The figures come from one `.ci/run` on a clean clone of commit 5b0e9bb with an empty HOME (`signoff run` on both configurations, gear integration, 40.7 min and 225.6 min of CPU on 8 cores), and the array's own rows from the same run's `signoff run signoff/cap_array.toml`. Two further clean-clone runs gave every figure exactly the same: commit f6ff0e3 (documents and the pending reason changed only) in 30.7 min and 179.6 min of CPU, and commit f32f556, whose sine bench runs its trim search's two weight runs side by side, in 27.1 min and 151.0 min of CPU (spec group 16.0 min, faults group 10.6 min).
 
@@ -93,13 +93,13 @@ The sampling path comes from benches/tracking.sp at the corner, which holds the 
 | path_lag_min_ns, path_lag_max_ns | lag of the sampled input behind a slow ramp, lowest and highest over 0 to 1 V and both slopes |
 | dc_error_lsb | worst difference between the sampled input and the source for DC inputs a quarter LSB apart over 0 to 1 V, each converted after its own code, 1 kohm source |
 | sine_error_lsb | worst residue of the sampled input before quantisation after a three-parameter fit at the known frequency, 0.49 V sine of 2039 cycles in 4096 samples, 1 kohm source |
-| source_max_dc_kohm | largest source resistance that keeps dc_error_lsb within 1/2 LSB (0 where none does) |
+| source_max_dc_kohm | largest source resistance that keeps dc_error_lsb within 1/2 LSB (0 where none does); the charge model leaves out the kick that vs and the sampled plates get when sample rises, so at tt and ss_cold this figure is no limit for the transistors |
 | source_max_sine_kohm | largest source resistance that keeps sine_error_lsb within 1/2 LSB (0 where none does), from a record of 509 cycles in 1024 samples |
 | input_current_na_0 to input_current_na_1000 | current into vin while sampling, with the source held at 0 to 1000 mV through 1 kohm |
 | record64_rms_lsb, record64_worst_lsb, record64_sinad_db | fit residue of 64 codes of a 0.49 V sine of 31 cycles |
 | slope150_rising_lsb, slope150_falling_lsb | mean fit residue of the codes within 5 of 150 on each slope, 1024 codes of 495 cycles |
 
-The records and the source figures are converted by the nominal array at its own trim code without noise. The figures of each corner are in the design notes, under Whole converter (Model that sampled the sine exactly, and Largest source without the input's own current), and the datasheet gives the largest sources and the input current.
+The records and the source figures are converted by the nominal array at its own trim code without noise. The figures of each corner are in the design notes, under Whole converter (Model that sampled the sine exactly, and Largest source without the input's own current), and the datasheet gives the largest sources for the sine and, at ff_hot, for a DC input, and the input current.
 
 The trimmed bench fits the same model to its weight run at the chosen trim code and converts the 16 levels with neither mismatch, noise nor offset, since the transistors run without them. Every level gives the same code on both at every corner.
 

@@ -67,7 +67,7 @@ trim[2:0] adds a binary-weighted capacitor to the LSB side of the bridge. At tt 
 
 ## Characteristics
 
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V. Every figure below comes from one `.ci/run` on a clean clone of commit 5b0e9bb, which ran `signoff run` on signoff/parsa.toml and signoff/cap_array.toml with gear integration. The converter's figures are simulated on the extracted array with schematic switches, comparator and bias, and the model's come from the charge model fitted to the corner's block runs.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C, best-case passives), with vref at 1.0 V and vin driven through a 1 kohm source. Every figure below comes from one `.ci/run` on a clean clone of commit 5b0e9bb, which ran `signoff run` on signoff/parsa.toml and signoff/cap_array.toml with gear integration. The converter's figures are simulated on the extracted array with schematic switches, comparator and bias, and the model's come from the charge model fitted to the corner's block runs.
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -127,10 +127,12 @@ The source resistance adds the input current's drop to the sampled input and slo
 
 | Largest source resistance (kohm) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC input, 0 to 1 V | 45.3 | 45.6 | 5.80 |
+| DC input, 0 to 1 V | not established | not established | 5.80 |
 | 0.49 V sine about vref/2 near Nyquist, residue from its fitted sine | 4.91 | 4.50 | 12.17 |
 
-The DC figure is the worst over inputs a quarter LSB apart, each converted after its own code. At tt and ss_cold the settling from the last code sets it, and at ff_hot the input current at 0 V. The sine's figure is the worst residue of a record of 509 cycles in 1024 samples at 1 MS/s after a three-parameter fit at the known frequency, which takes out offset and gain, so the sine bears a larger source than a DC input at ff_hot. The variation of the path's lag with vin, mostly from the switches' gate and junction capacitance, sets it at tt and ss_cold. Both are before quantisation. The current, the DC figures and the sine's figures come from the charge model with the corner's sampling path (model bench in the CI run of commit 5b0e9bb). With every device of the drivers scaled with its plate, the current in the upper half of the range at ff_hot rose from 13.7 to 30.7 nA at 1.0 V, while the largest sources moved by less than 1% (model bench at commit 5599995, before that change). The whole converter's sine bench at ff_hot through 12.19 kohm left a worst residue of 0.63 LSB and a SINAD of 48.6 dB, against 0.62 LSB and 50.1 dB through 1 kohm, and the model's codes of the same sine differed from the transistors' by at most one code (on a copy of commit 5599995 with the bench's source set to 12.19 kohm, and `signoff sim signoff/parsa.toml sine --corner ff_hot` at that commit).
+On the transistors a steady DC input through 45.3 kohm at tt or 45.6 kohm at ss_cold is converted more than 1/2 LSB off, because vs and the sampled plates are kicked when sample rises and the charge model leaves that kick out, so the DC figure at tt and ss_cold is not established.
+
+The DC figure at ff_hot is the worst over inputs a quarter LSB apart, each converted after its own code, and the input current at 0 V sets it. The sine's figure is the worst residue of a record of 509 cycles in 1024 samples at 1 MS/s after a three-parameter fit at the known frequency, which takes out offset and gain, so the sine bears a larger source than a DC input at ff_hot. The variation of the path's lag with vin, mostly from the switches' gate and junction capacitance, sets it at tt and ss_cold. Both are before quantisation. The current, the DC figure and the sine's figures come from the charge model with the corner's sampling path (model bench in the CI run of commit 5b0e9bb). With every device of the drivers scaled with its plate, the current in the upper half of the range at ff_hot rose from 13.7 to 30.7 nA at 1.0 V, while the largest sources moved by less than 1% (model bench at commit 5599995, before that change). The whole converter's sine bench at ff_hot through 12.19 kohm left a worst residue of 0.63 LSB and a SINAD of 48.6 dB, against 0.62 LSB and 50.1 dB through 1 kohm, and the model's codes of the same sine differed from the transistors' by at most one code (on a copy of commit 5599995 with the bench's source set to 12.19 kohm, and `signoff sim signoff/parsa.toml sine --corner ff_hot` at that commit).
 
 ## Linearity and spectrum
 
