@@ -74,7 +74,7 @@ The noise is an estimate, because ngspice has no periodic noise analysis. The pr
 
 While the top plates float, vx stays between 0.043 V and 0.694 V and vl between -0.023 V and 0.652 V (convert). When the plates return to vssa in cycle 0 with the resets closed, vl dips to -0.084, -0.071 and -0.101 V at tt, ss_cold and ff_hot. In the wakeup bench's power-downs the floating plates stay within 10 mV of vssa at every corner. The kick that sample's fall gives a plate near vssa, before its vssa switch closes, takes it to -0.28, -0.23 and -0.32 V for about a nanosecond (plate_kick_v, design notes).
 
-CI time varies from run to run on the same tree. In the run of commit 5b0e9bb the spec group took 24.8 min, bound by CPU on 8 cores, and the faults group 15.4 min, in that of commit f6ff0e3 19.9 and 10.0 min, and in that of commit f32f556 16.0 and 10.6 min. Nearly all of the faults group is the planted fault sampling_path_first_cut, whose sine bench runs at the three corners one after another. The sine bench now runs the two weight runs of its trim search side by side, which shortens each corner by one weight run (about 10 s at tt on an idle machine, and more under load). The cap_array configuration runs beside the converter's and takes under a minute.
+CI time varies from run to run on the same tree. In the run of commit 5b0e9bb the spec group took 24.8 min, bound by CPU on 8 cores, and the faults group 15.4 min, in that of commit f6ff0e3 19.9 and 10.0 min, in that of commit f32f556 16.0 and 10.6 min, and in that of commit 3a2c493 31.2 and 19.9 min (52.7 min in all, 291 min of CPU), where trimmed at tt alone took 30.6 min. Two clean-clone runs of commit 9fc43f0, whose tree differs from 3a2c493 only in that bench's time-out of 30 min, failed the rows of trimmed at tt when that bench reached it, so trimmed now has 60 min. Nearly all of the faults group is the planted fault sampling_path_first_cut, whose sine bench runs at the three corners one after another. The sine bench now runs the two weight runs of its trim search side by side, which shortens each corner by one weight run (about 10 s at tt on an idle machine, and more under load). The cap_array configuration runs beside the converter's and takes under a minute.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons, and `signoff run` prints them. Each block's shortest bench was also run at the crossings of the specification's ranges (`make crossings`, outside CI), and doc/crossings.md records the results.
 
